@@ -1,0 +1,65 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+PYTHON_BASE ?= $(shell PYENV_VERSION=3.12.1 pyenv which python 2>/dev/null || command -v python3.12)
+VENV := .venv
+PY := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+# the ihp-gdsfactory wheel pins versions that clash with gdsfactory 9.51, so it
+# goes in without its dependencies and the packages its import needs come first
+REQUIREMENTS := "gdsfactory~=9.51.0" "gplugins[sax]~=2.1.0" pdk-schema scikit-rf \
+	klayout numpy scipy spicelib pytest
+
+$(VENV)/done:
+	command -v uv >/dev/null || python3 -m pip install -q uv
+	uv venv -q --allow-existing -p "$(PYTHON_BASE)" $(VENV)
+	VIRTUAL_ENV=$(VENV) uv pip install -q $(REQUIREMENTS)
+	VIRTUAL_ENV=$(VENV) uv pip install -q --no-deps ihp-gdsfactory==2.0.1
+	$(PY) -c "import gdsfactory, ihp, klayout.db, numpy, scipy, spicelib, pytest"
+	touch $@
+
+.PHONY: env
+env: $(VENV)/done
+
+CELLS := rift_cmlbuf
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LAYOUT_SOURCES := $(wildcard layout/*.py) rules/template.toml
+RUN := PYTHONPATH=$(CURDIR) $(PY)
+
+.DEFAULT_GOAL := all
+.SECONDEXPANSION:
+.PHONY: all gds lef extract views test signoff clean
+
+all: gds lef extract
+
+gds: $(GDS)
+lef: $(LEF)
+extract: $(EXTRACTED)
+
+build/gds/%.gds: cells/%/layout.py $(LAYOUT_SOURCES) | $(VENV)/done
+	@mkdir -p $(@D)
+	$(RUN) cells/$*/layout.py --output $@
+
+build/lef/%.lef: build/gds/%.gds rules/cells/%.toml layout/lef.py | $(VENV)/done
+	$(RUN) -m layout.lef $< --cell $* --ports rules/cells/$*.toml --output $@
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/rift.toml
+	signoff extract signoff/rift.toml $*
+
+# copy rebuilt views over the committed ones after a deliberate change
+views: $(LEF)
+	cp $(LEF) lef/
+
+test: $(VENV)/done
+	$(RUN) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/rift.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the
+requirements and the plan. Each finding below is a failing case worked
+through the plan, with the fix taken into the plan and the test or run that
+covers it. A finding whose test or run does not exist yet is marked pending
+and has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A switch three V_BE below VCC behind two followers sees 2.05 V
+       collector to emitter at cold_low with one collector diode, against a
+       1.6 V limit.
+     - high
+     - A switch n V_BE below VCC gets n - 1 series collector diodes, so the
+       rift_cmlbuf switch gets two.
+     - pending: V_CE bench (``plan:bench:vce``)
+   * - R2
+     - A transistor current source under a follower exceeds 1.6 V with one
+       collector diode and is 0.52 V forward biased at cold_low with two.
+     - high
+     - Followers are pulled down by rppd resistors, and Nx and strips are
+       sized for the higher current at hot corners.
+     - pending: V_CE bench and deck (b)
+   * - R3
+     - A reference fed from VCC, resistor contact heads and tail base
+       currents move the swing out of the 180 to 220 mV band.
+     - high
+     - rift_bias uses a bandgap core, VB is driven by a follower, and R_C and
+       R_ref are built from identical rppd unit segments at least 2 um wide.
+     - pending: swing bench and rift_bias bench (``plan:bench:swing``,
+       ``plan:cell:rift_bias``)
+   * - R4
+     - A rail stack rated by adding layer ratings carries more than its
+       Metal2 and Metal3 allow once Metal1 shares the current.
+     - high
+     - No continuous Metal1 rail, TopMetal1 strap landings in every cell,
+       shared clock followers, and deck (b) currents at 105 C.
+     - pending: deck (b) (``plan:deck:current``)
+   * - R5
+     - Rating every cut at 0.3 mA fails the kit's own HBT ContBars at 1 mA.
+     - high
+     - Cuts inside a kit device are judged by the device ratings, and a
+       ContBar outside a device by the square contacts that fit along it.
+     - pending: deck (b) cases
+   * - R6
+     - One operating point leaves the idle half of a switch nearly without
+       current, so a narrowed strip on that side passes.
+     - medium
+     - An operating point for every legal input vector and stored state,
+       keeping the largest current of each element.
+     - pending: deck (b) cases
+   * - R7
+     - The tail's base-collector junction is 0.40 to 0.45 V forward at
+       cold_low and 3.42 V.
+     - medium
+     - The headroom rule is a tail current loss of at most 2 % against
+       VCC = 3.9 V, with no junction over 0.5 V forward.
+     - pending: headroom bench (``plan:bench:headroom``)
+   * - R8
+     - A VEE drop along a row cuts the far tail current and its swing.
+     - medium
+     - Strap landings in every cell and a block rule of at most 2 mV VEE
+       drop between a bias cell and its tails.
+     - strap landings in rift_cmlbuf; pending: slice bench
+       (``plan:bench:slice``)
+   * - R9
+     - The HBT's own uncontacted tie could pass deck (d) as a ring.
+     - medium
+     - A ring counts only when contacted and tied to VEE by metal.
+     - pending: deck (d) and its cases (``plan:deck:tap_ring``)
+   * - R10
+     - A stacked pair mirrored about a horizontal axis passes a mirror test
+       while its collectors face opposite ways.
+     - medium
+     - Same orientation, mirrors only about an axis of the device's own
+       symmetry, and the pair's symmetry declared.
+     - pending: deck (a) and its cases (``plan:deck:symmetry``)
+   * - R11
+     - A toggle rate defined at 90 % of 200 mV is undefined for a cell whose
+       swing is just under 200 mV.
+     - medium
+     - The rate is taken at 90 % of the cell's own low-frequency swing at
+       that corner.
+     - pending: toggle-rate bench (``plan:bench:toggle``)

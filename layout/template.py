@@ -1,0 +1,142 @@
+import math
+import tomllib
+from pathlib import Path
+
+DEFAULT_PATH = Path(__file__).resolve().parent.parent / "rules" / "template.toml"
+
+# the kit's drawing grid (Layout Rules, section 3.1), in database units of 1 nm
+KIT_GRID_NM = 5
+
+LENGTHS = (
+    "cell.height",
+    "cell.width_pitch",
+    "cell.grid",
+    "rail.vee.y_bottom",
+    "rail.vee.y_top",
+    "rail.vcc.y_bottom",
+    "rail.vcc.y_top",
+    "strap.pad_width",
+    "strap.max_spacing",
+    "bias_rail.y_bottom",
+    "bias_rail.y_top",
+    "bias_isolation.spacing",
+    "pin.width",
+    "pin.height",
+    "pin.pair_pitch",
+    "tap_ring.min_width",
+    "tap_ring.max_distance",
+    "tap_ring.tie_contact_spacing",
+)
+
+NAMES = (
+    "rail.vee.layers",
+    "rail.vcc.layers",
+    "strap.layer",
+    "bias_rail.net",
+    "bias_rail.layer",
+    "pin.layer",
+    "edge_strip.layers",
+)
+
+LAYERS = ("boundary.layer",)
+
+
+class TemplateError(ValueError):
+    pass
+
+
+class Template:
+    """The cell template, with every length checked on load and kept in nm."""
+
+    def __init__(self, path=DEFAULT_PATH):
+        self.path = Path(path)
+        try:
+            text = self.path.read_text()
+        except FileNotFoundError:
+            raise TemplateError(f"template file {self.path} does not exist") from None
+        try:
+            self.data = tomllib.loads(text)
+        except tomllib.TOMLDecodeError as error:
+            raise TemplateError(f"{self.path}: not valid TOML: {error}") from None
+
+        grid = self._number("cell.grid")
+        if grid <= 0 or not _on_grid(grid, KIT_GRID_NM / 1000):
+            raise TemplateError(
+                f"{self.path}: cell.grid = {grid} um is not a multiple of the kit's "
+                f"{KIT_GRID_NM} nm drawing grid"
+            )
+        self.grid_nm = round(grid * 1000)
+        self._nm = {key: self._length(key) for key in LENGTHS}
+        for key in NAMES:
+            self.names(key)
+        for key in LAYERS:
+            self.layer(key)
+
+    def _raw(self, key):
+        node = self.data
+        for part in key.split("."):
+            if not isinstance(node, dict) or part not in node:
+                raise TemplateError(f"{self.path}: missing key {key}")
+            node = node[part]
+        return node
+
+    def _number(self, key):
+        value = self._raw(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TemplateError(f"{self.path}: {key} = {value!r} is not a number")
+        return value
+
+    def _length(self, key):
+        value = self._number(key)
+        if not _on_grid(value, self.grid_nm / 1000):
+            raise TemplateError(
+                f"{self.path}: {key} = {value} um is off the {self.grid_nm} nm grid"
+            )
+        return round(value * 1000)
+
+    def nm(self, key):
+        """A length of the template in nm (database units)."""
+        if key not in self._nm:
+            self._nm[key] = self._length(key)
+        return self._nm[key]
+
+    def names(self, key):
+        """A layer or net name, or a list of them, as a tuple of strings."""
+        value = self._raw(key)
+        items = value if isinstance(value, list) else [value]
+        if not items or not all(isinstance(item, str) and item for item in items):
+            raise TemplateError(f"{self.path}: {key} = {value!r} is not a name or a list of names")
+        return tuple(items)
+
+    def name(self, key):
+        items = self.names(key)
+        if len(items) != 1:
+            raise TemplateError(f"{self.path}: {key} = {items!r} must be a single name")
+        return items[0]
+
+    def layer(self, key):
+        """A (number, datatype) pair."""
+        value = self._raw(key)
+        if (
+            not isinstance(value, list)
+            or len(value) != 2
+            or not all(isinstance(item, int) and not isinstance(item, bool) and item >= 0 for item in value)
+        ):
+            raise TemplateError(f"{self.path}: {key} = {value!r} is not a [layer, datatype] pair")
+        return tuple(value)
+
+
+def _on_grid(value, grid):
+    steps = value / grid
+    return abs(steps - round(steps)) < 1e-6
+
+
+_loaded = {}
+
+
+def load(path=DEFAULT_PATH):
+    """The template at path, read once per process."""
+    key = Path(path).resolve()
+    if key not in _loaded:
+        _loaded[key] = Template(key)
+    return _loaded[key]
