@@ -92,3 +92,50 @@ and has a row in ``signoff/pending``.
      - The rate is taken at 90 % of the cell's own low-frequency swing at
        that corner.
      - pending: toggle-rate bench (``plan:bench:toggle``)
+
+Second review
+-------------
+
+A second reading of the plan against the SG13G2 Process Specification gave
+three more cases. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - rift_term50 has no internal current path, so deck (b) sees 0 mA in
+       every strip at every operating point, while in use a 200 mV swing
+       across 50 ohm puts 4 mA through each pin. A Metal2 pin 0.30 um wide
+       is rated 0.6 mA.
+     - high
+     - Deck (b) takes declared external pin currents from
+       ``rules/cells/CELL.toml`` and fails on an undeclared current at a
+       no-logic cell's pin. rift_term50's pins are at least 2.5 um wide.
+     - pending: deck (b) and rift_term50 (``plan:deck:current``,
+       ``plan:cell:rift_term50``)
+   * - S2
+     - A rift_bias stuck in its zero-current state holds a constant VB,
+       which passes a row that asks only for VB to settle within 1 %. A
+       weak start-up path can also start from the 10 us ramp alone and stay
+       off with a slow one.
+     - high
+     - The start-up row judges a connected tail current against its
+       intended value within 1 %, with 10 us and 10 ms supply ramps and
+       with 1 and 16 tails, at every corner.
+     - pending: rift_bias bench (``plan:bench:bias``)
+   * - S3
+     - j_CK is taken at V_CE = 0.8 V, but a conducting rift_cmlbuf switch
+       sees only about 0.52 V at hot_high. ``benches/ft_sweep.sp`` (Nx = 1,
+       wcs, 125 C) put the f_T peak at 1.81 mA with vce = 0.8 and at
+       1.53 mA with vce = 0.518, so j_CK falls from 28.7 to 24.4 mA/um2 and
+       the study overstates it by 15 %. No Nx of rift_cmlbuf changes.
+     - medium
+     - j_CK is taken for each HBT at the lowest V_CE at which it carries its
+       full current, over all corners, in Nx_min and in the density row.
+     - pending: sizing study (``plan:study:jck``)

@@ -26,7 +26,7 @@ def _ring(cell, info, outer, inner):
     cell.shapes(cell.layout().layer(info)).insert(polygon)
 
 
-def _text(cell, info, string, x, y, size, rotation=db.Trans.R0, halign=db.HAlignCenter, valign=db.VAlignCenter):
+def _text(cell, info, string, x, y, size, rotation=0, halign=db.Text.HAlignCenter, valign=db.Text.VAlignCenter):
     text = db.Text(string, db.Trans(rotation, False, kit.snap_down(x + kit.GRID // 2), kit.snap_down(y + kit.GRID // 2)))
     text.size = size
     text.font = 2
@@ -106,11 +106,11 @@ def npn13G2(layout, nx):
         centre = box.center()
         _text(cell, layers.TEXT, net, centre.x, centre.y, _label_size(box))
     _text(cell, layers.TEXT, "npn13G2", 15, 2310, 350)
-    _text(cell, layers.TEXT, f"Ae={nx}*1*0.07*0.90", -1977, -2546, 350, db.Trans.R90, db.HAlignLeft, db.VAlignBottom)
+    _text(cell, layers.TEXT, f"Ae={nx}*1*0.07*0.90", -1977, -2546, 350, 1, db.Text.HAlignLeft, db.Text.VAlignBottom)
     return cell
 
 
-def place(cell, child, x, y, rotation=db.Trans.R0, mirror=False):
+def place(cell, child, x, y, rotation=0, mirror=False):
     """Instance of child in cell at (x, y) nm; returns the instance."""
     if x % kit.GRID or y % kit.GRID:
         raise ValueError(f"placement ({x}, {y}) of {child.name} is off the {kit.GRID} nm grid")

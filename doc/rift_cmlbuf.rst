@@ -1,0 +1,119 @@
+rift_cmlbuf
+===========
+
+rift_cmlbuf is a differential E2CL buffer. Each input drives two cascaded
+emitter followers, and the second followers drive a current switch whose
+collectors reach 200 ohm loads at VCC through two series diodes. The output
+follows the input with a single-ended swing of about 200 mV below VCC.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - A, AN
+     - input
+     - differential data, driven between VCC - 0.2 V and VCC
+   * - Y, YN
+     - output
+     - differential data, Y follows A, high near VCC and low 200 mV below
+   * - VCC
+     - supply
+     - 3.6 V +/- 5 %
+   * - VEE
+     - supply
+     - 0 V, substrate
+   * - VB
+     - bias
+     - base of the tail source, from rift_bias
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 40
+
+   * - Devices
+     - Kind
+     - Size
+     - Role
+   * - XQ1A, XQ1B
+     - npn13G2
+     - Nx = 1
+     - first follower, about 0.5 mA
+   * - XR1A, XR1B
+     - rppd
+     - w = 1 um, l = 20 um
+     - first follower pull-down
+   * - XD2A, XD2B
+     - npn13G2
+     - Nx = 1
+     - collector diode of the second follower
+   * - XQ2A, XQ2B
+     - npn13G2
+     - Nx = 2
+     - second follower, about 1.0 mA
+   * - XR2A, XR2B
+     - rppd
+     - w = 2 um, l = 13.6 um
+     - second follower pull-down
+   * - XRCA, XRCB
+     - rppd
+     - w = 2 um, l = 1.28 um
+     - load, one unit segment of 200 ohm
+   * - XD3A1, XD3A2, XD3B1, XD3B2
+     - npn13G2
+     - Nx = 1
+     - two collector diodes per switch side
+   * - XQ3A, XQ3B
+     - npn13G2
+     - Nx = 1
+     - current switch, 1.0 mA tail
+   * - XQT
+     - npn13G2
+     - Nx = 2
+     - tail source
+   * - XRT
+     - rppd
+     - w = 2 um, l = 0.89 um
+     - tail degeneration of 0.15 V
+
+The switch sits three V_BE below VCC, so each side carries two collector
+diodes and its off-state V_CE stays well under the npn13G2's 1.6 V limit. The
+second follower sees about two V_BE and carries one collector diode. The
+followers are pulled down by rppd resistors rather than transistor current
+sources, because no diode count keeps such a source inside the V_CE limit at
+every corner. Their currents rise by 20 to 30 % at hot corners, and the
+follower devices and resistor widths are sized for that.
+
+The loads and the bias reference are built from the same rppd unit segment
+(w = 2 um, l = 1.28 um), so that the contact heads scale with the body. The
+tail current follows V_BG / R_ref, where R_ref is six unit segments in series,
+and the swing is V_BG x R_C / R_ref.
+
+The tail source is Nx = 2. At cold_low most of the tail current loss against
+VCC = 3.9 V comes from the tail's own heating at the higher V_CE, not from
+saturation, and the larger device halves that heating.
+
+Bias
+----
+
+Until rift_bias is built, sign-off feeds VB from a stated bias in the cell's
+fixture (``signoff/rift.toml``): an ideal 1.2 V reference across six unit
+segments, mirrored one to one into a diode-connected copy of the tail source
+with the same degeneration. This imitates the planned bandgap bias and is not
+part of the cell.
+
+Layout
+------
+
+The layout generator is ``cells/rift_cmlbuf/layout.py``. It places every HBT
+in its contacted tap ring, the loads near VCC and the tail source near the VB
+rail, and draws the frame of the cell template. The LEF view is written from
+the GDS by ``layout/lef.py`` and committed as ``lef/rift_cmlbuf.lef``.

@@ -1,0 +1,84 @@
+# rift-check
+
+rift-check is a set of layout checks for SiGe current-mode logic (CML and E2CL)
+cells on IHP SG13G2. The kit's DRC and LVS decks do not see what breaks these
+circuits: a current switch whose halves differ, a thin strip that carries a tail
+current, a bias line that touches or crowds a supply rail, or an HBT without a
+substrate tap ring. rift-check adds four decks for these faults, written in
+Python on klayout.db, and proves them on a small cell library of its own.
+
+The cells follow the E2CL style of Rein and Möller (Design Considerations for
+Very-High-Speed Si-Bipolar IC's Operating up to 50 Gb/s, sections III-A and IV)
+re-sized for the npn13G2 HBT. They ship as LEF blocks with SPICE, Verilog and,
+once characterised, Liberty.
+
+## Status
+
+| Part | State |
+|---|---|
+| Cell template (rules/template.toml) | built |
+| Device generators (layout/) | built |
+| rift_cmlbuf (schematic, layout, LEF, Verilog) | built |
+| rift_bias, rift_latch and the release 2 cells | not built |
+| Decks (a) to (d) and the `rift-check` command | not built |
+| Benches, characterisation, Liberty, datasheets, Monte Carlo | not built |
+
+Every item that is not built or not met has a row in `signoff/pending`, and CI
+prints that list last.
+
+## Commands
+
+Both commands set up everything they need on a fresh machine, including the
+Python environment.
+
+| Command | Does |
+|---|---|
+| `make` | builds every cell's GDS and LEF and extracts its netlist with `signoff extract` |
+| `make test` | runs the unit tests |
+| `make signoff` | builds, then runs `signoff run signoff/rift.toml` |
+| `make views` | copies the rebuilt LEF over the committed files in lef/ after a deliberate change |
+
+The build writes only under build/, which is never committed.
+
+## Tools
+
+The project needs these tools on the machine: KLayout, ngspice, Magic, Netgen,
+Python 3.12 (found through pyenv or as `python3.12`), uv (installed with pip
+when missing) and `signoff`. The kit is IHP SG13G2 under `$PDK_ROOT`.
+
+`signoff` is the project's sign-off. `signoff run signoff/rift.toml` judges the
+built cells against the kit's DRC and LVS, the extracted netlists, the LEF and
+the Verilog models. Only a run whose last line is `SIGNOFF PASS` is signed off.
+A last line of `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`.
+
+The Python environment (.venv, made with uv) holds gdsfactory 9.51,
+ihp-gdsfactory 2.0.1, klayout, numpy, scipy, spicelib and pytest. The
+ihp-gdsfactory wheel pins versions that do not install beside gdsfactory 9.51,
+so it is installed with `--no-deps`, after the packages that its import needs
+(gplugins with sax, pdk-schema and scikit-rf). Every package named by the plan
+is served by the registry, and none is replaced.
+
+## Devices
+
+| Device | Source | Reason |
+|---|---|---|
+| rppd, rsil | ihp-gdsfactory 2.0.1 PCells | they pass the kit's DRC as drawn |
+| npn13G2 | drawn in klayout.db | the ihp-gdsfactory device puts Metal1 and Metal2 off the 5 nm grid and breaks nSDB.b from Nx = 2 |
+| contacted tap ring | drawn in klayout.db | the HBT's own substrate tie carries no contacts, and ihp-gdsfactory's default ptap1 breaks M1.d |
+
+The drawn npn13G2 reproduces the kit's pre-defined transistor layout (SG13G2
+Layout Rules, section 6.1) layer by layer, and a unit test compares it with the
+kit's own KLayout PCell at Nx = 1 to 4.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| rules/ | template numbers and per-cell declarations |
+| layout/ | device generators, template frame and the LEF writer |
+| cells/CELL/ | layout generator, schematic and Verilog model of each cell |
+| lef/ | committed LEF views, compared with the rebuilt ones by `signoff` |
+| signoff/ | sign-off configuration and the pending list |
+| doc/ | design manual and the design review table |
+| tests/ | unit tests; own cases in tests/cases/, files from elsewhere in tests/fixtures/ |
