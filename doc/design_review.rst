@@ -139,3 +139,78 @@ three more cases. Each held for the plan as written.
      - j_CK is taken for each HBT at the lowest V_CE at which it carries its
        full current, over all corners, in Nx_min and in the density row.
      - pending: sizing study (``plan:study:jck``)
+
+Amendments
+----------
+
+The cases above and the first simulations of rift_cmlbuf changed the plan in
+five places: declared external pin currents for deck (b) and wider pins for
+rift_term50 (A1), a start-up row judged on the tail current (A2), j_CK taken
+at each HBT's lowest conducting V_CE (A3), a tail source of Nx = 2 (A4), and a
+stated bias fixture for rift_cmlbuf until rift_bias exists (A5). A reviewer
+who saw only the requirements, the plan and these amendments worked cases
+through them with ngspice on the kit models and found the faults below. A3
+and A5 held. The reviewer confirmed j_CK within 0.1 mA/um2 and added that it
+falls steeply below 0.45 V, so the lowest V_CE must come from the transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A4
+     - rift_bias feeds up to 16 tails from one reference diode. An Nx = 1
+       tail on an Nx = 2 reference gave a swing of 157 to 173 mV at every
+       corner, and the reverse 228 to 234 mV, outside 180 to 220 mV.
+     - high
+     - Every tail source on a VB net has the reference diode's Nx and
+       degeneration. The template states both (``[tail_source]``), and each
+       cell's schematic follows it.
+     - LVS of each cell against its schematic; pending: rift_bias
+       (``plan:cell:rift_bias``)
+   * - A2
+     - A 1 % window on the tail current is tighter than the mirror's own
+       error (-1.26 % at cold_low, +1.33 % at hot_high with the ideal
+       fixture), so a bias that started correctly fails. Tails with their
+       collectors at VCC break vce_max and push up to 2.7 mA of base
+       current into VB.
+     - high
+     - Start-up is judged against the same circuit's operating point from
+       a forced-on state (.nodeset) within 1 %. Accuracy is a separate DC
+       row with its own band. Each tail is loaded by a copy of its cell's
+       stack.
+     - pending: rift_bias bench (``plan:bench:bias``)
+   * - A1a
+     - An rsil head is rated only by its contacts (0.3 mA each), and contacts
+       inside a device are exempt from deck (b). A 0.5 um rsil with about
+       one contact would pass at 3.76 mA.
+     - high
+     - Deck (b) rates rsil heads as the square contacts that fit along the
+       ContBar, a marked assumption of the project, so rift_term50's rsil
+       is at least 4.72 um wide.
+     - pending: deck (b) and rift_term50
+   * - A1b
+     - Pins 2.5 um wide cannot keep the 0.96 um pair pitch, which needs at
+       least 2.74 um (M2.e).
+     - medium
+     - rift_term50 states its own pin pitch.
+     - pending: rift_term50
+   * - A1c
+     - The pin current flows on into the routed block, where a default
+       0.20 um Metal2 wire is rated 0.6 mA.
+     - medium
+     - The LEF gives P and N a wider routing rule, and the routed nets are
+       checked with the declared currents.
+     - pending: rift_term50
+   * - A1d
+     - The largest rsil current comes at bcs and -40 C (5.89 mA), not at
+       the em corner, because rsil's resistance rises with temperature.
+     - low
+     - The declared current comes from a stated driver model over all
+       corners, and every pin of a no-logic cell carries a declaration
+       (zero allowed).
+     - pending: deck (b) (``plan:deck:current``)

@@ -27,6 +27,7 @@ def _ring(cell, info, outer, inner):
 
 
 def _text(cell, info, string, x, y, size, rotation=0, halign=db.Text.HAlignCenter, valign=db.Text.VAlignCenter):
+    # the kit puts two of its labels a few nm off the 5 nm grid; ours go to the nearest grid point
     text = db.Text(string, db.Trans(rotation, False, kit.snap_down(x + kit.GRID // 2), kit.snap_down(y + kit.GRID // 2)))
     text.size = size
     text.font = 2
@@ -139,10 +140,6 @@ class Ring:
     outer: db.Box
     inner: db.Box
     contacts: int
-
-    @property
-    def bottom(self):
-        return db.Box(self.outer.left, self.outer.bottom, self.outer.right, self.inner.bottom)
 
 
 def _tie_geometry(child, template):
@@ -277,19 +274,32 @@ def _from_gdsfactory(layout, device, w, l):
             continue
         info = layers.by_numbers(source_info.layer, source_info.datatype)
         polygons.merge()
+        target = cell.shapes(layout.layer(info))
         for polygon in polygons.each():
             for point in polygon.each_point_hull():
                 if point.x % kit.GRID or point.y % kit.GRID:
                     raise ValueError(f"{device}: {info.name} point {point} is off the grid")
-        cell.shapes(layout.layer(info)).insert(polygons)
+            target.insert(polygon.bbox() if polygon.is_box() else polygon)
     return cell
+
+
+def resistor_ends(instance):
+    """Metal1 pads of a placed rppd or rsil in the parent, the one at the body's start first."""
+    child = instance.cell
+    pads = [shape.bbox() for shape in child.shapes(child.layout().layer(layers.METAL1_PIN)).each()]
+    if len(pads) != 2:
+        raise ValueError(f"{child.name}: expected two Metal1 pin pads, found {len(pads)}")
+    pads.sort(key=lambda box: (box.bottom, box.left))
+    return [box.transformed(instance.trans) for box in pads]
 
 
 def rppd(layout, w, l):
     """p+ poly resistor of width w and body length l (um), as cell rppd_wW_lL.
 
     Its EXTBlock (111/0) comes with the cell, which the kit's LVS needs to
-    recognise the device.
+    recognise the device. Land Via1 beside the contact bars rather than over
+    them: Magic's extraction does not finish on a Via1 stacked on an rppd
+    contact bar.
     """
     cell = _from_gdsfactory(layout, "rppd", w, l)
     for info in (layers.GATPOLY, layers.POLYRES, layers.PSD, layers.SALBLOCK, layers.EXTBLOCK):

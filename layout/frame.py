@@ -50,7 +50,7 @@ def rail(cell, net, width, template=None, label=True):
         inset = _edge_inset(cut)
         shapes.via_array(cell, cut.name, db.Box(inset, box.bottom, width - inset, box.top), metals=False)
     if label:
-        shapes.pin(cell, metals[0], box, net)
+        shapes.label(cell, metals[0], box, net)
     return box
 
 
@@ -61,7 +61,7 @@ def bias_rail(cell, width, template=None, label=True):
     metal = template.name("bias_rail.layer")
     shapes.rectangle(cell, layers.by_name(metal), box)
     if label:
-        shapes.pin(cell, metal, box, template.name("bias_rail.net"))
+        shapes.label(cell, metal, box, template.name("bias_rail.net"))
     return box
 
 
@@ -104,21 +104,22 @@ def strap_landing(cell, net, x, template=None):
 def edge_ties(cell, width, template=None):
     """The contacted ptap strip under VEE along the full width; returns the Metal1 tie boxes.
 
-    Activ and pSD run the full width. Metal1 comes in short ties, one per
-    width track, each with a contact and a Via1 up to the rail, so that no
-    Metal1 runs along the rail.
+    The strip is as wide as the narrowest tap ring and centred on the rail.
+    Activ and pSD run the full width, Activ held back from the cell edges by
+    half the Activ space. Metal1 comes in short ties on the width tracks
+    (all but the two at the cell edges), each with a contact and a Via1 up
+    to the rail, so that no Metal1 runs along the rail.
     """
     template = _template(template)
+    names = set(template.names("edge_strip.layers"))
+    if names != {"Activ", "pSD", "Cont", "Metal1"}:
+        raise ValueError(f"edge strip layers {sorted(names)} are not the Activ, pSD, Cont and Metal1 that edge_ties draws")
     vee_bottom, vee_top = template.nm("rail.vee.y_bottom"), template.nm("rail.vee.y_top")
     strip = template.nm("tap_ring.min_width")
     centre = kit.snap_down((vee_bottom + vee_top) // 2)
     bottom, top = centre - strip // 2, centre - strip // 2 + strip
     activ_inset = kit.snap_up(-(-kit.ACTIV_SPACE // 2))
     activ = db.Box(activ_inset, bottom, width - activ_inset, top)
-    names = template.names("edge_strip.layers")
-    for name in names:
-        if name not in ("Activ", "pSD", "Cont", "Metal1"):
-            raise ValueError(f"edge strip layer {name} is not drawn by edge_ties")
 
     shapes.rectangle(cell, layers.ACTIV, activ)
     shapes.rectangle(cell, layers.PSD, db.Box(0, bottom - kit.PSD_ACTIV_ENCLOSURE, width, top + kit.PSD_ACTIV_ENCLOSURE))
@@ -193,7 +194,11 @@ def frame(cell, width, template=None):
 
 
 def tie_to_vee(cell, ring, result):
-    """Metal1 from the bottom of a tap ring down to the nearest edge tie of the frame; returns the strap."""
+    """Metal1 from the bottom of a tap ring down to the edge tie nearest its centre; returns the strap.
+
+    The strap is one tie wide and runs straight down, so the area between the
+    ring and the edge strip must hold no other Metal1.
+    """
     centre = (ring.outer.left + ring.outer.right) // 2
     below = [tie for tie in result.edge_ties if tie.top <= ring.outer.bottom and ring.outer.left <= tie.left and tie.right <= ring.outer.right]
     if not below:

@@ -98,15 +98,20 @@ def via_stack(cell, box, top, bottom="Metal1"):
     return result
 
 
-def pin(cell, metal, box, net):
-    """Port net on a metal: drawing and pin shapes on box, the net name as text at its centre."""
-    drawing, pin_layer, text_layer = layers.METALS[metal]
-    rectangle(cell, drawing, box)
+def label(cell, metal, box, net):
+    """Mark box on a metal as port net: a pin shape and the net name on the metal's text layer."""
+    _, pin_layer, text_layer = layers.METALS[metal]
     rectangle(cell, pin_layer, box)
     centre = db.Box(box).center()
     centre = db.Point(kit.snap_down(centre.x), kit.snap_down(centre.y))
     cell.shapes(cell.layout().layer(text_layer)).insert(db.Text(net, db.Trans(centre)))
     return db.Box(box)
+
+
+def pin(cell, metal, box, net):
+    """A port net on a metal: the metal on box, its pin shape and its label."""
+    rectangle(cell, layers.METALS[metal][0], box)
+    return label(cell, metal, box, net)
 
 
 def region(cell, info):
