@@ -112,7 +112,7 @@ def npn13G2(layout, nx):
 
 
 def place(cell, child, x, y, rotation=0, mirror=False):
-    """Instance of child in cell at (x, y) nm; returns the instance."""
+    """Instance of child in cell at (x, y) nm, turned by rotation quarter turns; returns the instance."""
     if x % kit.GRID or y % kit.GRID:
         raise ValueError(f"placement ({x}, {y}) of {child.name} is off the {kit.GRID} nm grid")
     return cell.insert(db.CellInstArray(child.cell_index(), db.Trans(rotation, mirror, x, y)))
@@ -212,7 +212,7 @@ def tap_ring(cell, instance, template=None):
 
 
 def diode_connect(cell, instance):
-    """Tie base to collector of a placed npn13G2 with one Metal1 strap at the left end of the bars.
+    """Tie base to collector of a placed npn13G2 with one Metal1 strap at the device's left end of the bars.
 
     The strap is connection metal only and stays clear of the emitter
     metal; returns the strap box in the parent.

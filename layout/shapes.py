@@ -13,10 +13,6 @@ def new_layout():
     return layout
 
 
-def layer(layout, info):
-    return layout.layer(info)
-
-
 def check_grid(box, what="shape"):
     for value in (box.left, box.bottom, box.right, box.top):
         if value % kit.GRID:

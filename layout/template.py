@@ -2,10 +2,9 @@ import math
 import tomllib
 from pathlib import Path
 
-DEFAULT_PATH = Path(__file__).resolve().parent.parent / "rules" / "template.toml"
+from layout import kit
 
-# the kit's drawing grid (Layout Rules, section 3.1), in database units of 1 nm
-KIT_GRID_NM = 5
+DEFAULT_PATH = Path(__file__).resolve().parent.parent / "rules" / "template.toml"
 
 LENGTHS = (
     "cell.height",
@@ -60,10 +59,10 @@ class Template:
             raise TemplateError(f"{self.path}: not valid TOML: {error}") from None
 
         grid = self._number("cell.grid")
-        if grid <= 0 or not _on_grid(grid, KIT_GRID_NM / 1000):
+        if grid <= 0 or not _on_grid(grid, kit.GRID * kit.DBU):
             raise TemplateError(
                 f"{self.path}: cell.grid = {grid} um is not a multiple of the kit's "
-                f"{KIT_GRID_NM} nm drawing grid"
+                f"{kit.GRID} nm drawing grid"
             )
         self.grid_nm = round(grid * 1000)
         self._nm = {key: self._length(key) for key in LENGTHS}

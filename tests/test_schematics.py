@@ -1,0 +1,31 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = tomllib.loads((ROOT / "rules" / "template.toml").read_text())["tail_source"]
+SCHEMATICS = {path.stem: path.read_text() for path in sorted((ROOT / "cells").glob("*/*.spice"))}
+TAILS = [(cell, line) for cell, text in SCHEMATICS.items() for line in re.findall(r"^XQT\w* .*$", text, re.MULTILINE)]
+DEGENERATIONS = [(cell, line) for cell, text in SCHEMATICS.items() for line in re.findall(r"^XRT\w* .*$", text, re.MULTILINE)]
+
+
+def parameters(line):
+    return dict(re.findall(r"(\w+)=([\w.]+)", line))
+
+
+def test_tail_sources_found():
+    assert TAILS and len(DEGENERATIONS) == len(TAILS)
+
+
+@pytest.mark.parametrize("cell, line", TAILS, ids=[cell for cell, _ in TAILS])
+def test_tail_source_follows_template(cell, line):
+    assert int(parameters(line)["Nx"]) == TEMPLATE["nx"]
+
+
+@pytest.mark.parametrize("cell, line", DEGENERATIONS, ids=[cell for cell, _ in DEGENERATIONS])
+def test_degeneration_follows_template(cell, line):
+    values = parameters(line)
+    assert values["w"] == f"{TEMPLATE['degeneration_w']:g}u"
+    assert values["l"] == f"{TEMPLATE['degeneration_l']:g}u"
