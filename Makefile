@@ -43,7 +43,7 @@ extract: $(EXTRACTED)
 
 build/gds/%.gds: cells/%/layout.py $(LAYOUT_SOURCES) | $(VENV)/done
 	@mkdir -p $(@D)
-	$(RUN) cells/$*/layout.py --output $@
+	$(RUN) -m cells.$*.layout --output $@
 
 build/lef/%.lef: build/gds/%.gds rules/cells/%.toml layout/lef.py | $(VENV)/done
 	$(RUN) -m layout.lef $< --cell $* --ports rules/cells/$*.toml --output $@

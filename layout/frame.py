@@ -98,6 +98,7 @@ def strap_landing(cell, net, x, template=None):
     pad = db.Box(x - half, template.nm(f"{key}.y_bottom"), x + half, template.nm(f"{key}.y_top"))
     top_rail = template.names(f"{key}.layers")[-1]
     shapes.via_stack(cell, pad, template.name("strap.layer"), bottom=top_rail)
+    shapes.label(cell, template.name("strap.layer"), pad, net)
     return pad
 
 

@@ -125,7 +125,7 @@ def write_gds(layout, path, cell=None):
     options.gds2_libname = "rift"
     options.write_context_info = False
     if cell is not None:
-        options.select_this_cell(cell.cell_index())
+        options.select_cell(cell.cell_index())
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path), options)
     return Path(path)

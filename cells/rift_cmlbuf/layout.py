@@ -1,15 +1,11 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
-# run as a script, this file's folder comes first on the path and its name would hide the layout package
-sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != Path(__file__).resolve().parent]
+import klayout.db as db
 
-import klayout.db as db  # noqa: E402
-
-from layout import devices, frame, kit, layers, shapes  # noqa: E402
-from layout import template as template_module  # noqa: E402
+from layout import devices, frame, kit, layers, shapes
+from layout import template as template_module
 
 CELL = "rift_cmlbuf"
 
@@ -21,23 +17,22 @@ HALO_MARGIN = 100
 # rule values of the floor plan (SG13G2 Layout Rules), nm
 EXTBLOCK_PSD_SPACE = 310  # EXTB.c, a resistor's EXTBlock to any other pSD
 SALBLOCK_SPACE = 420  # Sal.b, between the SalBlock of neighbouring resistors
-EDGE_SPACE = 160  # half of EXTB.c, so that abutted cells keep it
+EDGE_SPACE = SALBLOCK_SPACE // 2  # so that abutted cells keep Sal.b, EXTB.b and EXTB.c
 
-# landings and lanes, nm
+# landings, lanes and strips, nm
 LANDING_HEIGHT = 710  # two Via1 rows on a collector bar
 BASE_LANDING = (600, 730)  # width and height of a base landing at the outer end of the bar
-HEAD_EXTENSION = 470  # Metal1 beyond a resistor head, for a second row of cuts
+BIAS_LANDING = 700  # width of the VB stacks at both ends of the tail base bar
+HEAD_EXTENSION = 720  # Metal1 beyond a resistor head that holds two rows of cuts
 RIM = 100  # a stack landing inside the VB rail
-LANE = 600  # F1 lane and riser width
+LANE = 600
+STRIP = 1200  # strips that carry a follower or tail current
+TRANS_CLEARANCE = 50  # lanes beside a column stay off TRANS
 RISER_GAP = 220  # output riser foot above the diode's collector landing
-RISER_FOOT = 1000
-VCC_LANE_INSET = 100  # the follower VCC lane keeps this from TRANS on both sides
 TIE_WIDTH = 800
-TIE_BOTTOM = 2050  # lower end of Metal1 ties into the VEE rail, clear of the edge ties
 TRACK = 300
 TRACK_SPACE = 300
 TRACK_CLEARANCE = 610  # top track below the VCC rail and its landings
-PIN_ROW = 28000
 PIN_TRACK = 1  # the true input pin sits on this width track from the left edge
 
 
@@ -76,19 +71,21 @@ class Half:
 
     def npn(self, nx, x, y, diode=False):
         instance = self.device(devices.npn13G2(self.cell.layout(), nx), x, y)
-        devices.tap_ring(self.cell, instance)
+        ring = devices.tap_ring(self.cell, instance)
         if diode:
             devices.diode_connect(self.cell, instance)
-        return Npn(instance.cell, x, y)
+        device = Npn(instance.cell, x, y)
+        device.ring = ring.inner.transformed(self.trans.inverted())
+        return device
 
     def rppd(self, w, l, x, y):
         child = devices.rppd(self.cell.layout(), w, l)
         self.device(child, x, y)
-        return Resistor(child, x, y)
+        return Resistor(self, child, x, y)
 
 
 class Npn:
-    """Terminal metal of a placed npn13G2 in A coordinates."""
+    """Terminal metal and outlines of a placed npn13G2 in A coordinates, with the inner edge of its tap ring."""
 
     def __init__(self, child, x, y):
         self.x, self.y = x, y
@@ -101,6 +98,7 @@ class Npn:
         self.trans = shapes.region(child, layers.TRANS).bbox().transformed(placed)
         self.activ = shapes.region(child, layers.ACTIV).bbox().transformed(placed)
         self.psd = shapes.region(child, layers.PSD).bbox().transformed(placed)
+        self.ring = None
 
     def collector_landing(self):
         bar = self.collector
@@ -113,56 +111,80 @@ class Npn:
 
 
 class Resistor:
-    """Contact heads and outline of a placed rppd in A coordinates."""
+    """Contact heads and outline of a placed rppd in A coordinates.
 
-    def __init__(self, child, x, y):
+    Cuts land on Metal1 drawn out beyond a head, never on the head itself,
+    because Magic's extraction does not finish on a Via1 over an rppd contact
+    bar.
+    """
+
+    def __init__(self, half, child, x, y):
+        self.half = half
         placed = db.Trans(x, y)
         heads = sorted((polygon.bbox() for polygon in shapes.region(child, layers.METAL1).each()), key=lambda box: box.bottom)
         self.low, self.high = (box.transformed(placed) for box in heads)
         self.outline = child.bbox().transformed(placed)
 
-    def low_landing(self):
-        return db.Box(self.low.left, self.low.bottom - HEAD_EXTENSION, self.low.right, self.low.top)
+    def below(self, bottom):
+        """Metal1 from the lower head down to bottom; returns the free part for cuts."""
+        self.half.rectangle(layers.METAL1, box(self.low.left, bottom, self.low.right, self.low.top))
+        return box(self.low.left, bottom, self.low.right, self.low.bottom)
 
-    def high_landing(self):
-        return db.Box(self.high.left, self.high.bottom, self.high.right, self.high.top + HEAD_EXTENSION)
+    def above(self, top=None):
+        """Metal1 from the upper head up to top; returns the free part for cuts."""
+        top = self.high.top + HEAD_EXTENSION if top is None else top
+        self.half.rectangle(layers.METAL1, box(self.high.left, self.high.bottom, self.high.right, top))
+        return box(self.high.left, self.high.top, self.high.right, top)
 
 
 def box(left, bottom, right, top):
     return db.Box(left, bottom, right, top)
 
 
-def geometry(layout):
-    """Device outlines in their own coordinates: npn13G2 Nx = 1 and 2 and the rppd sizes of the schematic."""
-    single, double = devices.npn13G2(layout, 1), devices.npn13G2(layout, 2)
+def geometry(layout, template):
+    """Device outlines in their own coordinates, for the sizes of the schematic."""
+    single, double = Npn(devices.npn13G2(layout, 1), 0, 0), Npn(devices.npn13G2(layout, 2), 0, 0)
+    nx, w, l = tail_source(template)
+    tail = Npn(devices.npn13G2(layout, nx), 0, 0)
     return {
-        "activ1": shapes.region(single, layers.ACTIV).bbox(),
-        "psd1": shapes.region(single, layers.PSD).bbox(),
-        "activ2": shapes.region(double, layers.ACTIV).bbox(),
-        "psd2": shapes.region(double, layers.PSD).bbox(),
-        "base1": Npn(single, 0, 0).base,
-        "base2": Npn(double, 0, 0).base,
+        "activ1": single.activ,
+        "psd1": single.psd,
+        "base1": single.base,
+        "activ2": double.activ,
+        "psd2": double.psd,
+        "tail_psd": tail.psd,
+        "tail_base": tail.base,
         "follower": devices.rppd(layout, 1, 20).bbox(),
         "second": devices.rppd(layout, 2, 13.6).bbox(),
         "load": devices.rppd(layout, 2, 1.28).bbox(),
-        "tail": devices.rppd(layout, 2, 0.89).bbox(),
+        "degeneration": devices.rppd(layout, w, l).bbox(),
     }
+
+
+def tail_source(template):
+    """Nx of the tail source and w and l of its degeneration (um), as the template states them for every tail."""
+    for key in ("tail_source.degeneration_w", "tail_source.degeneration_l"):
+        template.nm(key)
+    values = template.data["tail_source"]
+    nx = values["nx"]
+    if isinstance(nx, bool) or not isinstance(nx, int):
+        raise template_module.TemplateError(f"tail_source.nx = {nx!r} is not an integer")
+    return nx, values["degeneration_w"], values["degeneration_l"]
 
 
 class Plan:
     """Positions of the A half and the tail, as offsets from the centre line and heights, in nm."""
 
-    def __init__(self, template, shapes_of):
-        g = shapes_of
-        self.row = g["activ1"].height()
+    def __init__(self, template, outlines):
+        self.row = outlines["activ1"].height()
 
         # columns, rings abutting at the centre line and between columns
-        self.switch = -g["activ1"].right
-        self.follower = self.switch - g["activ1"].width()
-        self.second = self.follower + g["activ1"].right - g["activ2"].right
-        self.second_resistor = self.second + g["psd2"].left - EXTBLOCK_PSD_SPACE - g["second"].right
-        self.follower_resistor = self.second_resistor + g["second"].left - SALBLOCK_SPACE - g["follower"].right
-        self.half_width = -(self.follower_resistor + g["follower"].left) + EDGE_SPACE
+        self.switch = -outlines["activ1"].right
+        self.follower = self.switch - outlines["activ1"].width()
+        self.second = self.follower + outlines["activ1"].right - outlines["activ2"].right
+        self.second_resistor = self.second + outlines["psd2"].left - EXTBLOCK_PSD_SPACE - outlines["second"].right
+        self.follower_resistor = self.second_resistor + outlines["second"].left - SALBLOCK_SPACE - outlines["follower"].right
+        self.half_width = -(self.follower_resistor + outlines["follower"].left) + EDGE_SPACE
 
         # channel of asymmetric runs under the VCC rail
         vcc_bottom = template.nm("rail.vcc.y_bottom")
@@ -174,23 +196,23 @@ class Plan:
         channel = min(low for low, _ in self.tracks.values())
 
         # switch column from the load down
-        self.load = channel - HALO - HALO_MARGIN - g["load"].top
-        self.diode1 = self.load + g["load"].bottom - EXTBLOCK_PSD_SPACE - g["psd1"].top
+        self.load = channel - HALO - HALO_MARGIN - outlines["load"].top
+        self.diode1 = self.load + outlines["load"].bottom - EXTBLOCK_PSD_SPACE - outlines["psd1"].top
         self.diode2 = self.diode1 - self.row
         self.switch_y = self.diode2 - self.row
 
         # follower column, the second follower's emitter level with the switch base
-        self.second_y = self.switch_y + g["base1"].center().y
+        self.second_y = self.switch_y + outlines["base1"].center().y
         self.diode_follower = self.second_y + self.row
         self.first = self.diode_follower + self.row
 
         # pull-downs above the VEE rail, their halo clear of it
         vee_top = template.nm("rail.vee.y_top")
-        self.pull = vee_top + HALO + HALO_MARGIN - g["follower"].bottom
+        self.pull = vee_top + HALO + HALO_MARGIN - outlines["follower"].bottom
 
         # tail source with its base bar inside the VB rail
-        self.tail_y = template.nm("bias_rail.y_top") - RIM - g["base2"].top
-        self.tail_resistor = self.tail_y + g["psd2"].bottom - EXTBLOCK_PSD_SPACE - g["tail"].top
+        self.tail_y = template.nm("bias_rail.y_top") - RIM - outlines["tail_base"].top
+        self.tail_resistor = self.tail_y + outlines["tail_psd"].bottom - EXTBLOCK_PSD_SPACE - outlines["degeneration"].top
 
 
 def width_for(plan, template):
@@ -198,58 +220,65 @@ def width_for(plan, template):
     return math.ceil(2 * plan.half_width / pitch) * pitch
 
 
-def draw_half(half, plan, centre, template):
+def nm(microns):
+    return round(microns * 1000)
+
+
+def draw_half(half, plan, centre, template, tie_bottom):
     """Devices, rings and the wiring inside the halos of one half."""
-    x = lambda offset: centre + offset
     vcc_bottom = template.nm("rail.vcc.y_bottom")
+    vee_top = template.nm("rail.vee.y_top")
 
     # devices
-    load = half.rppd(2, 1.28, x(plan.switch) - 2000 // 2, plan.load)
-    d31 = half.npn(1, x(plan.switch), plan.diode1, diode=True)
-    d32 = half.npn(1, x(plan.switch), plan.diode2, diode=True)
-    q3 = half.npn(1, x(plan.switch), plan.switch_y)
-    q1 = half.npn(1, x(plan.follower), plan.first)
-    d2 = half.npn(1, x(plan.follower), plan.diode_follower, diode=True)
-    q2 = half.npn(2, x(plan.second), plan.second_y)
-    r2 = half.rppd(2, 13.6, x(plan.second_resistor), plan.pull)
-    r1 = half.rppd(1, 20, x(plan.follower_resistor), plan.pull)
+    switch_x = centre + plan.switch
+    load = half.rppd(2, 1.28, switch_x - nm(2) // 2, plan.load)
+    d31 = half.npn(1, switch_x, plan.diode1, diode=True)
+    d32 = half.npn(1, switch_x, plan.diode2, diode=True)
+    q3 = half.npn(1, switch_x, plan.switch_y)
+    q1 = half.npn(1, centre + plan.follower, plan.first)
+    d2 = half.npn(1, centre + plan.follower, plan.diode_follower, diode=True)
+    q2 = half.npn(2, centre + plan.second, plan.second_y)
+    r2 = half.rppd(2, 13.6, centre + plan.second_resistor, plan.pull)
+    r1 = half.rppd(1, 20, centre + plan.follower_resistor, plan.pull)
 
     # collector landings
     for device in (d31, d32, q3, q1, d2, q2):
         half.cuts("Via1", device.collector_landing())
 
     # load to VCC and to the first switch diode
-    high = load.high_landing()
+    high = load.above()
     half.cuts("Via1", high)
     half.rectangle(layers.METAL2, box(high.left, high.bottom, high.right, vcc_bottom))
-    low = load.low_landing()
+    low = load.below(d31.activ.top + kit.METAL1_SPACE)
     half.cuts("Via1", low)
     half.rectangle(layers.METAL2, box(d31.emitter.left, d31.collector.bottom, d31.emitter.right, low.top))
 
     # foot of the output riser, which the channel takes up to its track
     foot = d31.collector_landing().top + RISER_GAP
-    riser = box(d31.x - LANE // 2, foot, d31.x + LANE // 2, foot + RISER_FOOT)
+    riser = box(d31.x - LANE // 2, foot, d31.x + LANE // 2, foot + STRIP)
     half.cuts("Via2", riser)
 
     # diode chain down to the switch collector
     for upper, lower in ((d31, d32), (d32, q3)):
         half.rectangle(layers.METAL2, box(upper.emitter.left, lower.collector.bottom, upper.emitter.right, upper.emitter.bottom))
 
-    # switch emitter to the tail collector
+    # switch emitter up to Metal3 for the tail
     half.cuts("Via2", q3.emitter)
 
-    # second follower emitter to the switch base and its pull-down
+    # second follower emitter to the switch base and to its pull-down
     base = q3.base_landing()
     half.cuts("Via1", base)
     half.rectangle(layers.METAL2, box(q2.emitter.right - LANE, base.bottom, base.right, base.top))
-    head = r2.high_landing()
+    head = r2.above()
     half.cuts("Via1", head)
-    half.rectangle(layers.METAL2, box(head.left, q2.emitter.top - 2 * LANE + 30, q2.emitter.left + LANE, q2.emitter.top))
+    clear = r2.outline.right
+    half.rectangle(layers.METAL2, box(clear, q2.emitter.top - STRIP, q2.emitter.left + LANE, q2.emitter.top))
+    half.rectangle(layers.METAL2, box(head.left, r2.high.bottom, clear + STRIP, head.top))
 
-    # follower collector diode to VCC, beside the columns
+    # follower collector diode to VCC in a lane between the columns
     landing = d2.collector_landing()
-    lane = box(d2.trans.right + VCC_LANE_INSET, landing.bottom, q3.trans.left - VCC_LANE_INSET, vcc_bottom)
-    strap = box(landing.left, landing.bottom, lane.right, landing.bottom + 980)
+    lane = box(d2.trans.right + TRANS_CLEARANCE, landing.bottom, q3.trans.left - TRANS_CLEARANCE, vcc_bottom)
+    strap = box(landing.left, landing.bottom, lane.right, landing.bottom + STRIP)
     half.rectangle(layers.METAL2, strap)
     half.cuts("Via2", box(lane.left, strap.bottom, lane.right, strap.top))
     half.rectangle(layers.METAL3, lane)
@@ -262,19 +291,19 @@ def draw_half(half, plan, centre, template):
     half.rectangle(layers.METAL2, box(landing.left, landing.bottom, landing.right, vcc_bottom))
 
     # first follower emitter down a lane outside the column to the second follower base
-    exit_strip = box(q1.activ.left + 50, q1.y - 600, q1.emitter.left, q1.y + 600)
+    lane_right = q1.trans.left - TRANS_CLEARANCE
+    exit_strip = box(lane_right - LANE, q1.y - STRIP // 2, q1.emitter.left, q1.y + STRIP // 2)
     half.rectangle(layers.METAL2, exit_strip)
-    f1 = box(exit_strip.left, 0, exit_strip.left + LANE, exit_strip.top)
-    half.cuts("Via2", box(f1.left, exit_strip.bottom, f1.right, exit_strip.top))
+    half.cuts("Via2", box(lane_right - LANE, exit_strip.bottom, lane_right, exit_strip.top))
     base = q2.base_landing()
     half.cuts("Via1", base)
-    half.cuts("Via2", box(base.left, base.bottom, f1.right, base.top))
-    half.rectangle(layers.METAL3, box(f1.left, base.bottom, f1.right, f1.top))
+    half.cuts("Via2", box(base.left, base.bottom, lane_right, base.top))
+    half.rectangle(layers.METAL3, box(lane_right - LANE, base.bottom, lane_right, exit_strip.top))
 
     # first follower emitter to its pull-down
-    head = r1.high_landing()
+    head = r1.above()
     half.stack(head, "Metal1", "Metal3")
-    half.rectangle(layers.METAL3, box(head.left, head.top - LANE, f1.right, head.top))
+    half.rectangle(layers.METAL3, box(head.left, head.top - LANE, lane_right, head.top))
 
     # input stub, out of the halo
     base = q1.base_landing()
@@ -284,44 +313,41 @@ def draw_half(half, plan, centre, template):
 
     # pull-downs to VEE
     for resistor in (r1, r2):
-        foot = resistor.low_landing()
-        half.rectangle(layers.METAL1, box(foot.left, TIE_BOTTOM, foot.right, foot.top))
-        half.cuts("Via1", box(foot.left, TIE_BOTTOM, foot.right, template.nm("rail.vee.y_top") - 50))
+        foot = resistor.below(tie_bottom)
+        half.cuts("Via1", box(foot.left, tie_bottom, foot.right, vee_top))
 
-    # rings to VEE and to the tail ring
-    tie = box(q2.activ.left, TIE_BOTTOM, q2.activ.left + TIE_WIDTH, q2.activ.bottom)
+    # rings to VEE
+    tie = box(q2.activ.left, tie_bottom, q2.activ.left + TIE_WIDTH, q2.activ.bottom)
     half.rectangle(layers.METAL1, tie)
-    half.cuts("Via1", box(tie.left, TIE_BOTTOM, tie.right, template.nm("rail.vee.y_top") - 50))
+    half.cuts("Via1", box(tie.left, tie_bottom, tie.right, vee_top))
 
-    return {"riser": riser, "stub": stub, "switch": q3}
+    return {"riser": riser, "stub": stub, "switch": q3, "pull_down": r1}
 
 
-def draw_tail(cell, plan, centre, template, switch):
-    """Tail source and degeneration on the centre line with the VB stack, drawn symmetric."""
-    layout = cell.layout()
+def draw_tail(cell, plan, centre, template, tie_bottom, switch):
+    """Tail source and degeneration on the centre line with the VB stacks, drawn symmetric."""
     single = Half(cell, centre, False)
-    child = devices.npn13G2(layout, 2)
-    origin = centre - (child.bbox().left + child.bbox().right) // 2
-    tail = single.npn(2, origin, plan.tail_y)
-    degeneration = single.rppd(2, 0.89, centre - 1000, plan.tail_resistor)
+    nx, w, l = tail_source(template)
+    child = devices.npn13G2(cell.layout(), nx)
+    tail = single.npn(nx, centre - child.bbox().center().x, plan.tail_y)
+    degeneration = single.rppd(w, l, centre - nm(w) // 2, plan.tail_resistor)
     vee_top = template.nm("rail.vee.y_top")
 
-    # bias stacks at both ends of the base bar
+    # VB stacks at both ends of the base bar, the isolation spacing away from the tail ring
     bar = tail.base
-    bottom = template.nm("bias_rail.y_bottom") + RIM
-    for left in (bar.left, bar.right - 700):
-        single.stack(box(left, bottom, left + 700, bar.top), "Metal1", "Metal5")
+    bottom = max(template.nm("bias_rail.y_bottom") + RIM, tail.ring.bottom + template.nm("bias_isolation.spacing"))
+    for left in (bar.left, bar.right - BIAS_LANDING):
+        single.stack(box(left, bottom, left + BIAS_LANDING, bar.top), "Metal1", "Metal5")
 
-    # emitter to the degeneration resistor
-    head = degeneration.high
-    top = tail.activ.bottom - kit.METAL1_SPACE - 10
-    single.cuts("Via1", box(centre - 900, head.bottom, centre + 900, top))
-    single.rectangle(layers.METAL1, box(head.left, head.bottom, head.right, top))
-    single.rectangle(layers.METAL2, box(centre - 900, head.bottom, centre + 900, tail.emitter.bottom))
+    # emitter to the degeneration resistor, between the VB stacks
+    head = degeneration.above(tail.activ.bottom - kit.METAL1_SPACE - kit.GRID)
+    left = bar.left + BIAS_LANDING + kit.CUTS["Via2"].space
+    right = bar.right - BIAS_LANDING - kit.CUTS["Via2"].space
+    single.cuts("Via1", box(left, head.bottom, right, head.top))
+    single.rectangle(layers.METAL2, box(left, head.bottom, right, tail.emitter.bottom))
 
     # degeneration resistor to VEE
-    foot = degeneration.low
-    single.cuts("Via1", box(foot.left, TIE_BOTTOM, foot.right, foot.top))
+    single.cuts("Via1", degeneration.below(tie_bottom))
 
     # tail collector to the switch emitters
     landing = tail.collector_landing()
@@ -329,79 +355,83 @@ def draw_tail(cell, plan, centre, template, switch):
     single.cuts("Via2", landing)
     for mirrored in (False, True):
         half = Half(cell, centre, mirrored)
-        bus = box(switch.emitter.left, landing.bottom, centre, landing.bottom + 1200)
-        half.rectangle(layers.METAL3, bus)
+        half.rectangle(layers.METAL3, box(switch.emitter.left, landing.bottom, centre, landing.bottom + STRIP))
         half.rectangle(layers.METAL3, box(switch.emitter.left, landing.bottom, switch.emitter.right, switch.emitter.top))
 
-        # tail ring to VEE and to the switch rings
-        ring = tail.activ
-        left = ring.left
-        half.rectangle(layers.METAL1, box(left, TIE_BOTTOM, left + TIE_WIDTH, ring.bottom))
-        half.cuts("Via1", box(left, TIE_BOTTOM, left + TIE_WIDTH, vee_top - 50))
-        half.rectangle(layers.METAL1, box(left, ring.top, left + LANE, switch.activ.bottom))
-    return tail
+        # tail ring to VEE and up to the switch rings
+        outer = tail.activ
+        half.rectangle(layers.METAL1, box(outer.left, tie_bottom, outer.left + TIE_WIDTH, outer.bottom))
+        half.cuts("Via1", box(outer.left, tie_bottom, outer.left + TIE_WIDTH, vee_top))
+        half.rectangle(layers.METAL1, box(outer.left, outer.top, outer.left + LANE, switch.activ.bottom))
 
 
 def draw_channel(cell, plan, centre, width, template, parts):
-    """Runs from the far halves to the pins, outside every halo."""
+    """Runs from the far half to the pins under the VCC rail, outside every halo."""
     pitch = template.nm("cell.width_pitch")
     pair = template.nm("pin.pair_pitch")
-    half_pin = template.nm("pin.width") // 2
+    mirror = Half(cell, centre, True).trans
+
+    # pins below the input stub and above the halo of the pull-downs
+    a_stub = parts["A"]["stub"]
+    row = a_stub.bottom - TRACK_SPACE - template.nm("pin.height") // 2
+    if row - template.nm("pin.height") // 2 < parts["A"]["pull_down"].outline.top + HALO:
+        raise ValueError("the pin row reaches into the halo of the first follower pull-down")
     pin_x = PIN_TRACK * pitch + pitch // 2
-    a_pin, an_pin = frame.pin_pair(cell, "A", "AN", pin_x, PIN_ROW, template)
-    y_pin, yn_pin = frame.pin_pair(cell, "Y", "YN", width - pin_x - pair, PIN_ROW, template)
-    left, right = Half(cell, centre, False), Half(cell, centre, True)
-    mirror = right.trans
+    a_pin, an_pin = frame.pin_pair(cell, "A", "AN", pin_x, row, template)
+    y_pin, yn_pin = frame.pin_pair(cell, "Y", "YN", width - pin_x - pair, row, template)
 
     # A, along its stub to the pin
-    stub = parts["A"]["stub"]
-    shapes.rectangle(cell, layers.METAL2, box(a_pin.left, stub.bottom, stub.left, stub.top))
-    shapes.rectangle(cell, layers.METAL2, box(a_pin.left, a_pin.top, a_pin.right, stub.top))
+    shapes.rectangle(cell, layers.METAL2, box(a_pin.left, a_stub.bottom, a_stub.left, a_stub.top))
+    shapes.rectangle(cell, layers.METAL2, box(a_pin.left, a_pin.top, a_pin.right, a_stub.top))
 
-    def track(net, start, end):
+    def run(net, start, end):
         low, high = plan.tracks[net]
-        return box(min(start, end), low, max(start, end), high)
+        shapes.rectangle(cell, layers.METAL4, box(min(start, end), low, max(start, end), high))
 
-    def drop(pin, top):
-        """A Metal3 riser from a pin up to a track, with Via2 on the pin and Via3 under the track."""
-        shapes.rectangle(cell, layers.METAL3, box(pin.left, pin.bottom, pin.right, top))
+    def rise(column, bottom, net):
+        """Metal3 from bottom up to the track of net, with Via3 under the track."""
+        top = plan.tracks[net][1]
+        shapes.rectangle(cell, layers.METAL3, box(column.left, bottom, column.right, top))
+        shapes.via_array(cell, "Via3", box(column.left, top - TRACK, column.right, top))
+
+    def drop(pin, net):
         shapes.via_array(cell, "Via2", box(pin.left, pin.bottom, pin.right, pin.bottom + TRACK))
-        shapes.via_array(cell, "Via3", box(pin.left, top - TRACK, pin.right, top))
+        rise(pin, pin.bottom, net)
 
     # AN, from the mirrored stub up into the channel and across to its pin
     stub = parts["B"]["stub"].transformed(mirror)
-    riser = box(stub.right - LANE, stub.bottom, stub.right, plan.tracks["AN"][1])
-    shapes.via_array(cell, "Via2", box(riser.left, stub.bottom, riser.right, stub.top))
-    shapes.rectangle(cell, layers.METAL3, riser)
-    shapes.via_array(cell, "Via3", box(riser.left, riser.top - TRACK, riser.right, riser.top))
-    shapes.rectangle(cell, layers.METAL4, track("AN", an_pin.left, riser.right))
-    drop(an_pin, plan.tracks["AN"][1])
+    column = box(stub.right - LANE, stub.bottom, stub.right, stub.top)
+    shapes.via_array(cell, "Via2", column)
+    rise(column, stub.bottom, "AN")
+    run("AN", an_pin.left, column.right)
+    drop(an_pin, "AN")
 
     # outputs, from the load risers across to their pins
     for net, side, pin in (("YN", "A", yn_pin), ("Y", "B", y_pin)):
         riser = parts[side]["riser"]
         if side == "B":
             riser = riser.transformed(mirror)
-        top = plan.tracks[net][1]
-        shapes.rectangle(cell, layers.METAL3, box(riser.left, riser.bottom, riser.right, top))
-        shapes.via_array(cell, "Via3", box(riser.left, top - TRACK, riser.right, top))
-        shapes.rectangle(cell, layers.METAL4, track(net, riser.left, pin.right))
-        drop(pin, top)
+        rise(riser, riser.bottom, net)
+        run(net, riser.left, pin.right)
+        drop(pin, net)
 
 
 def build(template=None):
     template = template or template_module.load()
     layout = shapes.new_layout()
     cell = layout.create_cell(CELL)
-    plan = Plan(template, geometry(layout))
+    plan = Plan(template, geometry(layout, template))
     width = width_for(plan, template)
     centre = width // 2
     result = frame.frame(cell, width, template)
 
+    # Metal1 ties down to the VEE rail keep clear of the edge ties
+    tie_bottom = max(tie.top for tie in result.edge_ties) + kit.METAL1_SPACE
+
     parts = {}
     for side, mirrored in (("A", False), ("B", True)):
-        parts[side] = draw_half(Half(cell, centre, mirrored), plan, centre, template)
-    draw_tail(cell, plan, centre, template, parts["A"]["switch"])
+        parts[side] = draw_half(Half(cell, centre, mirrored), plan, centre, template, tie_bottom)
+    draw_tail(cell, plan, centre, template, tie_bottom, parts["A"]["switch"])
     draw_channel(cell, plan, centre, width, template, parts)
     frame.check_bias_isolation(cell, template)
     return layout, cell, result
@@ -412,8 +442,7 @@ def main(argv=None):
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
     layout, cell, result = build()
-    # every cell of the layout is the top cell or one of its devices, so the whole layout is written
-    shapes.write_gds(layout, arguments.output)
+    shapes.write_gds(layout, arguments.output, cell)
     print(f"{CELL}: {result.width * kit.DBU:.2f} x {result.height * kit.DBU:.2f} um")
     return 0
 
