@@ -113,7 +113,43 @@ part of the cell.
 Layout
 ------
 
-The layout generator is ``cells/rift_cmlbuf/layout.py``. It places every HBT
-in its contacted tap ring, the loads near VCC and the tail source near the VB
-rail, and draws the frame of the cell template. The LEF view is written from
-the GDS by ``layout/lef.py`` and committed as ``lef/rift_cmlbuf.lef``.
+The layout generator is ``cells/rift_cmlbuf/layout.py`` (``make`` runs it as
+``python -m cells.rift_cmlbuf.layout``). The cell is 38.88 um wide, 81 width
+pitches, and ``signoff run signoff/rift.toml`` reports an area of 1763.6 um2.
+
+The A half lies left of the vertical centre line and the B half is its mirror
+image, with every B device an M90 instance of its A partner and the wiring
+near each matched pair drawn once and mirrored. Each half holds three
+columns. The switch column next to the centre line carries the load under the
+VCC rail and below it the two collector diodes and the switch. The follower
+column holds the first follower, the second follower's diode and the second
+follower, whose emitter lies level with the switch base. The outer column
+holds the two pull-down resistors, whose lower ends drop into the VEE rail.
+The tail source and its degeneration sit on the centre line above the VEE
+rail, with the tail's base bar under the VB rail and reached from it by via
+stacks at both ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Layer
+     - Place
+   * - A, AN
+     - Metal2
+     - x = 0.72 and 1.68 um, y = 28.77 um
+   * - Y, YN
+     - Metal2
+     - x = 37.20 and 38.16 um, y = 28.77 um
+   * - VCC, VEE
+     - Metal2, TopMetal1
+     - rails over the full width, two strap landings each
+   * - VB
+     - Metal5
+     - rail over the full width
+
+AN, Y and YN cross the cell on Metal4 just under the VCC rail, outside the
+1.0 um halo of every matched device. No signal uses Metal5 or TopMetal1. The
+LEF view is written from the GDS by ``layout/lef.py`` and committed as
+``lef/rift_cmlbuf.lef``.
