@@ -5,20 +5,22 @@ SHELL := bash
 PYTHON_BASE ?= $(shell PYENV_VERSION=3.12.1 pyenv which python 2>/dev/null || command -v python3.12)
 VENV := .venv
 PY := $(VENV)/bin/python
-export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-# the ihp-gdsfactory wheel pins versions that clash with gdsfactory 9.51, so it
-# goes in without its dependencies and the packages its import needs come first
+# ihp-gdsfactory goes in without its dependencies, which would pull in
+# gdsfactoryplus, so the packages that its import needs are named here
 REQUIREMENTS := "gdsfactory~=9.51.0" "gplugins[sax]~=2.1.0" pdk-schema scikit-rf \
-	klayout numpy scipy spicelib pytest
+	klayout numpy scipy pytest
+
+# uv reads the system's certificate store only when asked to
+export UV_SYSTEM_CERTS := 1
 
 $(VENV)/done:
 	command -v uv >/dev/null || python3 -m pip install -q uv
 	uv venv -q --allow-existing -p "$(PYTHON_BASE)" $(VENV)
 	VIRTUAL_ENV=$(VENV) uv pip install -q $(REQUIREMENTS)
 	VIRTUAL_ENV=$(VENV) uv pip install -q --no-deps ihp-gdsfactory==2.0.1
-	$(PY) -c "import gdsfactory, ihp, klayout.db, numpy, scipy, spicelib, pytest"
+	$(PY) -c "import gdsfactory, ihp, klayout.db, numpy, scipy, pytest"
 	touch $@
 
 .PHONY: env

@@ -52,12 +52,13 @@ the Verilog models. Only a run whose last line is `SIGNOFF PASS` is signed off.
 A last line of `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
-The Python environment (.venv, made with uv) holds gdsfactory 9.51,
-ihp-gdsfactory 2.0.1, klayout, numpy, scipy, spicelib and pytest. The
-ihp-gdsfactory wheel pins versions that do not install beside gdsfactory 9.51,
-so it is installed with `--no-deps`, after the packages that its import needs
-(gplugins with sax, pdk-schema and scikit-rf). Every package named by the plan
-is served by the registry, and none is replaced.
+The Python environment (.venv, made with uv on Python 3.12) holds gdsfactory
+9.51, ihp-gdsfactory 2.0.1, klayout, numpy, scipy and pytest.
+ihp-gdsfactory is installed with `--no-deps`, since its declared dependencies
+would also pull in gdsfactoryplus, and the packages that its import needs
+(gplugins with sax, pdk-schema and scikit-rf) are installed by name before it.
+Every package named by the plan is served by the registry, and none is
+replaced.
 
 ## Devices
 
