@@ -283,16 +283,6 @@ def _from_gdsfactory(layout, device, w, l):
     return cell
 
 
-def resistor_ends(instance):
-    """Metal1 pads of a placed rppd or rsil in the parent, the one at the body's start first."""
-    child = instance.cell
-    pads = [shape.bbox() for shape in child.shapes(child.layout().layer(layers.METAL1_PIN)).each()]
-    if len(pads) != 2:
-        raise ValueError(f"{child.name}: expected two Metal1 pin pads, found {len(pads)}")
-    pads.sort(key=lambda box: (box.bottom, box.left))
-    return [box.transformed(instance.trans) for box in pads]
-
-
 def rppd(layout, w, l):
     """p+ poly resistor of width w and body length l (um), as cell rppd_wW_lL.
 

@@ -193,16 +193,3 @@ def frame(cell, width, template=None):
     check_bias_isolation(cell, template)
     return result
 
-
-def tie_to_vee(cell, ring, result):
-    """Metal1 from the bottom of a tap ring down to the edge tie nearest its centre; returns the strap.
-
-    The strap is one tie wide and runs straight down, so the area between the
-    ring and the edge strip must hold no other Metal1.
-    """
-    centre = (ring.outer.left + ring.outer.right) // 2
-    below = [tie for tie in result.edge_ties if tie.top <= ring.outer.bottom and ring.outer.left <= tie.left and tie.right <= ring.outer.right]
-    if not below:
-        raise ValueError("no edge tie lies under the tap ring")
-    tie = min(below, key=lambda item: abs(item.center().x - centre))
-    return shapes.rectangle(cell, layers.METAL1, db.Box(tie.left, tie.top, tie.right, ring.inner.bottom))

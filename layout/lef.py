@@ -5,17 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-# routing layers of the technology LEF with their GDS drawing, pin and text numbers
-METALS = [
-    ("Metal1", 8),
-    ("Metal2", 10),
-    ("Metal3", 30),
-    ("Metal4", 50),
-    ("Metal5", 67),
-    ("TopMetal1", 126),
-]
-DRAWING, PIN, TEXT = 0, 2, 25
-BOUNDARY = (189, 4)
+from layout import layers
 
 USES = {
     "inputs": ("INPUT", "SIGNAL"),
@@ -70,8 +60,8 @@ def read_layout(gds, cell_name):
     return layout, layout.cell(cell_name)
 
 
-def region(layout, cell, layer, datatype):
-    index = layout.find_layer(layer, datatype)
+def region(layout, cell, info):
+    index = layout.find_layer(info.layer, info.datatype)
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
@@ -79,11 +69,11 @@ def region(layout, cell, layer, datatype):
 
 def find_pins(layout, cell, kinds):
     pins = {}
-    for name, number in METALS:
-        index = layout.find_layer(number, TEXT)
+    for name, (_, pin, text_layer) in layers.METALS.items():
+        index = layout.find_layer(text_layer.layer, text_layer.datatype)
         if index is None:
             continue
-        shapes = region(layout, cell, number, PIN)
+        shapes = region(layout, cell, pin)
         for text in cell.shapes(index).each():
             if not text.is_text():
                 continue
@@ -121,7 +111,7 @@ def write_lef(gds, cell_name, ports_file):
     layout, cell = read_layout(gds, cell_name)
     dbu = layout.dbu
 
-    boundary = region(layout, cell, *BOUNDARY)
+    boundary = region(layout, cell, layers.PR_BOUNDARY)
     if boundary.count() != 1 or not boundary.is_box():
         raise LefError(f"{cell_name}: the PR boundary (189/4) must be exactly one rectangle")
     outline = boundary.bbox()
@@ -146,15 +136,15 @@ def write_lef(gds, cell_name, ports_file):
     for name in sorted(pins, key=lambda pin: (list(USES).index(kinds[pin]), pin)):
         direction, use = USES[kinds[name]]
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
-        for layer, _ in METALS:
+        for layer in layers.METALS:
             if layer in pins[name]:
                 lines.append(f"      LAYER {layer} ;")
                 lines += [f"        {rect_line(polygon.bbox(), dbu)}" for polygon in rectangles(pins[name][layer])]
         lines += ["    END", f"  END {name}"]
 
     lines.append("  OBS")
-    for layer, number in METALS:
-        metal = region(layout, cell, number, DRAWING) + region(layout, cell, number, PIN)
+    for layer, (drawing, pin, _) in layers.METALS.items():
+        metal = region(layout, cell, drawing) + region(layout, cell, pin)
         for shapes in pins.values():
             metal -= shapes.get(layer, db.Region())
         if metal.is_empty():

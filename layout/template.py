@@ -25,7 +25,11 @@ LENGTHS = (
     "tap_ring.min_width",
     "tap_ring.max_distance",
     "tap_ring.tie_contact_spacing",
+    "tail_source.degeneration_w",
+    "tail_source.degeneration_l",
 )
+
+COUNTS = ("tail_source.nx",)
 
 NAMES = (
     "rail.vee.layers",
@@ -70,6 +74,8 @@ class Template:
             self.names(key)
         for key in LAYERS:
             self.layer(key)
+        for key in COUNTS:
+            self.count(key)
 
     def _raw(self, key):
         node = self.data
@@ -98,6 +104,13 @@ class Template:
         if key not in self._nm:
             self._nm[key] = self._length(key)
         return self._nm[key]
+
+    def count(self, key):
+        """A whole number of at least one, such as an emitter count."""
+        value = self._raw(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise TemplateError(f"{self.path}: {key} = {value!r} is not a whole number of at least one")
+        return value
 
     def names(self, key):
         """A layer or net name, or a list of them, as a tuple of strings."""

@@ -153,3 +153,20 @@ def test_frame_is_deterministic(tmp_path):
         frame.frame(cell, 7200)
         paths.append(shapes.write_gds(layout, tmp_path / f"probe{index}.gds"))
     assert paths[0].read_bytes() == paths[1].read_bytes()
+
+
+def test_frame_width_limits():
+    layout = shapes.new_layout()
+    frame.frame(layout.create_cell("narrowest"), 7200)
+    with pytest.raises(ValueError, match="under the"):
+        frame.frame(layout.create_cell("too_narrow"), 6720)
+    with pytest.raises(ValueError, match="not a positive multiple"):
+        frame.frame(layout.create_cell("off_pitch"), 7205)
+
+
+@pytest.mark.parametrize("nx", [0, 11])
+def test_npn_emitter_count_limits(nx):
+    layout = shapes.new_layout()
+    assert devices.npn13G2(layout, 10).name == "npn13G2_nx10"
+    with pytest.raises(ValueError, match="Nx = 1 to 10"):
+        devices.npn13G2(layout, nx)

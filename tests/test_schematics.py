@@ -1,11 +1,12 @@
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from layout import template
+
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATE = tomllib.loads((ROOT / "rules" / "template.toml").read_text())["tail_source"]
+TEMPLATE = template.load()
 SCHEMATICS = {path.stem: path.read_text() for path in sorted((ROOT / "cells").glob("*/*.spice"))}
 TAILS = [(cell, line) for cell, text in SCHEMATICS.items() for line in re.findall(r"^XQT\w* .*$", text, re.MULTILINE)]
 DEGENERATIONS = [(cell, line) for cell, text in SCHEMATICS.items() for line in re.findall(r"^XRT\w* .*$", text, re.MULTILINE)]
@@ -21,11 +22,11 @@ def test_tail_sources_found():
 
 @pytest.mark.parametrize("cell, line", TAILS, ids=[cell for cell, _ in TAILS])
 def test_tail_source_follows_template(cell, line):
-    assert int(parameters(line)["Nx"]) == TEMPLATE["nx"]
+    assert int(parameters(line)["Nx"]) == TEMPLATE.count("tail_source.nx")
 
 
 @pytest.mark.parametrize("cell, line", DEGENERATIONS, ids=[cell for cell, _ in DEGENERATIONS])
 def test_degeneration_follows_template(cell, line):
     values = parameters(line)
-    assert values["w"] == f"{TEMPLATE['degeneration_w']:g}u"
-    assert values["l"] == f"{TEMPLATE['degeneration_l']:g}u"
+    assert values["w"] == f"{TEMPLATE.nm('tail_source.degeneration_w') / 1000:g}u"
+    assert values["l"] == f"{TEMPLATE.nm('tail_source.degeneration_l') / 1000:g}u"

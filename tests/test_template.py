@@ -82,3 +82,20 @@ def test_large_via_array_widens_one_direction():
     assert len(cuts) == 12
     rows = sorted({item.bottom for item in cuts})
     assert rows[1] - rows[0] >= cut.size + cut.array_space
+
+
+def test_tail_source_count_limit(tmp_path):
+    assert Template(variant(tmp_path, "nx = 2\n", "nx = 1\n")).count("tail_source.nx") == 1
+    with pytest.raises(TemplateError, match="tail_source.nx = 0 is not a whole number of at least one"):
+        Template(variant(tmp_path, "nx = 2\n", "nx = 0\n"))
+
+
+@pytest.mark.parametrize("garbled", ["2.5", "true", '"2"'])
+def test_tail_source_count_garbled(tmp_path, garbled):
+    with pytest.raises(TemplateError, match="tail_source.nx"):
+        Template(variant(tmp_path, "nx = 2\n", f"nx = {garbled}\n"))
+
+
+def test_tail_degeneration_off_grid(tmp_path):
+    with pytest.raises(TemplateError, match="tail_source.degeneration_l = 0.891 um is off the 5 nm grid"):
+        Template(variant(tmp_path, "degeneration_l = 0.89", "degeneration_l = 0.891"))

@@ -163,13 +163,11 @@ def geometry(layout, template):
 
 def tail_source(template):
     """Nx of the tail source and w and l of its degeneration (um), as the template states them for every tail."""
-    for key in ("tail_source.degeneration_w", "tail_source.degeneration_l"):
-        template.nm(key)
-    values = template.data["tail_source"]
-    nx = values["nx"]
-    if isinstance(nx, bool) or not isinstance(nx, int):
-        raise template_module.TemplateError(f"tail_source.nx = {nx!r} is not an integer")
-    return nx, values["degeneration_w"], values["degeneration_l"]
+    return (
+        template.count("tail_source.nx"),
+        template.nm("tail_source.degeneration_w") / 1000,
+        template.nm("tail_source.degeneration_l") / 1000,
+    )
 
 
 class Plan:
