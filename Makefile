@@ -30,18 +30,21 @@ CELLS := rift_cmlbuf
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CHECKS := $(CELLS:%=build/rift-check/%.json)
 LAYOUT_SOURCES := $(wildcard layout/*.py) rules/template.toml
+CHECK_SOURCES := $(wildcard rift_check/*.py) layout/template.py rules/template.toml rules/decks.toml
 RUN := PYTHONPATH=$(CURDIR) $(PY)
 
 .DEFAULT_GOAL := all
 .SECONDEXPANSION:
-.PHONY: all gds lef extract views test signoff clean
+.PHONY: all gds lef extract check views test signoff clean
 
-all: gds lef extract
+all: gds lef extract check
 
 gds: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
+check: $(CHECKS)
 
 build/gds/%.gds: cells/%/layout.py $(LAYOUT_SOURCES) | $(VENV)/done
 	@mkdir -p $(@D)
@@ -52,6 +55,11 @@ build/lef/%.lef: build/gds/%.gds rules/cells/%.toml layout/lef.py | $(VENV)/done
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/rift.toml
 	signoff extract signoff/rift.toml $*
+
+# a failing check leaves its report for the marker browser and loses its
+# JSON, so that the next make runs it again
+build/rift-check/%.json: build/gds/%.gds rules/cells/%.toml cells/$$*/$$*.spice $(CHECK_SOURCES) | $(VENV)/done
+	$(RUN) -m rift_check $< --cell $* --rules rules --report $(@D)
 
 # copy rebuilt views over the committed ones after a deliberate change
 views: $(LEF)

@@ -58,8 +58,10 @@ draws around TRANS (SG13G2 Layout Rules, section 6.1), with square contacts at
 least 0.27 um from TRANS (npnG2.e) along its whole length and Metal1 over the
 whole ring. The tie is 0.50 um wide and its inner edge lies 0.20 um from
 TRANS, inside the template's limits of at least 0.50 um width and at most
-1.50 um distance. Without contacts and metal the kit's tie does not count as a
-tap ring.
+1.50 um distance. No point of the ring may lie more than 0.50 um from a
+contact, so contacts are at most 1.00 um apart along it. Without contacts and
+metal the kit's tie does not count as a tap ring. Deck (d) of rift-check
+checks each of these limits (rift-check decks, section Deck (d), tap ring).
 
 Because the ring's Metal1 is closed, signals leave an HBT on Metal2 or above.
 Only connection metal and vias are placed over TRANS.

@@ -24,6 +24,7 @@ LENGTHS = (
     "pin.pair_pitch",
     "tap_ring.min_width",
     "tap_ring.max_distance",
+    "tap_ring.max_contact_distance",
     "tap_ring.tie_contact_spacing",
     "tail_source.degeneration_w",
     "tail_source.degeneration_l",

@@ -1,0 +1,116 @@
+import argparse
+import sys
+import traceback
+from pathlib import Path
+
+from rift_check import declarations, extract, mapping, symmetry, tap_ring
+from rift_check.errors import CheckError
+from rift_check.layermap import LayerMap
+from rift_check.report import Report
+from rift_check.rules import Rules
+
+DECKS = {"a": symmetry, "d": tap_ring}
+PLANNED = {"b": "current", "c": "bias isolation"}
+
+
+def parse_decks(text):
+    letters = [letter.strip().lower() for letter in text.split(",") if letter.strip()]
+    if not letters:
+        raise CheckError("--deck names no deck")
+    for letter in letters:
+        if letter in PLANNED:
+            raise CheckError(f"deck {letter} ({PLANNED[letter]}) is not built yet")
+        if letter not in DECKS:
+            raise CheckError(f"unknown deck {letter!r}; the decks are {', '.join(sorted(DECKS))}")
+    return [DECKS[letter] for letter in sorted(set(letters))]
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="rift-check", description="layout checks for SiGe current-mode cells on IHP SG13G2")
+    parser.add_argument("gds", help="layout to check")
+    parser.add_argument("--cell", required=True, help="cell to check")
+    parser.add_argument("--rules", default="rules", help="rules folder with template.toml, decks.toml and cells/ (default: rules)")
+    parser.add_argument("--declaration", help="declaration of the cell (default: RULES/cells/CELL.toml)")
+    parser.add_argument("--schematic", help="schematic netlist (default: the declaration's schematic)")
+    parser.add_argument("--deck", default=",".join(sorted(DECKS)), help="decks to run, such as a,d (default: every built deck)")
+    parser.add_argument("--report", help="folder for CELL.lyrdb, CELL.txt and CELL.json (default: build/rift-check/CELL)")
+    parser.add_argument("--layer-map", help="KLayout layer properties of the kit (default: the kit's own under PDK_ROOT)")
+    return parser.parse_args(argv)
+
+
+def run(options):
+    decks = parse_decks(options.deck)
+    rules = Rules(options.rules)
+    for deck in decks:
+        deck.describe_rules(rules)
+    declaration_path = Path(options.declaration) if options.declaration else Path(options.rules) / "cells" / f"{options.cell}.toml"
+    declaration = declarations.read(declaration_path)
+    schematic_path = Path(options.schematic) if options.schematic else declaration.schematic
+    if schematic_path is None:
+        raise CheckError(f"{declaration_path} names no schematic, and --schematic is not given")
+    layer_map = LayerMap(options.layer_map)
+
+    extraction = extract.extract(options.gds, options.cell, layer_map, rules)
+    if extraction.errors:
+        raise CheckError(f"device recognition in {options.cell} failed: " + "; ".join(extraction.errors))
+    schematic_netlist, schematic_circuit = mapping.read_schematic(schematic_path, options.cell)
+    device_map = mapping.DeviceMap(extraction, schematic_netlist, schematic_circuit)
+
+    # every declared name must name something
+    schematic_names = {device.name.upper() for device in schematic_circuit.each_device()}
+    for pair in declaration.pairs:
+        for name in pair.names:
+            if name not in schematic_names:
+                raise CheckError(f"{declaration_path}: pair {pair} names {name}, which {schematic_path} does not hold")
+    pins = {pin.name().upper() for pin in schematic_circuit.each_pin()}
+    layout_nets = {net.name.upper() for net in extraction.circuit.each_net() if net.name}
+    for kind, names in declaration.ports.items():
+        for name in names:
+            if name not in pins:
+                raise CheckError(f"{declaration_path}: ports.{kind} names {name}, which is not a port of {schematic_path}")
+            if name not in layout_nets:
+                raise CheckError(f"{declaration_path}: ports.{kind} names {name}, which no label in {options.gds} names")
+    if tap_ring in decks and not declaration.ground:
+        raise CheckError(f"{declaration_path}: deck d needs the ground net in ports.ground")
+
+    report = Report(options.cell, str(options.gds), str(schematic_path), tuple(decks), extraction.layout.dbu)
+    for deck in decks:
+        report.rules.update(deck.describe_rules(rules))
+    for device in extraction.circuit.each_device():
+        name = device_map.name(device)
+        box = symmetry.outline(device, rules)
+        report.devices[name] = {
+            "kind": device.device_class().name,
+            "layout": mapping.describe(device),
+            "outline_um": [round(value * extraction.layout.dbu, 3) for value in (box.left, box.bottom, box.right, box.top)],
+        }
+    if not device_map.matched:
+        report.notes.append("the layout does not match its schematic everywhere; devices were named as far as the comparison went, and LVS belongs to signoff")
+
+    for deck in decks:
+        for violation in deck.check(extraction, device_map, declaration, rules):
+            report.add(violation)
+    report.counts["a"] = f"{len(declaration.pairs)} declared pairs"
+    report.counts["d"] = f"{sum(1 for _ in extraction.devices('npn13G2'))} HBTs"
+    return report
+
+
+def main(argv=None):
+    options = arguments(argv)
+    try:
+        report = run(options)
+    except CheckError as error:
+        print(f"rift-check: error: {error}", file=sys.stderr)
+        return 2
+    except Exception:
+        traceback.print_exc()
+        print("rift-check: error: the check crashed, so nothing was judged", file=sys.stderr)
+        return 2
+    folder = Path(options.report) if options.report else Path("build") / "rift-check" / options.cell
+    report.write(folder)
+    sys.stdout.write(report.summary())
+    return 0 if report.clean else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

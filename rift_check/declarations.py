@@ -1,0 +1,125 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from rift_check.errors import CheckError
+from rift_check.rules import GRID_NM, read_toml
+
+PORT_KINDS = ("inputs", "outputs", "power", "ground", "bias")
+SYMMETRIES = ("mirror", "translation")
+AXES = ("vertical", "horizontal")
+
+
+@dataclass(frozen=True)
+class Pair:
+    """Two matched devices by schematic name and the symmetry that maps the first onto the second."""
+
+    first: str
+    second: str
+    symmetry: str
+    axis: str | None = None
+    at: float | None = None
+
+    @property
+    def names(self):
+        return (self.first, self.second)
+
+    def __str__(self):
+        return f"{self.first}/{self.second}"
+
+
+@dataclass(frozen=True)
+class Declaration:
+    path: Path
+    schematic: Path | None
+    ports: dict
+    pairs: tuple
+
+    @property
+    def ground(self):
+        return self.ports.get("ground", ())
+
+    @property
+    def bias(self):
+        return self.ports.get("bias", ())
+
+    def partners(self, name):
+        for pair in self.pairs:
+            if name == pair.first:
+                yield pair.second
+            elif name == pair.second:
+                yield pair.first
+
+
+def _names(path, key, value):
+    if not isinstance(value, list) or not all(isinstance(item, str) and item for item in value):
+        raise CheckError(f"{path}: {key} must be a list of names, not {value!r}")
+    return tuple(item.upper() for item in value)
+
+
+def _pair(path, index, entry):
+    where = f"{path}: pair {index + 1}"
+    if not isinstance(entry, dict):
+        raise CheckError(f"{where} is not a table")
+    unknown = set(entry) - {"devices", "symmetry", "axis", "at"}
+    if unknown:
+        raise CheckError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    if "devices" not in entry:
+        raise CheckError(f"{where} names no devices")
+    names = _names(path, f"pair {index + 1} devices", entry["devices"])
+    if len(names) != 2 or names[0] == names[1]:
+        raise CheckError(f"{where} must name two different devices, not {entry['devices']!r}")
+
+    symmetry = entry.get("symmetry")
+    if symmetry not in SYMMETRIES:
+        raise CheckError(f"{where}: symmetry must be one of {', '.join(SYMMETRIES)}, not {symmetry!r}")
+    axis = entry.get("axis")
+    at = entry.get("at")
+    if symmetry == "mirror":
+        if axis not in AXES:
+            raise CheckError(f"{where}: a mirror needs axis = {' or '.join(AXES)}, not {axis!r}")
+    elif axis is not None or at is not None:
+        raise CheckError(f"{where}: a translation takes no axis and no at")
+    if at is not None:
+        if isinstance(at, bool) or not isinstance(at, (int, float)):
+            raise CheckError(f"{where}: at = {at!r} is not a coordinate in um")
+        twice = 2000 * at
+        if abs(twice - round(twice)) > 1e-6 or round(twice) % GRID_NM:
+            raise CheckError(f"{where}: an axis at {at} um does not map the {GRID_NM} nm grid onto itself")
+        at = round(twice) / 2
+    return Pair(names[0], names[1], symmetry, axis, at)
+
+
+def read(path):
+    """A cell's declaration: its schematic, port nets and matched pairs."""
+    path = Path(path)
+    data = read_toml(path, "declaration")
+    unknown = set(data) - {"schematic", "ports", "pair"}
+    if unknown:
+        raise CheckError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
+
+    schematic = data.get("schematic")
+    if schematic is not None:
+        if not isinstance(schematic, str) or not schematic:
+            raise CheckError(f"{path}: schematic must be a path, not {schematic!r}")
+        schematic = Path(os.path.normpath(path.parent / schematic))
+
+    ports = data.get("ports", {})
+    if not isinstance(ports, dict):
+        raise CheckError(f"{path}: ports must be a table")
+    unknown = set(ports) - set(PORT_KINDS)
+    if unknown:
+        raise CheckError(f"{path}: unknown port kinds {', '.join(sorted(unknown))}")
+    ports = {kind: _names(path, f"ports.{kind}", value) for kind, value in ports.items()}
+
+    entries = data.get("pair", [])
+    if not isinstance(entries, list):
+        raise CheckError(f"{path}: pair must be an array of tables ([[pair]])")
+    pairs = tuple(_pair(path, index, entry) for index, entry in enumerate(entries))
+    seen = {}
+    for pair in pairs:
+        for name in pair.names:
+            if name in seen:
+                raise CheckError(f"{path}: {name} is in pairs {seen[name]} and {pair}")
+            seen[name] = str(pair)
+    return Declaration(path, schematic, ports, pairs)

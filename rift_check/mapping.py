@@ -1,0 +1,149 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from rift_check import devices
+from rift_check.errors import CheckError
+
+# schematic terminals of each kit device, in the order of its subcircuit call
+TERMINALS = {devices.HBT: ("C", "B", "E", "S"), "rppd": ("A", "B", "BULK"), "rsil": ("A", "B", "BULK")}
+
+
+class SchematicReader(db.NetlistSpiceReaderDelegate):
+    """Reads the kit's devices, called as subcircuits (XQ1 c b e s npn13G2 Nx=1), into device classes.
+
+    The substrate and bulk nodes are dropped because the layout's substrate
+    is not a conductor here; the tap ring deck judges the ties instead.
+    """
+
+    def __init__(self):
+        self.classes = {}
+        self.problems = []
+
+    def wants_subcircuit(self, name):
+        return name.lower() in {kind.lower() for kind in devices.KINDS}
+
+    def element(self, circuit, element, name, model, value, nets, parameters):
+        if element != "X":
+            self.problems.append(f"{element}{name}: only the kit's npn13G2, rppd and rsil are read, not {element} elements")
+            return True
+        kind = next(kind for kind in devices.KINDS if kind.lower() == model.lower())
+        terminals = TERMINALS[kind]
+        if len(nets) != len(terminals):
+            self.problems.append(f"X{name}: {kind} takes {len(terminals)} nodes, not {len(nets)}")
+            return True
+        netlist = circuit.netlist()
+        device_class = netlist.device_class_by_name(kind)
+        if device_class is None:
+            device_class = devices.device_classes()[kind]
+            netlist.add(device_class)
+        device = circuit.create_device(device_class, f"X{name}")
+        for terminal, net in zip(terminals, nets):
+            if terminal in ("S", "BULK"):
+                continue
+            device.connect_terminal(terminal, net)
+        if kind == devices.HBT:
+            count = parameters.get("NX", 1.0)
+            if count != round(count) or count < 1:
+                self.problems.append(f"X{name}: Nx = {count} is not a whole number of emitters")
+            device.set_parameter("NX", count)
+        else:
+            for key in ("W", "L"):
+                if key not in parameters:
+                    self.problems.append(f"X{name}: {kind} without {key.lower()}")
+                    continue
+                device.set_parameter(key, round(parameters[key] * 1e9))
+        return True
+
+
+def read_schematic(path, cell_name):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"schematic {path} does not exist")
+    reader = SchematicReader()
+    netlist = db.Netlist()
+    try:
+        netlist.read(str(path), db.NetlistSpiceReader(reader))
+    except RuntimeError as error:
+        raise CheckError(f"cannot read schematic {path}: {error}") from None
+    if reader.problems:
+        raise CheckError(f"schematic {path}: " + "; ".join(reader.problems))
+    circuit = netlist.circuit_by_name(cell_name)
+    if circuit is None:
+        raise CheckError(f"schematic {path} has no subcircuit {cell_name}")
+    if not any(True for _ in circuit.each_device()):
+        raise CheckError(f"schematic {path}: subcircuit {cell_name} holds no npn13G2, rppd or rsil")
+    return netlist, circuit
+
+
+class DeviceMap:
+    """Layout devices named by the schematic, found by comparing the two netlists.
+
+    The comparison only names devices: sizes are ignored, and a layout that
+    does not match its schematic is noted and left to LVS.
+    """
+
+    def __init__(self, extraction, schematic_netlist, schematic_circuit):
+        layout_netlist = extraction.netlist
+        layout_circuit = extraction.circuit
+        layout_netlist.make_top_level_pins()
+
+        comparer = db.NetlistComparer()
+        comparer.same_circuits(layout_circuit, schematic_circuit)
+        for kind in devices.KINDS:
+            layout_class = layout_netlist.device_class_by_name(kind)
+            schematic_class = schematic_netlist.device_class_by_name(kind)
+            if layout_class is not None and schematic_class is not None:
+                comparer.same_device_classes(layout_class, schematic_class)
+
+        # nets of the same name anchor the comparison, which a symmetric cell needs
+        self.anchored = []
+        for net in schematic_circuit.each_net():
+            layout_net = layout_circuit.net_by_name(net.name)
+            if layout_net is not None:
+                comparer.same_nets(layout_circuit, schematic_circuit, layout_net, net)
+                self.anchored.append(net.name)
+
+        cross = db.NetlistCrossReference()
+        self.matched = comparer.compare(layout_netlist, schematic_netlist, cross)
+        self.by_name = {}
+        self.layout_name = {}
+        unmapped_layout, unmapped_schematic = [], []
+        for circuit_pair in cross.each_circuit_pair():
+            for pair in cross.each_device_pair(circuit_pair):
+                layout_device, schematic_device = pair.first(), pair.second()
+                if layout_device is None:
+                    unmapped_schematic.append(schematic_device.name)
+                elif schematic_device is None:
+                    unmapped_layout.append(describe(layout_device))
+                else:
+                    self.by_name[schematic_device.name.upper()] = layout_device
+                    self.layout_name[layout_device.id()] = schematic_device.name.upper()
+
+        layout_count = sum(1 for _ in layout_circuit.each_device())
+        problems = []
+        if unmapped_schematic:
+            problems.append("schematic devices with no layout device: " + ", ".join(sorted(unmapped_schematic)))
+        if unmapped_layout:
+            problems.append("layout devices with no schematic device: " + "; ".join(sorted(unmapped_layout)))
+        if not problems and len(self.by_name) != layout_count:
+            problems.append(f"{layout_count} layout devices but {len(self.by_name)} named")
+        if problems:
+            raise CheckError("devices cannot be mapped: " + ". ".join(problems))
+
+    def device(self, name):
+        return self.by_name.get(name.upper())
+
+    def name(self, device):
+        return self.layout_name[device.id()]
+
+
+def describe(device):
+    """A layout device as kind, size and location in um, for messages."""
+    box = devices.outline(device)
+    kind = device.device_class().name
+    if kind == devices.HBT:
+        size = f"Nx={round(device.parameter('NX'))}"
+    else:
+        size = f"w={device.parameter('W') / 1000:g} l={device.parameter('L') / 1000:g}"
+    return f"{kind} {size} at ({box.center().x / 1000:g}, {box.center().y / 1000:g}) um"

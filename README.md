@@ -20,7 +20,8 @@ once characterised, Liberty.
 | Device generators (layout/) | built |
 | rift_cmlbuf (schematic, layout, LEF, Verilog) | built |
 | rift_bias, rift_latch and the release 2 cells | not built |
-| Decks (a) to (d) and the `rift-check` command | not built |
+| `rift-check` command, deck (a) symmetry and deck (d) tap ring | built |
+| Deck (b) current and deck (c) bias isolation | not built |
 | Benches, characterisation, Liberty, datasheets, Monte Carlo | not built |
 
 Every item that is not built or not met has a row in `signoff/pending`, and CI
@@ -33,12 +34,16 @@ Python environment.
 
 | Command | Does |
 |---|---|
-| `make` | builds every cell's GDS and LEF and extracts its netlist with `signoff extract` |
-| `make test` | runs the unit tests |
+| `make` | builds every cell's GDS and LEF, extracts its netlist with `signoff extract` and runs rift-check on it |
+| `make test` | runs the unit tests and the deck cases |
 | `make signoff` | builds, then runs `signoff run signoff/rift.toml` |
 | `make views` | copies the rebuilt LEF over the committed files in lef/ after a deliberate change |
 
 The build writes only under build/, which is never committed.
+
+`bin/rift-check GDS --cell CELL` checks one cell from the command line. It
+exits with 0 on a clean cell, 1 on a violation and 2 when it cannot run, and
+its manual is rift-check decks in doc/.
 
 ## Tools
 
@@ -76,10 +81,12 @@ kit's own KLayout PCell at Nx = 1 to 4.
 
 | Folder | Contents |
 |---|---|
-| rules/ | template numbers and per-cell declarations |
+| rift_check/ | the rift-check command: device recognition, schematic mapping, decks and report |
+| bin/ | `rift-check`, which runs the command in the project's environment |
+| rules/ | template numbers, deck limits and per-cell declarations |
 | layout/ | device generators, template frame and the LEF writer |
 | cells/CELL/ | layout generator, schematic and Verilog model of each cell |
 | lef/ | committed LEF views, compared with the rebuilt ones by `signoff` |
 | signoff/ | sign-off configuration and the pending list |
-| doc/ | design manual and the design review table |
-| tests/ | unit tests; own cases in tests/cases/, files from elsewhere in tests/fixtures/ |
+| doc/ | design manual, deck manual and the design review table |
+| tests/ | unit tests; own cases in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
