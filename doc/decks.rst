@@ -92,6 +92,12 @@ netlists anchor it, which a mirror-symmetric cell needs. A device left
 unpaired on either side is an error. A layout that does not match its
 schematic is noted in the report, because LVS belongs to ``signoff``.
 
+Devices whose connections do not tell them apart, such as resistors on nets
+that no label names, are named by an arbitrary choice of the comparison. The
+report then notes the nets where the choice was made. A pair named that way
+may be judged against the wrong partner, so every net of a matched pair
+should carry a label or reach one through a device.
+
 Declarations
 ------------
 
@@ -131,6 +137,8 @@ pairs::
    * - ``pair.at``
      - axis position in um; without it the axis runs midway between the two
        outlines. It must map the 5 nm grid onto itself.
+   * - ``unpaired.devices``, ``unpaired.reason``
+     - devices that look matched to SYM.d but are not, with the reason
 
 An unknown key, a pair that names a device the schematic does not hold, and
 a port that the layout does not label are errors.
@@ -158,6 +166,10 @@ Deck (a), symmetry
        carried over by the declared symmetry, equal the shapes within the
        halo of the second
      - halo 1.00 um, exact on the 5 nm grid (``rules/decks.toml``)
+   * - SYM.d
+     - devices of the same kind and size that share an emitter net (HBTs) or
+       a terminal net (resistors) are declared, as a pair or as unpaired
+     - declarations
 
 An HBT's orientation is the direction from its base bar to its collector bar.
 The pre-defined npn13G2 is symmetric only about the axis along that direction,
@@ -167,9 +179,19 @@ both of its axes, and only the direction of its body counts.
 
 The outline of an HBT is its TRANS box grown by 0.90 um, where the pSD of the
 kit's own substrate tie ends. The outline of a resistor is the box of its
-EXTBlock. A shape belongs to the halo when it overlaps the outline grown by
-the halo with some area, and a shape that only touches that window's edge
-does not. Text, pin and boundary layers are left out.
+EXTBlock. The window is the first device's outline grown by the halo, and
+every layer's merged shapes are clipped to it before they are carried over
+and compared, so a rail that crosses the window is compared only inside it.
+For a translation the partner's outline, and the place that the translation
+carries onto the first device, are cut out of the window, because a stacked
+pair has no counterpart for them. Text, pin and boundary layers are left out.
+SYM.c also fails when the second device's outline is not the image of the
+first's, which catches a partner placed off the axis even where nothing else
+lies in its window.
+
+SYM.d catches a pair that was never declared. It looks only at devices that
+are in no declaration, so a cell with several identical pull-downs on VEE
+declares its real pairs and lists the rest as unpaired.
 
 Deck (d), tap ring
 ------------------
@@ -183,15 +205,16 @@ Deck (d), tap ring
      - Limit and source
    * - RING.a
      - every HBT's TRANS lies inside a hole of a closed band of Activ, pSD
-       and Metal1; the kit's uncontacted tie alone does not count
+       and Metal1; the kit's uncontacted tie alone does not count; of
+       several rings around an HBT the one with the smallest hole is judged
      - template
    * - RING.b
      - the band is at least the minimum width all round the hole, measured
        outward from the hole's edge
      - 0.50 um, ``tap_ring.min_width``
    * - RING.c
-     - the hole reaches no farther than the limit beyond TRANS on any side,
-       except a side towards a declared partner inside the same ring
+     - no point of the hole lies farther than the limit from TRANS, or from
+       the TRANS of a declared partner inside the same ring, measured square
      - 1.50 um, ``tap_ring.max_distance``
    * - RING.d
      - every point of the band's inner 0.50 um lies within the limit of a
@@ -203,7 +226,8 @@ Deck (d), tap ring
      - template
 
 A matched pair may share one ring. Its two HBTs then lie in the same hole,
-and the side of each that faces its partner is not measured.
+which may reach 1.50 um beyond either of them, so the two TRANS boxes may be
+at most 3.00 um apart. A third HBT in the same hole is measured on its own.
 
 Reading the report
 ------------------

@@ -77,14 +77,16 @@ and has a row in ``signoff/pending``.
      - The HBT's own uncontacted tie could pass deck (d) as a ring.
      - medium
      - A ring counts only when contacted and tied to VEE by metal.
-     - pending: deck (d) and its cases (``plan:deck:tap_ring``)
+     - deck (d) case with only the kit's tie (RING.a) and the planted
+       fault ``ring_gap``
    * - R10
      - A stacked pair mirrored about a horizontal axis passes a mirror test
        while its collectors face opposite ways.
      - medium
      - Same orientation, mirrors only about an axis of the device's own
        symmetry, and the pair's symmetry declared.
-     - pending: deck (a) and its cases (``plan:deck:symmetry``)
+     - deck (a) cases of a stacked pair, declared as a translation (passes)
+       and mirrored about a horizontal axis (SYM.b)
    * - R11
      - A toggle rate defined at 90 % of 200 mV is undefined for a cell whose
        swing is just under 200 mV.
@@ -214,3 +216,70 @@ falls steeply below 0.45 V, so the lowest V_CE must come from the transient.
        corners, and every pin of a no-logic cell carries a declaration
        (zero allowed).
      - pending: deck (b) (``plan:deck:current``)
+
+Deck definitions
+----------------
+
+The plan's decks (a) and (d) were made exact before they were built: device
+recognition and mapping, the declaration format, the outlines and windows of
+deck (a), and the band, hole and contact rules of deck (d), with a new
+template limit of 0.50 um from any point of a ring to a contact. A reviewer
+who saw only the requirements, the plan and these definitions worked layouts
+through them, partly with small klayout.db scripts on the kit's own cells,
+and found the faults below. Recognition of the kit's devices, the HBT's
+symmetry about its base-to-collector axis, the kit tie as a ring at its
+0.50 um limit and the planted Nx and ring faults held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A pair mirrored about an axis away from the cell's centre line, with
+       full-width rails in its window, fails SYM.c if whole shapes are
+       compared rather than their parts inside the window.
+     - medium
+     - Shapes are clipped to the window before they are compared.
+     - deck (a) case of a rail crossing both windows of an off-centre pair
+   * - D2
+     - In a stacked pair declared as a translation, the partner's outline
+       lies in the first window and maps to empty space, so a clean pair
+       closer than 2.80 um fails SYM.c.
+     - medium
+     - The partner's outline and the place carried onto the first device
+       are cut out of the windows of a translation.
+     - deck (a) case of a stacked pair 0.90 um apart (passes)
+   * - D3
+     - A base bar extended in Metal1 across an uncontacted kit tie inside an
+       outer contacted ring makes a piece of ptap and Metal1 on the base net.
+     - medium
+     - Held as built: only the band polygon that encloses the HBT's hole is
+       judged, so the piece is not part of any ring.
+     - deck (d) case of that layout (passes)
+   * - D4
+     - An HBT in its own contacted tie and inside an outer guard ring lies in
+       two holes, and the outer one fails RING.c.
+     - low
+     - The smallest hole that holds the TRANS box is judged.
+     - deck (d) case with a guard ring; unit test of the choice in both
+       orders
+   * - D5
+     - "The side facing a partner" is undefined for a diagonal partner and
+       leaves the gap between partners unbounded.
+     - low
+     - The hole must lie within 1.50 um of the HBT's TRANS or of a declared
+       partner's TRANS in the same ring, so partners are at most 3.00 um
+       apart.
+     - deck (d) cases of a shared ring at a 3.00 um and a 3.005 um gap
+   * - D6
+     - A matched pair left out of the declaration passes deck (a) unseen.
+     - medium
+     - SYM.d flags devices of the same kind and size on a shared emitter or
+       terminal net that no declaration accounts for, and
+       ``[[unpaired]]`` records the exceptions with a reason.
+     - deck (a) cases of an undeclared, a declared and an unpaired pair

@@ -62,6 +62,9 @@ def run(options):
         for name in pair.names:
             if name not in schematic_names:
                 raise CheckError(f"{declaration_path}: pair {pair} names {name}, which {schematic_path} does not hold")
+    for name in declaration.unpaired:
+        if name not in schematic_names:
+            raise CheckError(f"{declaration_path}: unpaired names {name}, which {schematic_path} does not hold")
     pins = {pin.name().upper() for pin in schematic_circuit.each_pin()}
     layout_nets = {net.name.upper() for net in extraction.circuit.each_net() if net.name}
     for kind, names in declaration.ports.items():
@@ -84,6 +87,11 @@ def run(options):
             "layout": mapping.describe(device),
             "outline_um": [round(value * extraction.layout.dbu, 3) for value in (box.left, box.bottom, box.right, box.top)],
         }
+    if device_map.ambiguous:
+        report.notes.append(
+            "the comparison chose between equivalent nets at " + ", ".join(sorted(device_map.ambiguous))
+            + ", so devices on them may carry an equivalent device's name; labelling these nets fixes the names"
+        )
     if not device_map.matched:
         report.notes.append("the layout does not match its schematic everywhere; devices were named as far as the comparison went, and LVS belongs to signoff")
 

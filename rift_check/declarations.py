@@ -34,6 +34,7 @@ class Declaration:
     schematic: Path | None
     ports: dict
     pairs: tuple
+    unpaired: dict
 
     @property
     def ground(self):
@@ -94,7 +95,7 @@ def read(path):
     """A cell's declaration: its schematic, port nets and matched pairs."""
     path = Path(path)
     data = read_toml(path, "declaration")
-    unknown = set(data) - {"schematic", "ports", "pair"}
+    unknown = set(data) - {"schematic", "ports", "pair", "unpaired"}
     if unknown:
         raise CheckError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
 
@@ -122,4 +123,20 @@ def read(path):
             if name in seen:
                 raise CheckError(f"{path}: {name} is in pairs {seen[name]} and {pair}")
             seen[name] = str(pair)
-    return Declaration(path, schematic, ports, pairs)
+
+    entries = data.get("unpaired", [])
+    if not isinstance(entries, list):
+        raise CheckError(f"{path}: unpaired must be an array of tables ([[unpaired]])")
+    unpaired = {}
+    for index, entry in enumerate(entries):
+        where = f"{path}: unpaired {index + 1}"
+        if not isinstance(entry, dict) or set(entry) != {"devices", "reason"}:
+            raise CheckError(f"{where} must hold exactly devices and reason")
+        reason = entry["reason"]
+        if not isinstance(reason, str) or not reason.strip():
+            raise CheckError(f"{where}: reason must be a sentence")
+        for name in _names(path, f"unpaired {index + 1} devices", entry["devices"]):
+            if name in seen or name in unpaired:
+                raise CheckError(f"{where}: {name} is already declared")
+            unpaired[name] = reason.strip()
+    return Declaration(path, schematic, ports, pairs, unpaired)

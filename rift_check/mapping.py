@@ -108,8 +108,12 @@ class DeviceMap:
         self.matched = comparer.compare(layout_netlist, schematic_netlist, cross)
         self.by_name = {}
         self.layout_name = {}
+        self.ambiguous = []
         unmapped_layout, unmapped_schematic = [], []
         for circuit_pair in cross.each_circuit_pair():
+            for pair in cross.each_net_pair(circuit_pair):
+                if pair.status() == db.NetlistCrossReference.MatchWithWarning and pair.second() is not None:
+                    self.ambiguous.append(pair.second().name)
             for pair in cross.each_device_pair(circuit_pair):
                 layout_device, schematic_device = pair.first(), pair.second()
                 if layout_device is None:

@@ -9,6 +9,7 @@ RULES = {
     "SYM.a": "a matched pair has the same device kind and the same Nx, or w and l (declared pairs of rules/cells/CELL.toml)",
     "SYM.b": "a matched pair has the same orientation, and a mirror is allowed only about an axis of the device's own symmetry",
     "SYM.c": "merged shapes on every mask layer within the halo of a paired device are equal under the declared symmetry, exact on the 5 nm grid",
+    "SYM.d": "devices of the same kind and size that share an emitter net (HBT) or a terminal net (resistor) are declared as a pair or as unpaired with a reason",
 }
 
 
@@ -106,12 +107,26 @@ def check(extraction, device_map, declaration, rules):
         if symmetry is None:
             violations.append(Violation("SYM.c", f"{pair}: the {pair.axis} axis between the devices falls between database units", names, [first_outline, second_outline]))
             continue
-        first_window = first_outline.enlarged(halo)
+        image = first_outline.transformed(symmetry)
+        if image != second_outline:
+            offset = second_outline.center() - image.center()
+            violations.append(
+                Violation(
+                    "SYM.c",
+                    f"{pair}: {pair.second} lies ({offset.x / 1000:g}, {offset.y / 1000:g}) um from the image of {pair.first} under the {_symmetry_text(pair)}",
+                    names,
+                    [image, second_outline],
+                )
+            )
+        first_window = db.Region(first_outline.enlarged(halo))
+        if pair.symmetry == "translation":
+            # the partner, and the place whose image is the first device, have no counterpart in a stacked pair
+            first_window -= db.Region(second_outline) + db.Region(first_outline).transformed(symmetry.inverted())
         second_window = first_window.transformed(symmetry)
         differing, markers, area = [], [], 0
         for index, name, shapes in layers:
-            mapped = (shapes & db.Region(first_window)).transformed(symmetry)
-            difference = mapped ^ (shapes & db.Region(second_window))
+            mapped = (shapes & first_window).transformed(symmetry)
+            difference = mapped ^ (shapes & second_window)
             if difference.is_empty():
                 continue
             differing.append(name)
@@ -128,6 +143,39 @@ def check(extraction, device_map, declaration, rules):
                     markers,
                 )
             )
+    violations += _undeclared(extraction, device_map, declaration, rules)
+    return violations
+
+
+def _undeclared(extraction, device_map, declaration, rules):
+    """Likely matched devices that no declaration accounts for, grouped by kind, size and shared net."""
+    accounted = {name for pair in declaration.pairs for name in pair.names} | set(declaration.unpaired)
+    groups = {}
+    for device in extraction.circuit.each_device():
+        name = device_map.name(device)
+        if name in accounted:
+            continue
+        kind = device.device_class().name
+        terminals = ("E",) if kind == devices.HBT else ("A", "B")
+        size = tuple(sorted(_size(device).items()))
+        for terminal in terminals:
+            net = device.net_for_terminal(device.device_class().terminal_id(terminal))
+            if net is not None:
+                groups.setdefault((kind, size, net.expanded_name()), []).append((name, device))
+    violations = []
+    for (kind, size, net), members in sorted(groups.items()):
+        if len(members) < 2:
+            continue
+        names = tuple(sorted(name for name, _ in members))
+        sizes = " ".join(f"{key}={value:g}" for key, value in size)
+        violations.append(
+            Violation(
+                "SYM.d",
+                f"{', '.join(names)}: {kind} {sizes} on the shared net {net}, neither declared as a pair nor as unpaired",
+                names,
+                [outline(device, rules) for _, device in members],
+            )
+        )
     return violations
 
 

@@ -8,7 +8,7 @@ TITLE = "tap ring"
 RULES = {
     "RING.a": "every HBT lies inside a closed ring of Activ, pSD and Metal1 outside TRANS; the kit's uncontacted tie does not count (template)",
     "RING.b": "the ring is at least {min_width} um wide all round (template tap_ring.min_width)",
-    "RING.c": "the ring's inner edge lies at most {max_distance} um from TRANS on every side that does not face a declared partner in the same ring (template tap_ring.max_distance)",
+    "RING.c": "the ring's inner edge lies at most {max_distance} um from TRANS, or from the TRANS of a declared partner in the same ring (template tap_ring.max_distance)",
     "RING.d": "contacts run along the whole ring: every point of its inner {min_width} um lies within {max_contact_distance} um of a contact (template tap_ring.max_contact_distance)",
     "RING.e": "the ring's Metal1 is tied by metal to the ground net of the declaration (template)",
 }
@@ -24,26 +24,15 @@ def describe_rules(rules):
 
 
 def _ring_around(bands, trans):
-    """The band polygon and its hole that enclose the TRANS box, or (None, None)."""
+    """The band polygon and its smallest hole that enclose the TRANS box, or (None, None)."""
     target = db.Region(trans)
+    found = (None, None)
     for polygon in bands.each():
         for index in range(polygon.holes()):
             hole = db.Polygon(list(polygon.each_point_hole(index)))
-            if (target - db.Region(hole)).is_empty():
-                return polygon, hole
-    return None, None
-
-
-def _facing(trans, other):
-    """Side of trans that the other box lies on, or None where they overlap in both directions."""
-    gaps = {
-        "left": trans.left - other.right,
-        "right": other.left - trans.right,
-        "bottom": trans.bottom - other.top,
-        "top": other.bottom - trans.top,
-    }
-    side, gap = max(gaps.items(), key=lambda item: item[1])
-    return side if gap >= 0 else None
+            if (target - db.Region(hole)).is_empty() and (found[1] is None or hole.area() < found[1].area()):
+                found = (polygon, hole)
+    return found
 
 
 def _beyond(box, side, distance, far):
@@ -95,15 +84,12 @@ def check(extraction, device_map, declaration, rules):
         if not thin.is_empty():
             violations.append(Violation("RING.b", f"{name}: ring narrower than {min_width / 1000:g} um", (name,), list(thin.each())))
 
-        # distance to TRANS, sides facing a partner in the same ring aside
+        # distance to TRANS, or to a partner's TRANS in the same ring
         excess = inside - db.Region(trans.enlarged(max_distance))
         for partner in declaration.partners(name):
             other = trans_of.get(partner)
-            if other is None or not (db.Region(other) - inside).is_empty():
-                continue
-            side = _facing(trans, other)
-            if side is not None:
-                excess -= db.Region(_beyond(trans, side, max_distance, far))
+            if other is not None and (db.Region(other) - inside).is_empty():
+                excess -= db.Region(other.enlarged(max_distance))
         if not excess.is_empty():
             hole_box = hole.bbox()
             distances = {
@@ -113,7 +99,7 @@ def check(extraction, device_map, declaration, rules):
                 "top": hole_box.top - trans.top,
             }
             sides = [side for side in SIDES if not (excess & db.Region(_beyond(trans, side, max_distance, far))).is_empty()]
-            measured = ", ".join(f"{side} {distances[side] / 1000:g} um" for side in sides)
+            measured = ", ".join(f"{side} {distances[side] / 1000:g} um" for side in sides) or "between the partners"
             violations.append(
                 Violation("RING.c", f"{name}: ring inner edge over {max_distance / 1000:g} um from TRANS ({measured})", (name,), list(excess.each()))
             )

@@ -6,6 +6,7 @@ import klayout.rdb as rdb
 import pytest
 
 from layout import devices, layers, shapes
+from rift_check import devices as recognition
 from rift_check import symmetry, tap_ring
 from rift_check.cli import main
 from rift_check.declarations import Pair
@@ -170,13 +171,33 @@ def test_missing_kit_is_an_error(tmp_path, capsys, monkeypatch):
     assert "layer map" in capsys.readouterr().err
 
 
-def test_facing_side_in_both_orders():
-    left, right = db.Box(0, 0, 4900, 5310), db.Box(6000, 0, 10900, 5310)
-    assert tap_ring._facing(left, right) == "right"
-    assert tap_ring._facing(right, left) == "left"
-    below, above = db.Box(0, 0, 4900, 5310), db.Box(0, 6000, 4900, 11310)
-    assert tap_ring._facing(below, above) == "top"
-    assert tap_ring._facing(above, below) == "bottom"
+class Bands:
+    def __init__(self, polygons):
+        self.polygons = polygons
+
+    def each(self):
+        return iter(self.polygons)
+
+
+def test_smallest_ring_in_both_orders():
+    trans = db.Box(0, 0, 4900, 5310)
+
+    def ring(margin, width):
+        polygon = db.Polygon(trans.enlarged(margin + width))
+        polygon.insert_hole(trans.enlarged(margin))
+        return polygon
+
+    own, guard = ring(200, 500), ring(5000, 500)
+    for order in ((own, guard), (guard, own)):
+        polygon, hole = tap_ring._ring_around(Bands(list(order)), trans)
+        assert polygon == own and hole.bbox() == trans.enlarged(200)
+
+
+def test_direction_in_both_orders():
+    assert recognition._facing(db.Vector(0, 2000)) == recognition.UP
+    assert recognition._facing(db.Vector(0, -2000)) == recognition.DOWN
+    assert recognition._facing(db.Vector(2000, 100)) == recognition.RIGHT
+    assert recognition._facing(db.Vector(-2000, 100)) == recognition.LEFT
 
 
 def test_axis_between_database_units():

@@ -1,0 +1,860 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from functools import partial
+from pathlib import Path
+
+import klayout.db as db
+
+from layout import devices, kit, layers, shapes
+from layout import template as template_module
+
+# the kit tie's pSD ends this far outside TRANS and makes the HBT outline
+HBT_OUTLINE = 900
+HALO = 1000
+PAIR_GAP = 4000
+STRIP_WIDTH = 1000
+STRIP_SPACE = 300
+LANDING = 250
+CONNECTOR_WIDTH = 1000
+EXTRA_SIZE = 500
+WIRE_WIDTH = 400
+WIRE_LENGTH = 2975
+CONTACT = kit.CUTS["Cont"].size
+CONTACT_GAP = 500
+RING_WIDTH = 600
+RING_DISTANCE = 1000
+SHARED_DISTANCE = 1200
+SHARED_TRANS_GAP = 2000
+APART_TRANS_GAP = 4000
+NOTCH_LENGTH = 1000
+SIDES = ("left", "right", "bottom", "top")
+DIRECTIONS = {"left": (-1, 0), "right": (1, 0), "down": (0, -1), "up": (0, 1)}
+BESIDE = {"left": "left of", "right": "right of", "bottom": "below", "top": "above"}
+
+HBT = ("npn13G2", 1)
+LOAD = ("rppd", 2000, 1280)
+
+DECK_RULES = {"a": ("SYM.a", "SYM.b", "SYM.c", "SYM.d"), "d": ("RING.a", "RING.b", "RING.c", "RING.d", "RING.e")}
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    deck: str
+    expected: str
+    description: str
+
+
+@dataclass(frozen=True)
+class Pair:
+    first: str
+    second: str
+    symmetry: str
+    axis: str | None = None
+    at: int | None = None
+
+
+def push(box, side, amount):
+    """box with one side moved outward by amount (nm)."""
+    left, bottom, right, top = box.left, box.bottom, box.right, box.top
+    if side == "left":
+        left -= amount
+    elif side == "right":
+        right += amount
+    elif side == "bottom":
+        bottom -= amount
+    else:
+        top += amount
+    return db.Box(left, bottom, right, top)
+
+
+def microns(nm):
+    return f"{nm / 1000:g}"
+
+
+def resistor_cell(layout, kind, width, length):
+    """An rppd or rsil cell of body width and length in nm.
+
+    ihp-gdsfactory takes widths only in 2 nm steps and puts EXTBlock off
+    the grid for lengths such as 1.285 um, so other sizes are drawn from
+    the 2 x 1.28 um cell by moving every point beyond the body centre.
+    """
+    maker = devices.rppd if kind == "rppd" else devices.rsil
+    base_width, base_length = LOAD[1:]
+    base = maker(layout, base_width / 1000, base_length / 1000)
+    if (width, length) == (base_width, base_length):
+        return base
+    name = f"{kind}_w{microns(width).replace('.', 'p')}_l{microns(length).replace('.', 'p')}"
+    existing = layout.cell(name)
+    if existing is not None:
+        return existing
+    dx, dy = width - base_width, length - base_length
+    centre = shapes.region(base, layers.POLYRES).bbox().center()
+    cell = layout.create_cell(name)
+    for index in layout.layer_indexes():
+        for polygon in shapes.region(base, layout.get_info(index)).each():
+            points = [
+                db.Point(point.x + dx if point.x > centre.x else point.x, point.y + dy if point.y > centre.y else point.y)
+                for point in polygon.each_point_hull()
+            ]
+            polygon = db.Polygon(points)
+            cell.shapes(index).insert(polygon.bbox() if polygon.is_box() else polygon)
+    return cell
+
+
+def device_cell(layout, device):
+    """The cell of a device given as ("npn13G2", nx) or (kind, width, length)."""
+    if device[0] == HBT[0]:
+        return devices.npn13G2(layout, device[1])
+    return resistor_cell(layout, *device)
+
+
+def device_name(device, tag):
+    return f"XQ{tag}" if device[0] == HBT[0] else f"XR{tag}"
+
+
+def outline_at_origin(cell, rotation=0, mirror=False):
+    """Outline of a device cell placed at the origin: TRANS grown to the tie's pSD, or the EXTBlock bbox."""
+    trans = shapes.region(cell, layers.TRANS)
+    box = trans.bbox().enlarged(HBT_OUTLINE, HBT_OUTLINE) if not trans.is_empty() else shapes.region(cell, layers.EXTBLOCK).bbox()
+    return box.transformed(db.Trans(rotation, mirror, 0, 0))
+
+
+def spread(first, last, gap=None):
+    """Lower edges of contacts from first to last, both kept, with gaps of at most CONTACT_GAP.
+
+    With gap set, the two contacts in the middle stand exactly gap apart.
+    """
+    if gap is not None:
+        edge = kit.snap_down((first + last + CONTACT) // 2 - gap // 2)
+        return spread(first, edge - CONTACT) + spread(edge + gap, last)
+    steps = max(1, math.ceil((last - first) / (CONTACT + CONTACT_GAP)))
+    return [first + kit.snap_down((last - first) * step // steps) for step in range(steps)] + [last]
+
+
+class Sheet:
+    """One case: its top cell, the schematic lines of its devices and its declared pairs."""
+
+    def __init__(self, name, template):
+        self.name = name
+        self.template = template
+        self.layout = shapes.new_layout()
+        self.cell = self.layout.create_cell(name)
+        self.lines = []
+        self.nets = []
+        self.pairs = []
+        self.unpaired = []
+        self.outlines = []
+        self.trans = []
+        self.rings = []
+
+    def insert(self, info, shape):
+        self.cell.shapes(self.layout.layer(info)).insert(shape)
+
+    def place(self, child, x, y, rotation, mirror):
+        instance = devices.place(self.cell, child, x, y, rotation, mirror)
+        self.outlines.append(outline_at_origin(child).transformed(instance.trans))
+        return instance
+
+    def add_nets(self, names):
+        self.nets += [net for net in names if net not in self.nets]
+
+    def hbt(self, name, nets, x=0, y=0, nx=1, rotation=0, mirror=False):
+        """An npn13G2 with collector, base and emitter labelled as nets; returns the instance."""
+        instance = self.place(devices.npn13G2(self.layout, nx), x, y, rotation, mirror)
+        pins = devices.terminals(instance)
+        for terminal, net in zip("CBE", nets):
+            shapes.label(self.cell, "Metal2" if terminal == "E" else "Metal1", pins[terminal], net)
+        self.trans.append(shapes.region(instance.cell, layers.TRANS).bbox().transformed(instance.trans))
+        self.lines.append(f"{name} {' '.join(nets)} VEE npn13G2 Nx={nx}")
+        self.add_nets(nets)
+        return instance
+
+    def resistor(self, name, kind, nets, width, length, x=0, y=0, rotation=0, mirror=False):
+        """An rppd or rsil with both heads labelled, the first net on the lower (then left) head."""
+        child = resistor_cell(self.layout, kind, width, length)
+        instance = self.place(child, x, y, rotation, mirror)
+        heads = [shape.box.transformed(instance.trans) for shape in child.shapes(self.layout.layer(layers.METAL1_PIN)).each()]
+        for head, net in zip(sorted(heads, key=lambda box: (box.bottom, box.left)), nets):
+            shapes.label(self.cell, "Metal1", head, net)
+        self.lines.append(f"{name} {' '.join(nets)} VEE {kind} w={microns(width)}u l={microns(length)}u m=1 b=0")
+        self.add_nets(nets)
+        return instance
+
+    def device(self, device, tag, x=0, y=0, rotation=0, mirror=False):
+        """Device XQ<tag> (nets C<tag>, B<tag>, E<tag>) or XR<tag> (nets <tag>1, <tag>2)."""
+        name = device_name(device, tag)
+        if device[0] == HBT[0]:
+            return self.hbt(name, (f"C{tag}", f"B{tag}", f"E{tag}"), x, y, device[1], rotation, mirror)
+        return self.resistor(name, device[0], (f"{tag}1", f"{tag}2"), *device[1:], x, y, rotation, mirror)
+
+    def tie(self, instance):
+        """Contacts and Metal1 on the kit's own substrate tie of instance; returns the devices.Ring."""
+        ring = devices.tap_ring(self.cell, instance, self.template)
+        self.rings.append(ring.outer)
+        return ring
+
+    def ring(self, hole, widths=None, contacts=True, gap=None, corner=None, notch=None):
+        """An own ring of Activ, pSD, Cont and Metal1 around hole; returns its outer box.
+
+        widths holds the band width per side where it differs from
+        RING_WIDTH. pSD also fills the hole outside TRANS, where it merges
+        with the HBT's own pSD. Contacts run along the middle of the band
+        with gaps of at most CONTACT_GAP. gap = (side, nm) puts one gap of
+        that size in the middle of that side. corner = nm leaves out the
+        lower left corner contact and starts the bottom and left rows that
+        far past the hole's corner. notch = "corner" cuts a 5 nm square from
+        the band's lower left outer corner, and notch = "right" cuts
+        NOTCH_LENGTH x 5 nm from the middle of its right outer edge.
+        """
+        widths = {side: RING_WIDTH for side in SIDES} | (widths or {})
+        outer = hole
+        for side in SIDES:
+            outer = push(outer, side, widths[side])
+        band = db.Region(outer) - db.Region(hole)
+        step = kit.GRID
+        if notch == "corner":
+            band -= db.Region(db.Box(outer.left, outer.bottom, outer.left + step, outer.bottom + step))
+        elif notch == "right":
+            middle = kit.snap_down(outer.center().y)
+            band -= db.Region(db.Box(outer.right - step, middle - NOTCH_LENGTH // 2, outer.right, middle + NOTCH_LENGTH // 2))
+        self.insert(layers.ACTIV, band)
+        self.insert(layers.METAL1, band)
+        implant = db.Region(outer.enlarged(kit.PSD_ACTIV_ENCLOSURE, kit.PSD_ACTIV_ENCLOSURE))
+        self.insert(layers.PSD, implant - shapes.region(self.cell, layers.TRANS))
+        self.rings.append(outer)
+        if not contacts:
+            return outer
+
+        def lane(low, width):
+            return low + kit.snap_down((width - CONTACT) // 2)
+
+        left = lane(outer.left, widths["left"])
+        right = lane(hole.right, widths["right"])
+        bottom = lane(outer.bottom, widths["bottom"])
+        top = lane(hole.top, widths["top"])
+        start_x, start_y = (left, bottom) if corner is None else (hole.left + corner, hole.bottom + corner)
+        gaps = dict([gap]) if gap else {}
+        points = {(x, bottom) for x in spread(start_x, right, gaps.get("bottom"))}
+        points |= {(x, top) for x in spread(left, right, gaps.get("top"))}
+        points |= {(left, y) for y in spread(start_y, top, gaps.get("left"))}
+        points |= {(right, y) for y in spread(bottom, top, gaps.get("right"))}
+        for x, y in sorted(points):
+            self.insert(layers.CONT, db.Box(x, y, x + CONTACT, y + CONTACT))
+        return outer
+
+    def strip(self, connect=True, metal="Metal1"):
+        """A labelled VEE strip below everything drawn so far, with a Metal1 connector up to every ring.
+
+        The strip runs a halo past every halo window, so that the two
+        windows of a pair hold matching pieces of it. A strip on Metal2
+        takes each connector through a Via1 array.
+        """
+        windows = db.Box()
+        for outline in self.outlines:
+            windows += outline.enlarged(2 * HALO, 2 * HALO)
+        top = self.cell.bbox().bottom - STRIP_SPACE
+        box = shapes.pin(self.cell, metal, db.Box(windows.left, top - STRIP_WIDTH, windows.right, top), "VEE")
+        self.add_nets(["VEE"])
+        if not connect:
+            return box
+        for ring in self.rings:
+            x = kit.snap_down(ring.center().x)
+            half = CONNECTOR_WIDTH // 2
+            if metal == "Metal1":
+                shapes.rectangle(self.cell, layers.METAL1, db.Box(x - half, box.top, x + half, ring.bottom + LANDING))
+            else:
+                shapes.rectangle(self.cell, layers.METAL1, db.Box(x - half, box.bottom, x + half, ring.bottom + LANDING))
+                shapes.via_array(self.cell, "Via1", db.Box(x - half, box.bottom, x + half, box.top))
+        return box
+
+    def declaration(self):
+        lines = [f'schematic = "{self.name}.spice"']
+        if "VEE" in self.nets:
+            lines += ["", "[ports]", 'ground = ["VEE"]']
+        for pair in self.pairs:
+            lines += ["", "[[pair]]", f'devices = ["{pair.first}", "{pair.second}"]', f'symmetry = "{pair.symmetry}"']
+            if pair.axis:
+                lines.append(f'axis = "{pair.axis}"')
+            if pair.at is not None:
+                lines.append(f"at = {pair.at / 1000:.3f}")
+        for names, reason in self.unpaired:
+            quoted = ", ".join(f'"{name}"' for name in names)
+            lines += ["", "[[unpaired]]", f"devices = [{quoted}]", f'reason = "{reason}"']
+        return "\n".join(lines) + "\n"
+
+    def schematic(self, description):
+        pins = " ".join(self.nets + ([] if "VEE" in self.nets else ["VEE"]))
+        lines = [f"* {self.name}: {description}", "", f".subckt {self.name} {pins}", *self.lines, f".ends {self.name}"]
+        return "\n".join(lines) + "\n"
+
+    def write(self, folder, description):
+        folder = Path(folder) / self.name
+        folder.mkdir(parents=True, exist_ok=True)
+        shapes.write_gds(self.layout, folder / f"{self.name}.gds", self.cell)
+        (folder / f"{self.name}.spice").write_text(self.schematic(description))
+        (folder / f"{self.name}.toml").write_text(self.declaration())
+
+
+# deck (a) drawings
+
+
+def pair(sheet, first=HBT, second=HBT, stack=False, turn=None, shift=(0, 0), declare_axis=False,
+         tied=False, wires=None, change=None, extra=None, gap=PAIR_GAP, rail=None):
+    """Devices A and B, B beside A (or above it with stack), outlines gap apart before B is shifted.
+
+    turn = (rotation, mirror) places B. It defaults to a mirror about the
+    vertical axis beside A and to a plain copy above A, and it decides the
+    declared symmetry of a stack. tied puts both HBTs in contacted kit ties
+    on a VEE strip. wires = (direction of A's, direction of B's) draws an
+    emitter wire on Metal2 from each HBT, and change = (direction or
+    "wider", nm) alters B's copy. extra = (side, nm) puts a Metal3 square
+    that far outside B's outline. rail = (left, right) draws a Metal2
+    rail across both halo windows, from left of A's outline to right of
+    B's, in nm.
+    """
+    first_instance = sheet.device(first, "A")
+    turn = turn or ((0, False) if stack else (2, True))
+    origin = outline_at_origin(device_cell(sheet.layout, second), *turn)
+    base = sheet.outlines[0]
+    if stack:
+        x, y = 0, base.top + gap - origin.bottom
+    else:
+        x, y = base.right + gap - origin.left, 0
+    second_instance = sheet.device(second, "B", x + shift[0], y + shift[1], *turn)
+    names = (device_name(first, "A"), device_name(second, "B"))
+
+    if not stack:
+        at = base.right + gap // 2 if declare_axis else None
+        sheet.pairs.append(Pair(*names, "mirror", "vertical", at))
+    elif turn == (0, False):
+        sheet.pairs.append(Pair(*names, "translation"))
+    else:
+        at = base.top + gap // 2 if declare_axis else None
+        sheet.pairs.append(Pair(*names, "mirror", "horizontal", at))
+
+    if tied:
+        for instance in (first_instance, second_instance):
+            sheet.tie(instance)
+        sheet.strip()
+
+    for instance, direction in zip((first_instance, second_instance), wires or ()):
+        emitter = devices.terminals(instance)["E"]
+        inner = emitter.left if direction == "left" else emitter.right
+        outer = inner + DIRECTIONS[direction][0] * WIRE_LENGTH
+        y = kit.snap_down(emitter.center().y)
+        box = db.Box(min(inner, outer), y - WIRE_WIDTH // 2, max(inner, outer), y + WIRE_WIDTH // 2)
+        if instance is second_instance and change is not None:
+            how, amount = change
+            if how == "wider":
+                box = db.Box(box.left, box.bottom, box.right, box.top + amount)
+            else:
+                box = box.moved(DIRECTIONS[how][0] * amount, DIRECTIONS[how][1] * amount)
+        shapes.rectangle(sheet.cell, layers.METAL2, box)
+
+    if rail is not None:
+        reach_left, reach_right = rail
+        low = base.bottom - HALO // 2
+        shapes.rectangle(sheet.cell, layers.METAL2, db.Box(base.left - reach_left, low - WIRE_WIDTH, sheet.outlines[1].right + reach_right, low))
+
+    if extra is not None:
+        side, distance = extra
+        outline = sheet.outlines[1]
+        reach = push(outline, side, distance)
+        centre = outline.center()
+        x, y = kit.snap_down(centre.x) - EXTRA_SIZE // 2, kit.snap_down(centre.y) - EXTRA_SIZE // 2
+        corner = {
+            "left": (reach.left - EXTRA_SIZE, y),
+            "right": (reach.right, y),
+            "bottom": (x, reach.bottom - EXTRA_SIZE),
+            "top": (x, reach.top),
+        }[side]
+        shapes.rectangle(sheet.cell, layers.METAL3, db.Box(*corner, corner[0] + EXTRA_SIZE, corner[1] + EXTRA_SIZE))
+
+
+# deck (d) drawings
+
+
+def kit_tie(sheet, nx=1, contacted=True, tied=True, gap=None, collector=False, metal="Metal1"):
+    """One HBT in its own kit tie, contacted by devices.tap_ring unless told otherwise, above a VEE strip.
+
+    gap cuts the ring's Metal1 across the right side, in the contact space
+    nearest the middle of that side. collector joins the ring to the
+    collector bar with a Metal1 bridge instead of tying it to VEE.
+    """
+    instance = sheet.hbt("XQ", ("C", "B", "E"), nx=nx)
+    if contacted:
+        ring = sheet.tie(instance)
+        if gap is not None:
+            open_ring(sheet, ring.inner, ring.outer, gap)
+        if collector:
+            bar = devices.terminals(instance)["C"]
+            shapes.rectangle(sheet.cell, layers.METAL1, db.Box(bar.right, bar.bottom, ring.inner.right + LANDING, bar.top))
+    sheet.strip(tied and not collector, metal)
+
+
+def open_ring(sheet, hole, outer, gap, info=layers.METAL1):
+    """Cut gap (nm) across one layer of a ring's right side, in the contact space nearest its middle."""
+    index = sheet.layout.layer(info)
+    side = db.Region(sheet.cell.shapes(sheet.layout.layer(layers.CONT))) & db.Region(
+        db.Box(hole.right, outer.bottom, outer.right, outer.top)
+    )
+    rows = sorted((polygon.bbox() for polygon in side.each()), key=lambda box: box.bottom)
+    spaces = [(lower.top, upper.bottom) for lower, upper in zip(rows, rows[1:])]
+    middle = outer.center().y
+    low, high = min(spaces, key=lambda space: abs((space[0] + space[1]) // 2 - middle))
+    bottom = kit.snap_down((low + high) // 2 - gap // 2)
+    kept = db.Region(sheet.cell.shapes(index)) - db.Region(db.Box(hole.right, bottom, outer.right, bottom + gap))
+    sheet.cell.shapes(index).clear()
+    sheet.cell.shapes(index).insert(kept)
+
+
+def hole_around(trans, distance, far=None):
+    """trans grown by distance, with far = (side, nm) setting one side apart."""
+    hole = trans.enlarged(distance, distance)
+    if far is not None:
+        side, value = far
+        hole = push(hole, side, value - distance)
+    return hole
+
+
+def own_ring(sheet, distance=RING_DISTANCE, far=None, opening=None, **options):
+    """One HBT in an own ring distance from TRANS, tied to a VEE strip below.
+
+    opening = (layer, nm) cuts that layer open across the right side; the
+    other options go to Sheet.ring.
+    """
+    sheet.hbt("XQ", ("C", "B", "E"))
+    hole = hole_around(sheet.trans[0], distance, far)
+    outer = sheet.ring(hole, **options)
+    if opening is not None:
+        open_ring(sheet, hole, outer, opening[1], opening[0])
+    sheet.strip()
+
+
+def diffusion_tie(sheet):
+    """An own ring whose Metal1 touches no other metal, joined to a contacted VEE strip tie by Activ and pSD only."""
+    sheet.hbt("XQ", ("C", "B", "E"))
+    outer = sheet.ring(hole_around(sheet.trans[0], RING_DISTANCE))
+    strip = sheet.strip(connect=False)
+    x = kit.snap_down(outer.center().x)
+    bridge = db.Box(x - CONNECTOR_WIDTH // 2, strip.bottom, x + CONNECTOR_WIDTH // 2, outer.bottom + LANDING)
+    active = db.Region(strip) + db.Region(bridge)
+    sheet.insert(layers.ACTIV, active)
+    sheet.insert(layers.PSD, active.sized(kit.PSD_ACTIV_ENCLOSURE))
+    shapes.via_array(sheet.cell, "Cont", strip, metals=False)
+
+
+def ring_pair(sheet, shared=True, declared=True, stack=False, far=None, trans_gap=None, bare=False):
+    """Two HBTs, B mirrored beside A (or copied above it), in one shared own ring or in one ring each.
+
+    A shared ring stands SHARED_DISTANCE outside both TRANS with the TRANS
+    boxes SHARED_TRANS_GAP apart; separate rings stand RING_DISTANCE from
+    TRANS with the TRANS boxes APART_TRANS_GAP apart. trans_gap overrides
+    that gap, far = (side, nm) sets one side of the shared hole, or of A's
+    hole, apart, and bare leaves B without a ring of its own.
+    """
+    turn = (0, False) if stack else (2, True)
+    if trans_gap is None:
+        trans_gap = SHARED_TRANS_GAP if shared else APART_TRANS_GAP
+    gap = trans_gap - 2 * HBT_OUTLINE
+    sheet.device(HBT, "A")
+    origin = outline_at_origin(device_cell(sheet.layout, HBT), *turn)
+    base = sheet.outlines[0]
+    if stack:
+        sheet.device(HBT, "B", 0, base.top + gap - origin.bottom, *turn)
+    else:
+        sheet.device(HBT, "B", base.right + gap - origin.left, 0, *turn)
+    if shared:
+        sheet.ring(hole_around(sheet.trans[0] + sheet.trans[1], SHARED_DISTANCE, far))
+    else:
+        sheet.ring(hole_around(sheet.trans[0], RING_DISTANCE, far))
+        if not bare:
+            sheet.ring(hole_around(sheet.trans[1], RING_DISTANCE))
+    sheet.strip()
+    if declared:
+        sheet.pairs.append(Pair("XQA", "XQB", "translation") if stack else Pair("XQA", "XQB", "mirror", "vertical"))
+
+
+def shared_emitter(sheet, second=HBT, declare=None):
+    """XQA and XQB mirrored beside each other with their emitters joined on Metal2 as net E.
+
+    declare is None, "pair" or "unpaired".
+    """
+    first = sheet.hbt("XQA", ("CA", "BA", "E"))
+    origin = outline_at_origin(device_cell(sheet.layout, second), 2, True)
+    x = sheet.outlines[0].right + PAIR_GAP - origin.left
+    second_instance = sheet.hbt("XQB", ("CB", "BB", "E"), x, 0, second[1], 2, True)
+    left, right = devices.terminals(first)["E"], devices.terminals(second_instance)["E"]
+    shapes.rectangle(sheet.cell, layers.METAL2, db.Box(left.right, -WIRE_WIDTH // 2, right.left, WIRE_WIDTH // 2))
+    if declare == "pair":
+        sheet.pairs.append(Pair("XQA", "XQB", "mirror", "vertical"))
+    elif declare == "unpaired":
+        sheet.unpaired.append((("XQA", "XQB"), "a deliberately unmatched pair"))
+
+
+def shared_head(sheet):
+    """Two rppd side by side with their lower heads joined on Metal1 as net N, declared nowhere."""
+    first = sheet.resistor("XRA", "rppd", ("N", "A2"), *LOAD[1:])
+    x = sheet.outlines[0].right + PAIR_GAP - outline_at_origin(device_cell(sheet.layout, LOAD)).left
+    second = sheet.resistor("XRB", "rppd", ("N", "B2"), *LOAD[1:], x, 0)
+    heads = []
+    for instance in (first, second):
+        pins = [shape.box.transformed(instance.trans) for shape in instance.cell.shapes(sheet.layout.layer(layers.METAL1_PIN)).each()]
+        heads.append(min(pins, key=lambda box: box.bottom))
+    shapes.rectangle(sheet.cell, layers.METAL1, db.Box(heads[0].left, heads[0].bottom, heads[1].right, heads[0].bottom + WIRE_WIDTH))
+
+
+def loose_resistors(sheet):
+    """Two mirrored rppd pairs, one above the other, each resistor between two nets of its own that no label names.
+
+    Nothing in the connections tells the four resistors apart, so their
+    names rest on the comparison's choice between equivalent devices.
+    """
+    cell = device_cell(sheet.layout, LOAD)
+    outline = outline_at_origin(cell)
+    for row, tag in enumerate(("1", "2")):
+        for column, side in enumerate(("A", "B")):
+            sheet.place(cell, column * (outline.width() + PAIR_GAP), row * (outline.height() + PAIR_GAP), 0, False)
+            sheet.lines.append(f"XR{side}{tag} N{side}{tag} M{side}{tag} VEE rppd w=2u l=1.28u m=1 b=0")
+        sheet.pairs.append(Pair(f"XRA{tag}", f"XRB{tag}", "mirror", "vertical"))
+
+
+def base_across_tie(sheet):
+    """An HBT with its kit tie left uncontacted inside an own ring 1.0 um from TRANS, its base bar run out across the tie in Metal1."""
+    instance = sheet.hbt("XQ", ("C", "B", "E"))
+    trans = sheet.trans[0]
+    sheet.ring(hole_around(trans, RING_DISTANCE))
+    bar = devices.terminals(instance)["B"]
+    shapes.rectangle(sheet.cell, layers.METAL1, db.Box(trans.left - RING_DISTANCE + 200, bar.bottom, bar.left, bar.top))
+    sheet.strip()
+
+
+def guard_ring(sheet, distance=3000):
+    """An HBT in its contacted kit tie and, around it, an own guard ring distance from TRANS."""
+    instance = sheet.hbt("XQ", ("C", "B", "E"))
+    sheet.tie(instance)
+    sheet.ring(hole_around(sheet.trans[0], distance))
+    sheet.strip()
+
+
+def catalogue():
+    """Every case with the function that draws it on a Sheet."""
+    entries = []
+
+    def add(name, deck, expected, description, draw, **options):
+        entries.append((Case(name, deck, expected, description), partial(draw, **options)))
+
+    # deck (a): device kind and size
+    add("pair_mirror", "a", "pass",
+        "SYM.a to SYM.c met: npn13G2 Nx=1 pair mirrored about the outline midpoint, outlines 4 um apart",
+        pair)
+    add("pair_mirror_tied", "a", "pass",
+        "SYM.c met: same pair in contacted kit ties on one VEE strip, all mirrored exactly",
+        pair, tied=True)
+    add("pair_mirror_declared_axis", "a", "pass",
+        "SYM.c met: same pair with the axis declared at x = 5.350 um, exactly midway",
+        pair, declare_axis=True)
+    add("pair_mirror_unflipped", "a", "pass",
+        "SYM.b and SYM.c met: XQB placed unmirrored, which the HBT's own left-right symmetry makes a mirror image",
+        pair, turn=(0, False))
+    add("pair_nx_1_2", "a", "SYM.a",
+        "SYM.a: XQA Nx=1 against XQB Nx=2",
+        pair, second=("npn13G2", 2))
+    add("pair_nx_2_1", "a", "SYM.a",
+        "SYM.a: XQA Nx=2 against XQB Nx=1",
+        pair, first=("npn13G2", 2))
+    add("pair_hbt_rppd", "a", "SYM.a",
+        "SYM.a: an npn13G2 declared as the partner of an rppd",
+        pair, second=LOAD)
+    add("rppd_mirror", "a", "pass",
+        "SYM.a to SYM.c met: rppd 2 x 1.28 um pair mirrored about a vertical axis",
+        pair, first=LOAD, second=LOAD)
+    add("rppd_wider", "a", "SYM.a",
+        "SYM.a: XRB w = 2.005 um against 2.000 um",
+        pair, first=LOAD, second=("rppd", 2005, 1280))
+    add("rppd_narrower", "a", "SYM.a",
+        "SYM.a: XRB w = 1.995 um against 2.000 um",
+        pair, first=LOAD, second=("rppd", 1995, 1280))
+    add("rppd_longer", "a", "SYM.a",
+        "SYM.a: XRB l = 1.285 um against 1.280 um",
+        pair, first=LOAD, second=("rppd", 2000, 1285))
+    add("rppd_shorter", "a", "SYM.a",
+        "SYM.a: XRB l = 1.275 um against 1.280 um",
+        pair, first=LOAD, second=("rppd", 2000, 1275))
+    add("rppd_with_rsil", "a", "SYM.a",
+        "SYM.a: rppd paired with an rsil of the same w and l",
+        pair, first=LOAD, second=("rsil", 2000, 1280))
+
+    # deck (a): orientation
+    add("pair_stack_translation", "a", "pass",
+        "SYM.b met: XQB 4 um above XQA, same way up, declared translation",
+        pair, stack=True)
+    add("pair_stack_offset", "a", "pass",
+        "SYM.c met: XQB above XQA and 5 nm to the right, still a plain translation",
+        pair, stack=True, shift=(5, 0))
+    add("pair_stack_mirror", "a", "SYM.b",
+        "SYM.b: XQB above XQA mirrored about a horizontal axis, collectors facing apart",
+        pair, stack=True, turn=(0, True))
+    add("pair_turned", "a", "SYM.b",
+        "SYM.b: XQB turned 90 degrees, collector pointing left",
+        pair, turn=(1, False))
+    add("pair_upside_down", "a", "SYM.b",
+        "SYM.b: XQB turned 180 degrees beside XQA, collector below its base",
+        pair, turn=(2, False))
+    add("rppd_turned", "a", "SYM.b",
+        "SYM.b: XRB turned 90 degrees, body along x against y",
+        pair, first=LOAD, second=LOAD, turn=(1, False))
+    add("rppd_stack_mirror", "a", "pass",
+        "SYM.b met: rppd XRB above XRA mirrored about a horizontal axis, bodies both along y",
+        pair, first=LOAD, second=LOAD, stack=True, turn=(0, True))
+
+    # deck (a): halo window, a Metal3 square beside device B
+    for side in SIDES:
+        where = BESIDE[side]
+        add(f"halo_{side}_1000", "a", "pass",
+            f"SYM.c at the halo: Metal3 square 1.000 um {where} XQB's outline, touching the window only",
+            pair, extra=(side, 1000))
+        add(f"halo_{side}_995", "a", "SYM.c",
+            f"SYM.c: Metal3 square 0.995 um {where} XQB's outline, 5 nm inside the window",
+            pair, extra=(side, 995))
+    add("halo_right_1005", "a", "pass",
+        "SYM.c one step outside the halo: Metal3 square 1.005 um right of XQB's outline",
+        pair, extra=("right", 1005))
+    add("stack_halo_top_1000", "a", "pass",
+        "SYM.c at the halo of a translated stack: Metal3 square 1.000 um above XQB",
+        pair, stack=True, extra=("top", 1000))
+    add("stack_halo_top_995", "a", "SYM.c",
+        "SYM.c: translated stack, Metal3 square 0.995 um above XQB",
+        pair, stack=True, extra=("top", 995))
+    add("rppd_stack_halo_top_1000", "a", "pass",
+        "SYM.c at the halo of an rppd stack mirrored about a horizontal axis: Metal3 square 1.000 um above XRB",
+        pair, first=LOAD, second=LOAD, stack=True, turn=(0, True), extra=("top", 1000))
+    add("rppd_stack_halo_top_995", "a", "SYM.c",
+        "SYM.c: rppd stack mirrored about a horizontal axis, Metal3 square 0.995 um above XRB",
+        pair, first=LOAD, second=LOAD, stack=True, turn=(0, True), extra=("top", 995))
+
+    # deck (a): wires and placement
+    add("wire_mirror", "a", "pass",
+        "SYM.c met: Metal2 emitter wires leading outward, mirrored exactly",
+        pair, wires=("left", "right"))
+    for direction in DIRECTIONS:
+        add(f"wire_{direction}", "a", "SYM.c",
+            f"SYM.c: XQB's emitter wire moved 5 nm {direction}",
+            pair, wires=("left", "right"), change=(direction, 5))
+    add("wire_wider", "a", "SYM.c",
+        "SYM.c: XQB's emitter wire 5 nm wider (0.405 um)",
+        pair, wires=("left", "right"), change=("wider", 5))
+    add("wire_narrower", "a", "SYM.c",
+        "SYM.c: XQB's emitter wire 5 nm narrower (0.395 um)",
+        pair, wires=("left", "right"), change=("wider", -5))
+    add("wire_same_way", "a", "SYM.c",
+        "SYM.c: both emitter wires lead left, a copy and not a mirror image",
+        pair, wires=("left", "left"))
+    add("stack_wire", "a", "pass",
+        "SYM.c met: translated stack, both emitter wires leading left",
+        pair, stack=True, wires=("left", "left"))
+    add("stack_wire_opposite", "a", "SYM.c",
+        "SYM.c: translated stack, emitter wires leading apart, a mirror image and not a copy",
+        pair, stack=True, wires=("left", "right"))
+    add("axis_outward", "a", "SYM.c",
+        "SYM.c: XQB 5 nm further from the declared axis x = 5.350 um",
+        pair, declare_axis=True, shift=(5, 0))
+    add("axis_inward", "a", "SYM.c",
+        "SYM.c: XQB 5 nm nearer the declared axis x = 5.350 um",
+        pair, declare_axis=True, shift=(-5, 0))
+    add("rppd_stack_axis_up", "a", "SYM.c",
+        "SYM.c: rppd stack, XRB 5 nm above its mirror position about the declared horizontal axis",
+        pair, first=LOAD, second=LOAD, stack=True, turn=(0, True), declare_axis=True, shift=(0, 5))
+
+    # deck (d): the kit's own tie
+    add("ring_kit_tie", "d", "pass",
+        "RING.a to RING.e met: kit tie contacted by tap_ring and tied to VEE, 0.50 um wide, hole 0.20 um from TRANS",
+        kit_tie)
+    add("ring_kit_tie_nx2", "d", "pass",
+        "RING.a to RING.e met: the same for an Nx=2 HBT, whose tie is 1.85 um longer",
+        kit_tie, nx=2)
+    add("ring_kit_tie_metal2", "d", "pass",
+        "RING.e met: same ring tied through Via1 to a VEE strip on Metal2",
+        kit_tie, metal="Metal2")
+    add("ring_kit_tie_bare", "d", "RING.a",
+        "RING.a: only the kit's uncontacted tie, no Cont and no Metal1",
+        kit_tie, contacted=False)
+    add("ring_metal_gap", "d", "RING.a",
+        "RING.a: contacted kit tie with its Metal1 cut open 0.18 um on the right side",
+        kit_tie, gap=180)
+    add("ring_metal_sliver", "d", "RING.a",
+        "RING.a: contacted kit tie with its Metal1 cut open 5 nm on the right side",
+        kit_tie, gap=5)
+    add("ring_on_collector", "d", "RING.e",
+        "RING.e: contacted kit tie joined to the collector net C by Metal1, not to VEE",
+        kit_tie, collector=True)
+    add("ring_floating", "d", "RING.e",
+        "RING.e: contacted kit tie on no other metal, VEE strip beside it",
+        kit_tie, tied=False)
+    add("ring_by_diffusion", "d", "RING.e",
+        "RING.e: own ring's Metal1 on no other metal, joined to a contacted VEE strip tie by Activ and pSD only",
+        diffusion_tie)
+
+    # deck (d): own ring, closure
+    add("ring_activ_gap", "d", "RING.a",
+        "RING.a: own ring with Metal1 and pSD closed but its Activ cut open 5 nm on the right side",
+        own_ring, opening=(layers.ACTIV, 5))
+    add("ring_psd_gap", "d", "RING.a",
+        "RING.a: own ring with Activ and Metal1 closed but its pSD cut open 5 nm on the right side",
+        own_ring, opening=(layers.PSD, 5))
+
+    # deck (d): own ring, distance from TRANS
+    add("ring_distance_1500", "d", "pass",
+        "RING.c at the limit: own ring with its hole 1.500 um outside TRANS on every side",
+        own_ring, distance=1500)
+    add("ring_distance_1495", "d", "pass",
+        "RING.c one step inside: hole 1.495 um outside TRANS on every side",
+        own_ring, distance=1495)
+    for side in SIDES:
+        add(f"ring_distance_1505_{side}", "d", "RING.c",
+            f"RING.c: hole 1.505 um outside TRANS on the {side}, 1.500 um elsewhere",
+            own_ring, distance=1500, far=(side, 1505))
+
+    # deck (d): own ring, width
+    narrow = dict.fromkeys(SIDES, 500)
+    add("ring_width_500", "d", "pass",
+        "RING.b at the limit: own ring 0.500 um wide all round",
+        own_ring, widths=narrow)
+    add("ring_width_505", "d", "pass",
+        "RING.b one step inside: own ring 0.505 um wide all round",
+        own_ring, widths=dict.fromkeys(SIDES, 505))
+    for side in SIDES:
+        add(f"ring_width_495_{side}", "d", "RING.b",
+            f"RING.b: own ring 0.495 um wide on the {side}, 0.500 um elsewhere",
+            own_ring, widths=narrow | {side: 495})
+    add("ring_width_notch", "d", "RING.b",
+        "RING.b: 0.500 um ring with a 1 um long, 5 nm deep notch in the outer edge of the right side",
+        own_ring, widths=narrow, notch="right")
+    add("ring_width_corner", "d", "RING.b",
+        "RING.b: 0.500 um ring with a 5 nm square cut from an outer corner, short when measured square",
+        own_ring, widths=narrow, notch="corner")
+
+    # deck (d): own ring, contacts
+    add("ring_contact_gap_1000", "d", "pass",
+        "RING.d at the limit: 1.000 um between two contacts on the top",
+        own_ring, gap=("top", 1000))
+    add("ring_contact_gap_995", "d", "pass",
+        "RING.d one step inside: 0.995 um between two contacts on the top",
+        own_ring, gap=("top", 995))
+    for side in SIDES:
+        add(f"ring_contact_gap_1005_{side}", "d", "RING.d",
+            f"RING.d: 1.005 um between two contacts on the {side}",
+            own_ring, gap=(side, 1005))
+    add("ring_contact_corner_0", "d", "pass",
+        "RING.d at the limit: corner contact left out, neighbours flush with the hole corner, 0.50 um (square) from the band's far corner",
+        own_ring, corner=0)
+    add("ring_contact_corner_5", "d", "RING.d",
+        "RING.d: corner contact left out, neighbours 5 nm past the hole corner",
+        own_ring, corner=5)
+    add("ring_no_contacts", "d", "RING.d",
+        "RING.d: own ring of Activ, pSD and Metal1 tied to VEE without a single Cont",
+        own_ring, contacts=False)
+
+    # deck (d): pairs
+    add("ring_shared_pair", "d", "pass",
+        "RING.c met with the partner: declared pair in one own ring, TRANS 2.0 um apart, 1.200 um from TRANS on the outer sides",
+        ring_pair)
+    add("ring_shared_stack", "d", "pass",
+        "RING.c met with the partner: declared stacked pair (translation) in one own ring, TRANS 2.0 um apart, 1.200 um from TRANS on the outer sides",
+        ring_pair, stack=True)
+    add("ring_shared_undeclared", "d", "RING.c",
+        "RING.c: the same shared ring around two HBTs that form no declared pair",
+        ring_pair, declared=False)
+    add("ring_shared_right_1505", "d", "RING.c",
+        "RING.c: declared pair in one ring, 1.505 um from XQB's TRANS on its outer (right) side",
+        ring_pair, far=("right", 1505))
+    add("ring_shared_top_1505", "d", "RING.c",
+        "RING.c: declared pair in one ring, 1.505 um above both TRANS",
+        ring_pair, far=("top", 1505))
+    add("ring_shared_wide", "d", "RING.c",
+        "RING.c: declared pair in one own ring with TRANS 4.00 um apart, the middle of the gap 2.0 um from both",
+        ring_pair, trans_gap=4000)
+    add("ring_pair_apart", "d", "pass",
+        "RING.c met: declared pair in a ring each, 1.000 um from TRANS",
+        ring_pair, shared=False)
+    add("ring_pair_apart_1505", "d", "RING.c",
+        "RING.c: declared pair in a ring each, XQA's hole 1.505 um from TRANS towards XQB, whose TRANS is in another hole",
+        ring_pair, shared=False, far=("right", 1505))
+    add("ring_pair_one_bare", "d", "RING.a",
+        "RING.a: declared pair, XQA in an own ring and XQB with only the kit's uncontacted tie",
+        ring_pair, shared=False, bare=True)
+
+    # deck (a): window readings from the review of the deck definitions
+    add("pair_rail_offcentre", "a", "pass",
+        "SYM.c met: a Metal2 rail crosses both halo windows, ending 5 um left of XQA's outline and 2 um right of XQB's",
+        pair, rail=(5000, 2000))
+    add("pair_stack_close", "a", "pass",
+        "SYM.c met: translated stack with TRANS 0.90 um apart, each window holding part of the partner",
+        pair, stack=True, gap=-HBT_OUTLINE)
+    add("pair_stack_close_wire", "a", "SYM.c",
+        "SYM.c: the same close stack with XQB's emitter wire moved 5 nm left",
+        pair, stack=True, gap=-HBT_OUTLINE, wires=("left", "left"), change=("left", 5))
+
+    # deck (a): pairs left out of the declaration
+    add("emitter_pair_undeclared", "a", "SYM.d",
+        "SYM.d: two npn13G2 Nx=1 on one emitter net E, declared nowhere",
+        shared_emitter)
+    add("emitter_pair_declared", "a", "pass",
+        "SYM.d met: the same two HBTs declared as a mirror pair",
+        shared_emitter, declare="pair")
+    add("emitter_pair_unpaired", "a", "pass",
+        "SYM.d met: the same two HBTs listed as unpaired with a reason",
+        shared_emitter, declare="unpaired")
+    add("emitter_pair_sizes_differ", "a", "pass",
+        "SYM.d met: npn13G2 Nx=1 and Nx=2 on one emitter net, not alike, declared nowhere",
+        shared_emitter, second=("npn13G2", 2))
+    add("head_pair_undeclared", "a", "SYM.d",
+        "SYM.d: two rppd 2 x 1.28 um sharing a head net N, declared nowhere",
+        shared_head)
+
+    add("loose_resistor_pairs", "a", "pass",
+        "SYM.a to SYM.c met: two rppd pairs mirrored in two rows, with no connection or label that tells the four apart",
+        loose_resistors)
+
+    # deck (d): ring readings from the review of the deck definitions
+    add("ring_base_across_tie", "d", "pass",
+        "RING.a to RING.e met: own ring 1.0 um from TRANS with the uncontacted kit tie inside, crossed by the base bar in Metal1",
+        base_across_tie)
+    add("ring_guard", "d", "pass",
+        "RING.c met on the smallest hole: contacted kit tie inside an own guard ring 3.0 um from TRANS",
+        guard_ring)
+    add("ring_shared_gap_3000", "d", "pass",
+        "RING.c at the limit: declared pair in one ring, TRANS 3.000 um apart, every point of the hole within 1.5 um of a TRANS",
+        ring_pair, trans_gap=3000)
+    add("ring_shared_gap_3005", "d", "RING.c",
+        "RING.c: declared pair in one ring, TRANS 3.005 um apart, the middle of the gap 1.5025 um from both",
+        ring_pair, trans_gap=3005)
+    return entries
+
+
+def generate(folder):
+    """Draw every case into folder/NAME/ as NAME.gds, NAME.spice and NAME.toml; returns the cases."""
+    template = template_module.load()
+    cases = []
+    for case, draw in catalogue():
+        sheet = Sheet(case.name, template)
+        draw(sheet)
+        sheet.write(folder, case.description)
+        cases.append(case)
+    return cases
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the rift-check deck cases.")
+    parser.add_argument("folder", type=Path)
+    arguments = parser.parse_args(argv)
+    for case in generate(arguments.folder):
+        print(f"{case.name:28} {case.deck}  {case.expected:6}  {case.description}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
