@@ -41,6 +41,8 @@ def arguments(argv):
 def run(options):
     decks = parse_decks(options.deck)
     rules = Rules(options.rules)
+
+    # limits are read before any geometry work
     for deck in decks:
         deck.describe_rules(rules)
     declaration_path = Path(options.declaration) if options.declaration else Path(options.rules) / "cells" / f"{options.cell}.toml"
@@ -87,6 +89,7 @@ def run(options):
             "layout": mapping.describe(device),
             "outline_um": [round(value * extraction.layout.dbu, 3) for value in (box.left, box.bottom, box.right, box.top)],
         }
+    report.notes += [f"extraction: {warning}" for warning in extraction.warnings]
     if device_map.ambiguous:
         report.notes.append(
             "the comparison chose between equivalent nets at " + ", ".join(sorted(device_map.ambiguous))

@@ -26,6 +26,7 @@ class Extraction:
     regions: dict
     layer_names: dict
     errors: list = field(default_factory=list)
+    warnings: list = field(default_factory=list)
 
     def devices(self, kind=None):
         for device in self.circuit.each_device():
@@ -95,24 +96,18 @@ def extract(path, cell_name, layer_map, rules):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     l2n.threads = 1
 
+    def index(name):
+        info = layer_map.info(name)
+        found = layout.find_layer(info.layer, info.datatype)
+        return layout.layer(info.layer, info.datatype) if found is None else found
+
     def layer(name):
-        number, datatype = layer_map.numbers.get(name, (None, None))
-        if number is None:
-            raise CheckError(f"layer {name} is not in the kit's layer map {layer_map.path}")
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            index = layout.layer(number, datatype)
-        return l2n.make_layer(index, name)
+        return l2n.make_layer(index(name), name)
 
     def text(name):
-        number, datatype = layer_map.numbers[name]
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            index = layout.layer(number, datatype)
-        return l2n.make_text_layer(index, name)
+        return l2n.make_text_layer(index(name), name)
 
     activ = layer("Activ.drawing")
-    activ_mask = layer("Activ.mask")
     psd = layer("pSD.drawing")
     nsd = layer("nSD.drawing")
     nsd_block = layer("nSD.block")
@@ -160,20 +155,12 @@ def extract(path, cell_name, layer_map, rules):
         l2n.connect(metals[name], text(f"{name}.label"))
 
     l2n.extract_netlist()
-    errors = [str(entry) for entry in l2n.each_log_entry()]
+    errors = [str(entry) for entry in l2n.each_log_entry() if entry.severity == db.LogEntryData.Error]
+    warnings = [str(entry) for entry in l2n.each_log_entry() if entry.severity == db.LogEntryData.Warning]
     netlist = l2n.netlist()
     circuit = netlist.circuit_by_name(cell_name)
     if circuit is None:
         raise CheckError(f"extraction of {cell_name} gave no circuit")
 
-    regions = {
-        "Activ": activ,
-        "Activ.mask": activ_mask,
-        "pSD": psd,
-        "NWell": nwell,
-        "TRANS": trans,
-        "Cont": cont,
-        "ptap": (activ & psd) - trans - nwell,
-        **metals,
-    }
-    return Extraction(layout, cell, l2n, netlist, circuit, regions, layer_names, errors)
+    regions = {"Cont": cont, "ptap": (activ & psd) - trans - nwell, **metals}
+    return Extraction(layout, cell, l2n, netlist, circuit, regions, layer_names, errors, warnings)
