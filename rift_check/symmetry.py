@@ -92,9 +92,11 @@ def check(extraction, device_map, declaration, rules):
         first_kind, second_kind = first.device_class().name, second.device_class().name
         if first_kind != second_kind:
             violations.append(Violation("SYM.a", f"{pair}: {pair.first} is {first_kind} and {pair.second} is {second_kind}", names, [first_outline, second_outline]))
-        elif _size(first) != _size(second):
-            sizes = ", ".join(f"{key} {_size(first)[key]:g} and {_size(second)[key]:g}" for key in _size(first) if _size(first)[key] != _size(second)[key])
-            violations.append(Violation("SYM.a", f"{pair}: {sizes} differ", names, [first_outline, second_outline]))
+        else:
+            first_size, second_size = _size(first), _size(second)
+            sizes = ", ".join(f"{key} {first_size[key]:g} and {second_size[key]:g}" for key in first_size if first_size[key] != second_size[key])
+            if sizes:
+                violations.append(Violation("SYM.a", f"{pair}: {sizes} differ", names, [first_outline, second_outline]))
 
         # orientation
         if first_kind == second_kind:

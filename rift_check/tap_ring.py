@@ -63,7 +63,7 @@ def check(extraction, device_map, declaration, rules):
     ptap = regions["ptap"]
     bands = (ptap & regions["Metal1"]).merged()
     ties = ptap.merged()
-    far = extraction.cell.bbox().enlarged(max_distance).width() + extraction.cell.bbox().height()
+    far = extraction.cell.bbox().width() + extraction.cell.bbox().height() + 2 * max_distance
     hbts = {device_map.name(device): device for device in extraction.devices(devices.HBT)}
     trans_of = {name: devices.outline(device) for name, device in hbts.items()}
 
