@@ -43,8 +43,9 @@ def run(options):
     rules = Rules(options.rules)
 
     # limits are read before any geometry work
+    descriptions = {}
     for deck in decks:
-        deck.describe_rules(rules)
+        descriptions.update(deck.describe_rules(rules))
     declaration_path = Path(options.declaration) if options.declaration else Path(options.rules) / "cells" / f"{options.cell}.toml"
     declaration = declarations.read(declaration_path)
     schematic_path = Path(options.schematic) if options.schematic else declaration.schematic
@@ -79,8 +80,7 @@ def run(options):
         raise CheckError(f"{declaration_path}: deck d needs the ground net in ports.ground")
 
     report = Report(options.cell, str(options.gds), str(schematic_path), tuple(decks), extraction.layout.dbu)
-    for deck in decks:
-        report.rules.update(deck.describe_rules(rules))
+    report.rules.update(descriptions)
     for device in extraction.circuit.each_device():
         name = device_map.name(device)
         box = symmetry.outline(device, rules)

@@ -17,7 +17,6 @@ class SchematicReader(db.NetlistSpiceReaderDelegate):
     """
 
     def __init__(self):
-        self.classes = {}
         self.problems = []
 
     def wants_subcircuit(self, name):
@@ -97,12 +96,10 @@ class DeviceMap:
                 comparer.same_device_classes(layout_class, schematic_class)
 
         # nets of the same name anchor the comparison, which a symmetric cell needs
-        self.anchored = []
         for net in schematic_circuit.each_net():
             layout_net = layout_circuit.net_by_name(net.name)
             if layout_net is not None:
                 comparer.same_nets(layout_circuit, schematic_circuit, layout_net, net)
-                self.anchored.append(net.name)
 
         cross = db.NetlistCrossReference()
         self.matched = comparer.compare(layout_netlist, schematic_netlist, cross)
