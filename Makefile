@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 # ihp-gdsfactory goes in without its dependencies, which would pull in
 # gdsfactoryplus, so the packages that its import needs are named here
 REQUIREMENTS := "gdsfactory~=9.51.0" "gplugins[sax]~=2.1.0" pdk-schema scikit-rf \
-	klayout numpy scipy pytest
+	klayout numpy scipy spicelib pytest
 
 # uv reads the system's certificate store only when asked to
 export UV_SYSTEM_CERTS := 1
@@ -20,13 +20,13 @@ $(VENV)/done:
 	uv venv -q --allow-existing -p "$(PYTHON_BASE)" $(VENV)
 	VIRTUAL_ENV=$(VENV) uv pip install -q $(REQUIREMENTS)
 	VIRTUAL_ENV=$(VENV) uv pip install -q --no-deps ihp-gdsfactory==2.0.1
-	$(PY) -c "import gdsfactory, ihp, klayout.db, numpy, scipy, pytest"
+	$(PY) -c "import gdsfactory, ihp, klayout.db, numpy, scipy, spicelib, pytest"
 	touch $@
 
 .PHONY: env
 env: $(VENV)/done
 
-CELLS := rift_cmlbuf
+CELLS := rift_cmlbuf rift_bias
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -49,6 +49,9 @@ check: $(CHECKS)
 build/gds/%.gds: cells/%/layout.py $(LAYOUT_SOURCES) | $(VENV)/done
 	@mkdir -p $(@D)
 	$(RUN) -m cells.$*.layout --output $@
+
+# the bias cell draws its reference diode with the buffer's tail source code
+build/gds/rift_bias.gds: cells/rift_cmlbuf/layout.py
 
 build/lef/%.lef: build/gds/%.gds rules/cells/%.toml layout/lef.py | $(VENV)/done
 	$(RUN) -m layout.lef $< --cell $* --ports rules/cells/$*.toml --output $@

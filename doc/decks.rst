@@ -124,9 +124,12 @@ pairs::
      - Meaning
    * - ``schematic``
      - path of the schematic, relative to the declaration
-   * - ``ports.inputs``, ``outputs``, ``power``, ``ground``, ``bias``
+   * - ``ports.inputs``, ``outputs``, ``power``, ``ground``, ``bias``,
+       ``bias_outputs``
      - port nets by kind; each must be a port of the schematic and a
-       labelled net of the layout, and deck (d) needs ``ground``
+       labelled net of the layout, and deck (d) needs ``ground``. A bias
+       cell declares the rail that it drives under ``bias_outputs``, which
+       the LEF writer marks as an analog output.
    * - ``pair.devices``
      - two schematic device names; a device may be in one pair only
    * - ``pair.symmetry``

@@ -23,22 +23,26 @@ and has a row in ``signoff/pending``.
      - high
      - A switch n V_BE below VCC gets n - 1 series collector diodes, so the
        rift_cmlbuf switch gets two.
-     - pending: V_CE bench (``plan:bench:vce``)
+     - stress bench row ``vce`` at all five corners; with one collector
+       diode fewer the bench stopped on ngspice's vce_max check at 2.00 V at
+       cold_low (``doc/benches.rst``)
    * - R2
      - A transistor current source under a follower exceeds 1.6 V with one
        collector diode and is 0.52 V forward biased at cold_low with two.
      - high
      - Followers are pulled down by rppd resistors, and Nx and strips are
        sized for the higher current at hot corners.
-     - pending: V_CE bench and deck (b)
+     - stress bench rows ``vce`` and ``density``; pending: deck (b)
+       (``plan:deck:current``)
    * - R3
      - A reference fed from VCC, resistor contact heads and tail base
        currents move the swing out of the 180 to 220 mV band.
      - high
      - rift_bias uses a bandgap core, VB is driven by a follower, and R_C and
        R_ref are built from identical rppd unit segments at least 2 um wide.
-     - pending: swing bench and rift_bias bench (``plan:bench:swing``,
-       ``plan:cell:rift_bias``)
+     - ``swing`` and ``bias16`` benches at all five corners (rows
+       ``swing``, ``bias16_swing``, ``bias16_tail``); pending: the resistor
+       width rule of deck (b)
    * - R4
      - A rail stack rated by adding layer ratings carries more than its
        Metal2 and Metal3 allow once Metal1 shares the current.
@@ -65,14 +69,15 @@ and has a row in ``signoff/pending``.
      - medium
      - The headroom rule is a tail current loss of at most 2 % against
        VCC = 3.9 V, with no junction over 0.5 V forward.
-     - pending: headroom bench (``plan:bench:headroom``)
+     - stress bench rows ``tail_loss`` and ``vbc_forward`` at cold_low
    * - R8
      - A VEE drop along a row cuts the far tail current and its swing.
      - medium
      - Strap landings in every cell and a block rule of at most 2 mV VEE
        drop between a bias cell and its tails.
-     - strap landings in rift_cmlbuf; pending: slice bench
-       (``plan:bench:slice``)
+     - strap landings in every cell; ``slice`` bench, sixteen rift_cmlbuf
+       cells on one rift_bias with their VEE spread by +/-2 mV (row
+       ``slice_swing``)
    * - R9
      - The HBT's own uncontacted tie could pass deck (d) as a ring.
      - medium
@@ -130,7 +135,8 @@ three more cases. Each held for the plan as written.
      - The start-up row judges a connected tail current against its
        intended value within 1 %, with 10 us and 10 ms supply ramps and
        with 1 and 16 tails, at every corner.
-     - pending: rift_bias bench (``plan:bench:bias``)
+     - ``bias`` and ``bias16`` benches at all five corners (rows
+       ``bias_start_fast``, ``bias_start_slow`` and their 16-tail rows)
    * - S3
      - j_CK is taken at V_CE = 0.8 V, but a conducting rift_cmlbuf switch
        sees only about 0.52 V at hot_high. ``benches/ft_sweep.sp`` (Nx = 1,
@@ -140,7 +146,8 @@ three more cases. Each held for the plan as written.
      - medium
      - j_CK is taken for each HBT at the lowest V_CE at which it carries its
        full current, over all corners, in Nx_min and in the density row.
-     - pending: sizing study (``plan:study:jck``)
+     - ``char/jck.py`` and its table ``rules/jck.toml``; the stress bench's
+       ``density`` row, which takes j_CK at every sample's own V_CE (B4)
 
 Amendments
 ----------
@@ -172,8 +179,8 @@ falls steeply below 0.45 V, so the lowest V_CE must come from the transient.
      - Every tail source on a VB net has the reference diode's Nx and
        degeneration. The template states both (``[tail_source]``), and each
        cell's schematic follows it.
-     - LVS of each cell against its schematic; pending: rift_bias
-       (``plan:cell:rift_bias``)
+     - LVS of each cell against its schematic, and
+       ``tests/test_schematics.py`` for every tail and reference diode
    * - A2
      - A 1 % window on the tail current is tighter than the mirror's own
        error (-1.26 % at cold_low, +1.33 % at hot_high with the ideal
@@ -185,7 +192,9 @@ falls steeply below 0.45 V, so the lowest V_CE must come from the transient.
        a forced-on state (.nodeset) within 1 %. Accuracy is a separate DC
        row with its own band. Each tail is loaded by a copy of its cell's
        stack.
-     - pending: rift_bias bench (``plan:bench:bias``)
+     - ``bias`` and ``bias16`` benches: start-up rows against the
+       forced-on operating point, tail current rows of 0.85 to 1.15 mA, each
+       tail a rift_cmlbuf
    * - A1a
      - An rsil head is rated only by its contacts (0.3 mA each), and contacts
        inside a device are exempt from deck (b). A 0.5 um rsil with about
@@ -283,3 +292,91 @@ symmetry about its base-to-collector axis, the kit tie as a ring at its
        terminal net that no declaration accounts for, and
        ``[[unpaired]]`` records the exceptions with a reason.
      - deck (a) cases of an undeclared, a declared and an unpaired pair
+
+Bias cell and stress benches
+----------------------------
+
+Building rift_bias changed the plan in four places. The bias is a shunt
+bandgap reference on a diode, whose output drives a reference resistor of five
+load unit segments into the diode-connected tail copy, and VB is taken from
+that diode without an emitter follower, because a follower needs one more
+V_BE above the bandgap than 3.42 V leaves at cold_low (B1). Its own rows load
+it with one and with sixteen rift_cmlbuf cells at every corner and judge the
+tail current, the swing, start-up from 10 us and 10 ms supply ramps, and a
+tail current change of at most 8 % from VCC = 3.42 V to 3.78 V (B2).
+Sign-off lists the plan's five corners (B3). The density row takes j_CK at
+every sample's own V_CE from the table of ``char/jck.py``, because j_CK does
+not rise steadily with V_CE, and the V_CE, base-collector and tail-loss rows
+are measured by the project's own stress bench (B4). A reviewer who saw only
+the requirements, the plan, these amendments and the two schematics worked
+cases through them with ngspice on the kit's models and found the faults
+below. The reviewer found no second DC state (VCC swept up and down, the OUT
+node swept from 0 V, three sets of initial conditions), a monotonic response
+of the shunt regulator to a 0.3 V step on VCC with sixteen loads, a largest
+V_CE of 1.31 V over the input-ramp stress and of 1.47 V in XQ3 during a 100 ps
+power-up ramp at hot_high, and j_CK per area equal for Nx = 1, 2 and 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1a
+     - The tail-loss row, with rift_bias on the same VCC, measures the bias
+       cell's supply sensitivity as well as headroom: 6.22 % at cold_low
+       against the 2 % limit, 1.12 % with the bias held at 3.42 V.
+     - high
+     - The stress bench feeds rift_bias from its own source at the corner's
+       VCC and raises only the cells' VCC to 3.9 V. The supply row judges
+       the bias cell's sensitivity.
+     - ``benches/drive/rift_cmlbuf.sp``; stress bench row ``tail_loss``
+   * - B1b
+     - A tail-current band of 0.85 to 1.15 mA fails a correct cell: 1.151 mA
+       at hot_high with a swing of 206.5 mV.
+     - medium
+     - The band is 0.85 to 1.20 mA, from the rppd sheet resistance of 235 to
+       285 ohm/sq and the bandgap's spread, and the swing rows carry the
+       accuracy.
+     - rows ``bias_tail`` and ``bias16_tail``
+   * - B1c
+     - The budget of +/-3 % for the mirror and base currents breaks: with
+       sixteen loads at slow the swing falls by 4.9 % to 184.6 mV, and the
+       2 mV VEE rule takes about 1 % more.
+     - medium
+     - The band was centred 2 % higher (XR2 from 32 to 35 um), and the
+       budget in ``doc/rift_bias.rst`` is stated from measured parts.
+     - rows ``bias16_swing`` and ``slice_swing``
+   * - B1d
+     - A VB band of 0.80 to 1.20 V passes a bias whose tail lies anywhere
+       from 0.011 to 2.89 mA, since 1 % of VB moves a tail by 4.4 to 5.7 %.
+     - low
+     - VB is only reported (a stretch row), and the tail and swing rows
+       judge the bias.
+     - rows ``bias_vb`` and ``bias16_vb`` (reported)
+   * - B1e
+     - The 1 % start-up rows compare the circuit with its own operating
+       point, so a wrongly sized bias passes them, and the judged quantity is
+       not named.
+     - low
+     - The tail current 10 us after each ramp is also judged against the
+       absolute tail band, and the rows name the tail current as their
+       quantity.
+     - rows ``bias_tail``, ``bias_start_fast``, ``bias_start_slow`` and their
+       16-tail rows
+   * - B1f
+     - The j_CK table starts at 0.30 V, and a clamped lookup would pass an
+       HBT driven past its f_T peak in saturation (1.67 times at 0.20 V).
+     - low
+     - Held as built: the stress bench stops with an error on any sample
+       outside the table that carries more than 1 % of its j_CK current.
+     - ``tests/test_stress.py``
+   * - B1g
+     - The rift_cmlbuf schematic called its load a segment of a six-segment
+       reference, where rift_bias has five.
+     - low
+     - Comment corrected.
+     - ``cells/rift_cmlbuf/rift_cmlbuf.spice``

@@ -94,8 +94,9 @@ follower devices and resistor widths are sized for that.
 
 The loads and the bias reference are built from the same rppd unit segment
 (w = 2 um, l = 1.28 um), so that the contact heads scale with the body. The
-tail current follows V_BG / R_ref, where R_ref is six unit segments in series,
-and the swing is V_BG x R_C / R_ref.
+tail current follows V_BG / (R_ref + R_deg), where R_ref is five unit segments
+in series and R_deg the tail degeneration, and the swing is that current
+times R_C (rift_bias).
 
 The tail source is Nx = 2. At cold_low most of the tail current loss against
 VCC = 3.9 V comes from the tail's own heating at the higher V_CE, not from
@@ -104,11 +105,9 @@ saturation, and the larger device halves that heating.
 Bias
 ----
 
-Until rift_bias is built, sign-off feeds VB from a stated bias in the cell's
-fixture (``signoff/rift.toml``): an ideal 1.2 V reference across six unit
-segments, mirrored one to one into a diode-connected copy of the tail source
-with the same degeneration. This imitates the planned bandgap bias and is not
-part of the cell.
+VB comes from rift_bias, which feeds up to 16 tail sources. Sign-off places
+one rift_bias in the cell's fixture (``signoff/rift.toml``), and the benches
+in ``doc/benches.rst`` load one rift_bias with one and with sixteen buffers.
 
 Layout
 ------

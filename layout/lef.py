@@ -13,6 +13,7 @@ USES = {
     "power": ("INOUT", "POWER"),
     "ground": ("INOUT", "GROUND"),
     "bias": ("INPUT", "ANALOG"),
+    "bias_outputs": ("OUTPUT", "ANALOG"),
 }
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 from rift_check.errors import CheckError
 from rift_check.rules import GRID_NM, read_toml
 
-PORT_KINDS = ("inputs", "outputs", "power", "ground", "bias")
+PORT_KINDS = ("inputs", "outputs", "power", "ground", "bias", "bias_outputs")
 SYMMETRIES = ("mirror", "translation")
 AXES = ("vertical", "horizontal")
 

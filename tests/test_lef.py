@@ -51,6 +51,14 @@ def test_pins_and_obstructions(tmp_path, ports):
     assert "RECT 0 0 4.8 3 ;" not in obstruction
 
 
+def test_bias_output_pin(tmp_path):
+    ports = tmp_path / "bias.toml"
+    ports.write_text('[ports]\ninputs = ["A"]\nbias_outputs = ["Y"]\nground = ["VEE"]\n')
+    draw(tmp_path / "probe.gds")
+    pin_y = write_lef(tmp_path / "probe.gds", "probe", ports).split("PIN Y\n")[1].split("END Y")[0]
+    assert "DIRECTION OUTPUT ;" in pin_y and "USE ANALOG ;" in pin_y
+
+
 def test_missing_gds(tmp_path, ports):
     with pytest.raises(LefError, match="not found"):
         write_lef(tmp_path / "none.gds", "probe", ports)

@@ -8,8 +8,8 @@ from layout import template
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = template.load()
 SCHEMATICS = {path.stem: path.read_text() for path in sorted((ROOT / "cells").glob("*/*.spice"))}
-TAILS = [(cell, line) for cell, text in SCHEMATICS.items() for line in re.findall(r"^XQT\w* .*$", text, re.MULTILINE)]
-DEGENERATIONS = [(cell, line) for cell, text in SCHEMATICS.items() for line in re.findall(r"^XRT\w* .*$", text, re.MULTILINE)]
+TAILS = [(cell, line) for cell, text in SCHEMATICS.items() for line in re.findall(r"^XQ(?:T|REF)\w* .*$", text, re.MULTILINE)]
+DEGENERATIONS = [(cell, line) for cell, text in SCHEMATICS.items() for line in re.findall(r"^XR(?:T|REFDEG)\w* .*$", text, re.MULTILINE)]
 
 
 def parameters(line):

@@ -144,20 +144,15 @@ def box(left, bottom, right, top):
 def geometry(layout, template):
     """Device outlines in their own coordinates, for the sizes of the schematic."""
     single, double = Npn(devices.npn13G2(layout, 1), 0, 0), Npn(devices.npn13G2(layout, 2), 0, 0)
-    nx, w, l = tail_source(template)
-    tail = Npn(devices.npn13G2(layout, nx), 0, 0)
     return {
         "activ1": single.activ,
         "psd1": single.psd,
         "base1": single.base,
         "activ2": double.activ,
         "psd2": double.psd,
-        "tail_psd": tail.psd,
-        "tail_base": tail.base,
         "follower": devices.rppd(layout, 1, 20).bbox(),
         "second": devices.rppd(layout, 2, 13.6).bbox(),
         "load": devices.rppd(layout, 2, 1.28).bbox(),
-        "degeneration": devices.rppd(layout, w, l).bbox(),
     }
 
 
@@ -170,8 +165,17 @@ def tail_source(template):
     )
 
 
+def tail_heights(layout, template):
+    """Heights of the tail source and of its degeneration resistor, with the tail's base bar inside the VB rail."""
+    nx, w, l = tail_source(template)
+    tail = Npn(devices.npn13G2(layout, nx), 0, 0)
+    degeneration = devices.rppd(layout, w, l).bbox()
+    tail_y = template.nm("bias_rail.y_top") - RIM - tail.base.top
+    return tail_y, tail_y + tail.psd.bottom - EXTBLOCK_PSD_SPACE - degeneration.top
+
+
 class Plan:
-    """Positions of the A half and the tail, as offsets from the centre line and heights, in nm."""
+    """Positions of the A half, as offsets from the centre line and heights, in nm."""
 
     def __init__(self, template, outlines):
         self.row = outlines["activ1"].height()
@@ -207,10 +211,6 @@ class Plan:
         # pull-downs above the VEE rail, their halo clear of it
         vee_top = template.nm("rail.vee.y_top")
         self.pull = vee_top + HALO + HALO_MARGIN - outlines["follower"].bottom
-
-        # tail source with its base bar inside the VB rail
-        self.tail_y = template.nm("bias_rail.y_top") - RIM - outlines["tail_base"].top
-        self.tail_resistor = self.tail_y + outlines["tail_psd"].bottom - EXTBLOCK_PSD_SPACE - outlines["degeneration"].top
 
 
 def width_for(plan, template):
@@ -322,13 +322,18 @@ def draw_half(half, plan, centre, template, tie_bottom):
     return {"riser": riser, "stub": stub, "switch": q3, "pull_down": r1}
 
 
-def draw_tail(cell, plan, centre, template, tie_bottom, switch):
-    """Tail source and degeneration on the centre line with the VB stacks, drawn symmetric."""
+def draw_tail_source(cell, centre, template, tie_bottom, diode=False):
+    """A tail source and its degeneration centred on x = centre, with the VB stacks, the collector landing and the ties to VEE; returns the Npn.
+
+    Every tail source of the library and the reference diode of rift_bias
+    that they copy are drawn here, so that all of them stay alike.
+    """
     single = Half(cell, centre, False)
     nx, w, l = tail_source(template)
+    tail_y, resistor_y = tail_heights(cell.layout(), template)
     child = devices.npn13G2(cell.layout(), nx)
-    tail = single.npn(nx, centre - child.bbox().center().x, plan.tail_y)
-    degeneration = single.rppd(w, l, centre - nm(w) // 2, plan.tail_resistor)
+    tail = single.npn(nx, centre - child.bbox().center().x, tail_y, diode=diode)
+    degeneration = single.rppd(w, l, centre - nm(w) // 2, resistor_y)
     vee_top = template.nm("rail.vee.y_top")
 
     # VB stacks at both ends of the base bar, the isolation spacing away from the tail ring
@@ -347,19 +352,29 @@ def draw_tail(cell, plan, centre, template, tie_bottom, switch):
     # degeneration resistor to VEE
     single.cuts("Via1", degeneration.below(tie_bottom))
 
-    # tail collector to the switch emitters
+    # collector landing up to Metal3
     landing = tail.collector_landing()
     single.cuts("Via1", landing)
     single.cuts("Via2", landing)
+
+    # tail ring to VEE on both sides
+    for mirrored in (False, True):
+        half = Half(cell, centre, mirrored)
+        outer = tail.activ
+        half.rectangle(layers.METAL1, box(outer.left, tie_bottom, outer.left + TIE_WIDTH, outer.bottom))
+        half.cuts("Via1", box(outer.left, tie_bottom, outer.left + TIE_WIDTH, vee_top))
+    return tail
+
+
+def draw_tail(cell, centre, template, tie_bottom, switch):
+    """Tail source on the centre line, its collector to both switch emitters and its ring up to the switch rings."""
+    tail = draw_tail_source(cell, centre, template, tie_bottom)
+    landing = tail.collector_landing()
     for mirrored in (False, True):
         half = Half(cell, centre, mirrored)
         half.rectangle(layers.METAL3, box(switch.emitter.left, landing.bottom, centre, landing.bottom + STRIP))
         half.rectangle(layers.METAL3, box(switch.emitter.left, landing.bottom, switch.emitter.right, switch.emitter.top))
-
-        # tail ring to VEE and up to the switch rings
         outer = tail.activ
-        half.rectangle(layers.METAL1, box(outer.left, tie_bottom, outer.left + TIE_WIDTH, outer.bottom))
-        half.cuts("Via1", box(outer.left, tie_bottom, outer.left + TIE_WIDTH, vee_top))
         half.rectangle(layers.METAL1, box(outer.left, outer.top, outer.left + LANE, switch.activ.bottom))
 
 
@@ -429,7 +444,7 @@ def build(template=None):
     parts = {}
     for side, mirrored in (("A", False), ("B", True)):
         parts[side] = draw_half(Half(cell, centre, mirrored), plan, centre, template, tie_bottom)
-    draw_tail(cell, plan, centre, template, tie_bottom, parts["A"]["switch"])
+    draw_tail(cell, centre, template, tie_bottom, parts["A"]["switch"])
     draw_channel(cell, plan, centre, width, template, parts)
     frame.check_bias_isolation(cell, template)
     return layout, cell, result

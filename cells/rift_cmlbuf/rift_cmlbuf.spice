@@ -16,7 +16,7 @@ XQ2B C2B F1B F2B VEE npn13G2 Nx=2
 XR2A F2A VEE VEE rppd w=2u l=13.6u m=1 b=0
 XR2B F2B VEE VEE rppd w=2u l=13.6u m=1 b=0
 
-* loads, each one unit segment of the six-segment bias reference
+* loads, each one unit segment of the bias reference resistor
 XRCA VCC YN VEE rppd w=2u l=1.28u m=1 b=0
 XRCB VCC Y VEE rppd w=2u l=1.28u m=1 b=0
 

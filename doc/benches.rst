@@ -1,0 +1,295 @@
+Benches
+=======
+
+``signoff`` judges logic, timing and layout but not the voltages across
+devices, so the plan's limits on the npn13G2 are measured by the project's
+own benches. Each runs as a ``[[bench]]`` command of ``signoff/rift.toml``
+once per corner, and ``signoff`` judges the figures that it prints against
+the ``[[spec]]`` rows.
+
+Bias benches
+------------
+
+Four plain ngspice decks judge rift_bias together with the buffers that it
+feeds. Each instantiates the cells by name, and ``signoff`` runs it on the
+extracted netlists at all five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Deck
+     - Circuit
+   * - ``benches/bias.sp``
+     - one rift_bias feeding one rift_cmlbuf with A at VCC and AN at
+       VCC - 0.2 V
+   * - ``benches/bias16.sp``
+     - one rift_bias feeding sixteen such rift_cmlbuf cells
+   * - ``benches/swing.sp``
+     - one rift_cmlbuf in both input states, biased by rift_bias and loaded
+       by a second rift_cmlbuf
+   * - ``benches/slice.sp``
+     - sixteen rift_cmlbuf cells on one rift_bias, each with its local VEE
+       moved by -2 to +2 mV, the block rule of the template
+
+The bias decks take the tail current from the collector current of the
+buffer's tail source (``@q.xload.xqt.qnpn13g2[ic]``) at an operating point
+with VB set near 1.0 V, then again at VCC = 3.42 V and 3.78 V. Two transients
+ramp VCC from 0 V over 10 us and over 10 ms and read the voltage across the
+tail's degeneration 10 us after the ramp, which sets the tail current then in
+proportion to the operating point. The swing is the difference of an output
+between the two input states, or of Y and YN in one state where the inputs
+are fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 16 16
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst (corner)
+   * - ``bias_tail``, ``bias16_tail``
+     - tail current at the operating point and 10 us after each ramp
+     - 0.85 to 1.20 mA
+     - 1.189 mA (hot_high)
+   * - ``swing``, ``bias16_swing``, ``slice_swing``
+     - single-ended swing of each buffer
+     - 180 to 220 mV
+     - 187.4 mV (slice, slow), 212.9 mV (hot_high)
+   * - ``bias_supply``, ``bias16_supply``
+     - change of the tail current from VCC = 3.42 V to 3.78 V, in percent of
+       its value at the corner's VCC
+     - 8 %
+     - 6.92 % (slow)
+   * - ``bias_start_fast``, ``bias_start_slow`` and the 16-tail rows
+     - tail current 10 us after the 10 us and the 10 ms ramp against the
+       operating point
+     - 1 %
+     - 0.00004 % (hot_high)
+   * - ``bias_vb``, ``bias16_vb``
+     - VB, reported only (a stretch row)
+     - 0.80 to 1.20 V
+     - 0.912 to 1.055 V
+
+The worst figures come from ``signoff run signoff/rift.toml``, whose table
+``build/signoff/rift/spec/table.md`` lists every row. VB has no limit of its
+own, since 1 % of VB moves a tail current by about 5 %, so its row only
+reports it. The tail current follows the rppd sheet resistance of 235 to
+285 ohm/sq and is therefore judged in a wide band, while the swing rows carry
+the accuracy.
+
+Stress bench
+------------
+
+The stress bench, ``benches/stress.py``, measures every npn13G2 of the cells
+under test for the plan's V_CE limit, its current density against j_CK and
+the headroom rule. ``signoff`` starts it from the project's root with the
+corner's model header, the extracted netlists of the cells named by the
+bench and a run folder::
+
+   .venv/bin/python benches/stress.py --drive benches/drive/rift_cmlbuf.sp
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Option
+     - Meaning
+   * - ``--drive FILE``
+     - drive file that instantiates the cells, supplies them and sets the
+       transient
+   * - ``--jck FILE``
+     - j_CK table written by ``char/jck.py`` (default ``rules/jck.toml``)
+
+The bench reads the subcircuits of the netlist and finds every npn13G2 inside
+each cell that the drive file instantiates, the fan-out included. It writes
+one ngspice deck with the header, the netlist and the drive file, turns on
+ngspice's safe-operating-area check (``.option warn=1``), and runs three
+analyses with one thread. These are an operating point at the corner's VCC,
+the drive file's transient, and an operating point at VCC = 3.9 V. It saves
+the terminal voltages and the collector and base currents
+(``@q.xdut.xq3a.qnpn13g2[ic]``) of every HBT and reads the binary raw files
+with spicelib.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - File in the run folder
+     - Contents
+   * - ``stress.sp``
+     - the deck
+   * - ``ngspice.log``, ``ngspice.err``
+     - ngspice's standard output and error output
+   * - ``op_corner.raw``, ``tran.raw``, ``op_high.raw``
+     - the three analyses
+   * - ``operating_point.txt``
+     - node voltages and V_BE, V_CE, V_BC, I_C and I_B of every HBT at the
+       corner's VCC
+
+Drive file
+~~~~~~~~~~
+
+A drive file is a SPICE fragment. It feeds the supply from a source named
+``VCC`` with the value ``{vdd}``, and the bench raises that source to 3.9 V
+for the second operating point. Comment lines starting with ``* stress:``
+carry the bench's settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Line
+     - Meaning
+   * - ``* stress: tran STEP STOP``
+     - step and length of the transient, required once
+   * - ``* stress: tail PATH``
+     - an HBT to judge as a tail source besides those found, such as
+       ``XDUT.XQT``
+
+``benches/drive/rift_cmlbuf.sp`` drives rift_cmlbuf (``XDUT``), loaded by a
+second rift_cmlbuf (``XLOAD``) as fan-out. A and AN are complementary ramps
+of 20 ps between VCC - 0.2 V and VCC, held by sources referred to VCC so
+that they follow the supply. Four bits of 10 ns show the stored levels, and
+twenty bits of 100 ps from 40 ns show the transient peaks. The transient
+runs for 44 ns in steps of 2 ps. VB comes from a rift_bias (``XBIAS``) fed
+by its own source ``VCCBIAS`` at the corner's VCC, so that raising VCC to
+3.9 V for the tail loss moves the cells' headroom and not the bias current.
+The HBTs of rift_bias are judged like those of the buffers.
+
+Figures
+~~~~~~~
+
+Each figure is printed once per HBT, or once per tail source, after a line
+that names the device and the time of the worst sample, for example
+``XDUT.XQ3B: largest V_CE 1.2967 V at 10.009 ns``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 10 30
+
+   * - Figure
+     - Meaning
+     - Limit
+     - Corners judged
+   * - ``vce``
+     - largest V_CE over the transient
+     - 1.6 V
+     - all five
+   * - ``density``
+     - largest I_C / (Nx x 0.063 um2 x j_CK(V_CE)) over the transient
+     - 1.0
+     - all five
+   * - ``vbc_forward``
+     - largest V_BC over the transient
+     - 0.5 V
+     - cold_low
+   * - ``tail_loss``
+     - 100 x (I_C at 3.9 V - I_C at the corner's VCC) / I_C at 3.9 V
+     - 2 %
+     - cold_low
+
+j_CK is interpolated linearly between the table's points at each sample's
+V_CE. A sample whose V_CE lies outside the table and whose I_C exceeds 1 % of
+the current at the nearest table point stops the bench. A tail source is an
+HBT whose base lies on the VB port of its cell, or one named in the drive
+file. A junction that is never forward biased prints a negative
+``vbc_forward``, which the bench's ``as_printed`` accepts.
+
+Corners
+~~~~~~~
+
+The bench runs at every corner of ``signoff/rift.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - hbt, res, cap
+     - Temperature
+     - VCC
+   * - typ
+     - typ
+     - 25 C
+     - 3.60 V
+   * - slow
+     - wcs
+     - 125 C
+     - 3.42 V
+   * - cold_low
+     - wcs
+     - -40 C
+     - 3.42 V
+   * - cold_high
+     - bcs
+     - -40 C
+     - 3.78 V
+   * - hot_high
+     - bcs
+     - 125 C
+     - 3.78 V
+
+Every row but the two headroom rows is judged at all five corners. The
+headroom rows (``vbc_forward`` and ``tail_loss``) are judged at cold_low,
+where the plan states the headroom rule.
+
+Errors
+~~~~~~
+
+A run that cannot be trusted prints a line starting with ``stress:`` on the
+error output, exits with 1 and prints no figure, so ``signoff`` reports its
+rows as not measured. This happens on a vce_max, vbe_max or vbc_max warning
+(``safe operating area exceeded``), on any other error or warning line of
+ngspice, on an operating point that gmin and source stepping did not bring
+to convergence, on a missing, garbled or truncated raw file, on an HBT or a
+node missing from a raw file, on a transient that ends early, and on a
+missing or malformed j_CK table or drive file.
+
+Three kinds of message are not failures. The kit's HBT model prints "The
+temperature limiting function received NaN" once while an operating point
+iterates. A failed dynamic gmin stepping passes when a later stepping of the
+same operating point completes. The rppd model warns when a resistor lies
+more than its default vmax of 9.9e9 V from its control node. Only a Newton
+iterate reaches that, so the warning passes inside an operating point and
+fails during the time steps.
+
+Hand check of the off switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At t = 0, A is at VCC and XDUT.XQ3B is the off switch. Its emitter, the tail
+node T, lies three V_BE below VCC, and its collector lies two collector diodes
+and the load drop below VCC. The values below are from
+``operating_point.txt`` of the cold_low run of ``signoff run
+signoff/rift.toml``, with VB from rift_bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Quantity
+     - Value
+   * - V_BE of XQ1A, XQ2A and XQ3A (0.90433 + 0.90157 + 0.93874 V)
+     - 2.74464 V
+   * - drops of XD3B1 and XD3B2 (2 x 0.74781 V)
+     - 1.49562 V
+   * - load drop, VCC - V(Y) (3.42000 - 3.41977 V)
+     - 0.00023 V
+   * - V_CE of XQ3B by hand
+     - 1.24879 V
+   * - V_CE of XQ3B in the bench's operating point
+     - 1.24880 V
+   * - ``vce`` printed for XDUT.XQ3B, at 10.009 ns
+     - 1.2968 V
+
+The off side's diodes carry only the switch's 0.47 uA, so each drops 0.748 V
+rather than the 0.937 V of the conducting side. The hand value agrees with
+the operating point to 0.01 mV. The printed figure is 48 mV higher. It is
+taken at the edge at 10 ns, where the tail node dips by about 50 mV while the
+two switch bases cross and the collector of XQ3B has not yet fallen. A
+missing collector diode would raise V_CE by about 0.75 V, to about 2.0 V,
+which this check would show at once. In a scratch copy of the netlist with
+XD3A2 and XD3B2 shorted, run while VB still came from an ideal mirror, the
+bench stopped at cold_low on ngspice's vce_max warning at 1.996 V and printed
+no figure.

@@ -19,10 +19,13 @@ once characterised, Liberty.
 | Cell template (rules/template.toml) | built |
 | Device generators (layout/) | built |
 | rift_cmlbuf (schematic, layout, LEF, Verilog) | built |
-| rift_bias, rift_latch and the release 2 cells | not built |
+| rift_bias (schematic, layout, LEF) | built |
+| rift_latch and the release 2 cells | not built |
 | `rift-check` command, deck (a) symmetry and deck (d) tap ring | built |
 | Deck (b) current and deck (c) bias isolation | not built |
-| Benches, characterisation, Liberty, datasheets, Monte Carlo | not built |
+| Benches for bias, swing, slice, V_CE, current density and headroom | built |
+| Sizing study (j_CK) | built |
+| Characterisation, Liberty, datasheets, Monte Carlo | not built |
 
 Every item that is not built or not met has a row in `signoff/pending`, and CI
 prints that list last.
@@ -53,12 +56,14 @@ when missing) and `signoff`. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
 `signoff` is the project's sign-off. `signoff run signoff/rift.toml` judges the
 built cells against the kit's DRC and LVS, the extracted netlists, the LEF and
-the Verilog models. Only a run whose last line is `SIGNOFF PASS` is signed off.
+the Verilog models, and runs the project's own benches (doc/benches.rst) on the
+extracted netlists at the five corners of the plan. Only a run whose last line
+is `SIGNOFF PASS` is signed off.
 A last line of `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
 The Python environment (.venv, made with uv on Python 3.12) holds gdsfactory
-9.51, ihp-gdsfactory 2.0.1, klayout, numpy, scipy and pytest.
+9.51, ihp-gdsfactory 2.0.1, klayout, numpy, scipy, spicelib and pytest.
 ihp-gdsfactory is installed with `--no-deps`, since its declared dependencies
 would also pull in gdsfactoryplus, and the packages that its import needs
 (gplugins with sax, pdk-schema and scikit-rf) are installed by name before it.
@@ -87,6 +92,8 @@ kit's own KLayout PCell at Nx = 1 to 4.
 | layout/ | device generators, template frame and the LEF writer |
 | cells/CELL/ | layout generator, schematic and Verilog model of each cell |
 | lef/ | committed LEF views, compared with the rebuilt ones by `signoff` |
+| benches/ | ngspice testbenches and the stress bench, run by `signoff` at every corner |
+| char/ | the sizing study (`python -m char.jck`), which writes rules/jck.toml |
 | signoff/ | sign-off configuration and the pending list |
-| doc/ | design manual, deck manual and the design review table |
+| doc/ | design manual, cell pages, bench and deck manuals, sizing study and the design review table |
 | tests/ | unit tests; own cases in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
