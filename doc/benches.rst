@@ -276,7 +276,7 @@ signoff/rift.toml``, with VB from rift_bias.
      - 1.49562 V
    * - load drop, VCC - V(Y) (3.42000 - 3.41977 V)
      - 0.00023 V
-   * - V_CE of XQ3B by hand
+   * - V_CE of XQ3B from the sums above
      - 1.24879 V
    * - V_CE of XQ3B in the bench's operating point
      - 1.24880 V

@@ -268,7 +268,7 @@ def test_missing_ngspice(monkeypatch):
 
 
 def test_missing_kit(monkeypatch, tmp_path):
-    monkeypatch.setattr(jck.shutil, "which", lambda name: "/usr/bin/ngspice")
+    monkeypatch.setattr(jck.shutil, "which", lambda name: name)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(StudyError, match="holds no ihp-sg13g2 ngspice models"):
         jck.find_kit()
@@ -278,7 +278,7 @@ def test_missing_kit(monkeypatch, tmp_path):
 
 
 def test_missing_model(monkeypatch, tmp_path):
-    monkeypatch.setattr(jck.shutil, "which", lambda name: "/usr/bin/ngspice")
+    monkeypatch.setattr(jck.shutil, "which", lambda name: name)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     folder = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     folder.mkdir(parents=True)
