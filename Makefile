@@ -33,18 +33,23 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CHECKS := $(CELLS:%=build/rift-check/%.json)
 LAYOUT_SOURCES := $(wildcard layout/*.py) rules/template.toml
 CHECK_SOURCES := $(wildcard rift_check/*.py) layout/template.py rules/template.toml rules/decks.toml
+LIBRARY_CELLS := rift_cmlbuf
+LIBERTY := build/lib/rift_typ.lib build/lib/rift_slow.lib
+MODELS := $(LIBRARY_CELLS:%=build/verilog/%.v)
 RUN := PYTHONPATH=$(CURDIR) $(PY)
 
 .DEFAULT_GOAL := all
 .SECONDEXPANSION:
-.PHONY: all gds lef extract check views test signoff clean
+.PHONY: all gds lef extract lib verilog check views test signoff clean
 
-all: gds lef extract check
+all: gds lef extract lib verilog check
 
 gds: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
 check: $(CHECKS)
+lib: $(LIBERTY)
+verilog: $(MODELS)
 
 build/gds/%.gds: cells/%/layout.py $(LAYOUT_SOURCES) | $(VENV)/done
 	@mkdir -p $(@D)
@@ -59,14 +64,24 @@ build/lef/%.lef: build/gds/%.gds rules/cells/%.toml layout/lef.py | $(VENV)/done
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/rift.toml
 	signoff extract signoff/rift.toml $*
 
+# one characterisation writes the libraries of both corners
+$(LIBERTY) &: $(EXTRACTED) $(LEF) char/characterise.py char/measure.py char/liberty.py char/library.toml signoff/rift.toml | $(VENV)/done
+	$(RUN) -m char.characterise --output build/lib --lef build/lef
+
+build/verilog/%.v: cells/$$*/$$*.v $(LIBERTY) char/verilog.py char/liberty.py | $(VENV)/done
+	$(RUN) -m char.verilog $< --cell $* --typical build/lib/rift_typ.lib --slow build/lib/rift_slow.lib --output $@
+
 # a failing check leaves its report for the marker browser and loses its
 # JSON, so that the next make runs it again
 build/rift-check/%.json: build/gds/%.gds rules/cells/%.toml cells/$$*/$$*.spice $(CHECK_SOURCES) | $(VENV)/done
 	$(RUN) -m rift_check $< --cell $* --rules rules --report $(@D)
 
 # copy rebuilt views over the committed ones after a deliberate change
-views: $(LEF)
+views: $(LEF) $(LIBERTY) $(MODELS)
 	cp $(LEF) lef/
+	mkdir -p lib verilog
+	cp $(LIBERTY) lib/
+	cp $(MODELS) verilog/
 
 test: $(VENV)/done
 	$(RUN) -m pytest -q tests

@@ -3,7 +3,7 @@ Benches
 
 ``signoff`` judges logic, timing and layout but not the voltages across
 devices, so the plan's limits on the npn13G2 are measured by the project's
-own benches. Each runs as a ``[[bench]]`` command of ``signoff/rift.toml``
+own benches, as is the maximum toggle rate of the datasheets. Each runs as a ``[[bench]]`` command of ``signoff/rift.toml``
 once per corner, and ``signoff`` judges the figures that it prints against
 the ``[[spec]]`` rows.
 
@@ -293,3 +293,223 @@ which this check would show at once. In a scratch copy of the netlist with
 XD3A2 and XD3B2 shorted, run while VB still came from an ideal mirror, the
 bench stopped at cold_low on ngspice's vce_max warning at 1.996 V and printed
 no figure.
+
+Toggle-rate bench
+-----------------
+
+The toggle-rate bench, ``benches/toggle.py``, measures the maximum toggle
+rate that the datasheets quote for rift_cmlbuf. The rate is the highest
+square-wave input frequency at which the swing of Y and of YN each stays at
+or above 90 % of that output's own low-frequency swing at the same corner.
+``signoff`` starts the bench from the project's root with the corner's model
+header, the extracted netlists of rift_cmlbuf and rift_bias and a run
+folder::
+
+   .venv/bin/python benches/toggle.py --drive benches/drive/toggle_rift_cmlbuf.sp
+
+The bench writes one ngspice deck per transient with the header, the
+netlist, the drive file and the two input sources, and runs each with one
+thread. It saves VCC, the inputs and the outputs, checks the log as the
+stress bench does and reads the binary raw file with spicelib.
+
+Drive file
+~~~~~~~~~~
+
+``benches/drive/toggle_rift_cmlbuf.sp`` holds rift_cmlbuf (``XDUT``) with
+a second rift_cmlbuf (``XLOAD``) on its outputs as a fan-out of one, and a
+rift_bias (``XBIAS``) on its own source ``VCCBIAS`` at the corner's VCC. It
+feeds the cells from a source named ``VCC`` with the value ``{vdd}``.
+Comment lines starting with ``* toggle:`` carry the bench's settings, and
+all three are required.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Line
+     - Meaning
+   * - ``* toggle: input A AN 0.2``
+     - the two input nodes and their swing below VCC
+   * - ``* toggle: output Y YN``
+     - the outputs whose swings are judged
+   * - ``* toggle: edge 10p``
+     - time of each input ramp from 20 to 80 %
+
+The bench adds the sources ``VA`` and ``VAN`` from VCC to the inputs, so
+that the levels follow the supply, and a drive file that holds either of
+them is refused. A starts at VCC and AN at VCC - 0.2 V. Each half period
+begins with a straight ramp of 16.7 ps from one level to the other, which
+spends 10 ps between 20 and 80 %, and holds the new level for the rest of
+the half period. Above 30 GHz two such ramps no longer fit in a period, so
+the ramp then takes the whole half period and the input becomes a triangle
+that still reaches both levels. Every rate found so far lies below 30 GHz,
+so only search steps above the rate see the triangle.
+
+Search
+~~~~~~
+
+The bench first runs two periods at 0.5 GHz with a largest time step of
+1 ps. It reads each output at the start of the last three input ramps,
+where the output has settled and not yet moved, and takes the
+low-frequency swing from the last two of these levels. The ramps at 0.5 GHz
+also give each output's 20 to 80 % rise and fall times in its last period.
+
+The rate is then found by bisection on a logarithmic scale between 2 GHz
+and 200 GHz. At 2 GHz a half period of 250 ps is more than 15 times the
+slowest 20 to 80 % rise of either output at any corner, so both outputs
+settle and the lower end must pass. At 200 GHz a period of
+5 ps is shorter than either output's rise time, so the upper end must fail.
+Each of the two ends and each of the ten steps that follow is one transient
+of eight periods with a largest time step of 1/100 of the period. The first
+four periods are start-up. The swing of an output is the least
+peak-to-peak value among the last four periods. A frequency passes when both
+outputs reach 90 % of their low-frequency swings, and the next step tries
+the geometric mean of the highest frequency that passed and the lowest that
+failed. After ten steps the two are 0.45 % apart, and the bench reports the
+one that passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - File in the run folder
+     - Contents
+   * - ``low.sp``, ``low.raw``
+     - the deck and the transient at 0.5 GHz
+   * - ``step01.sp`` to ``step12.sp`` and their ``.raw`` files
+     - 2 GHz, 200 GHz and the ten bisection steps, in this order
+   * - ``*.log``, ``*.err``
+     - ngspice's standard output and error output of each deck
+
+A run takes 14 to 24 s of one core at each corner, as timed for
+``signoff sim signoff/rift.toml toggle --corner NAME`` at the five corners.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - ``rate``
+     - GHz
+     - highest frequency found at which both outputs pass, judged by the
+       ``toggle_rate`` row at typ and slow
+   * - ``swing_low``
+     - V
+     - low-frequency swing, printed for Y and then for YN and judged by no
+       row
+
+The bench also prints each output's low-frequency rise and fall times and
+one line per transient with the frequency, both swings, their share of the
+low-frequency swings and the verdict.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - ``rate``
+     - ``swing_low`` Y
+     - ``swing_low`` YN
+     - YN at the rate
+   * - typ
+     - 19.91 GHz
+     - 0.20472 V
+     - 0.20471 V
+     - 90.0 %
+   * - slow
+     - 15.97 GHz
+     - 0.19763 V
+     - 0.19761 V
+     - 90.0 %
+   * - cold_low
+     - 19.03 GHz
+     - 0.19689 V
+     - 0.19689 V
+     - 90.1 %
+   * - cold_high
+     - 23.94 GHz
+     - 0.20472 V
+     - 0.20473 V
+     - 90.0 %
+   * - hot_high
+     - 20.27 GHz
+     - 0.21216 V
+     - 0.21215 V
+     - 90.0 %
+
+The values come from ``signoff sim signoff/rift.toml toggle --corner NAME``
+on the extracted netlists. YN sets the rate at every corner, with Y between
+93.6 and 94.3 % at the same frequency. The extracted YN carries 3.0 fF to AN,
+against 0.21 fF from Y to AN. In a scratch copy of the typ netlist without
+that capacitance, YN kept 92.4 % of its low-frequency swing at 19.91 GHz
+instead of 90.0 %. Neither typ nor slow reaches the row's 25 GHz, which as a
+stretch row is printed and gates nothing.
+
+Errors
+~~~~~~
+
+A run that cannot be trusted prints a line starting with ``toggle:`` on the
+error output, exits with 1 and prints no figure. The bench stops on the same
+ngspice messages and raw-file faults as the stress bench, and also in these
+cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Case
+     - Message
+   * - 2 GHz fails or 200 GHz passes
+     - the search cannot decide, with the worse output and its share
+   * - the last two half periods at 0.5 GHz differ by more than 0.5 %
+     - the output has not settled at the low frequency
+   * - no full rising and falling edge in the last period at 0.5 GHz
+     - the output lacks a full edge
+   * - a transient that stops before its stop time
+     - the transient ends early
+   * - fewer than 20 samples in a judged period
+     - the period holds too few samples
+   * - a missing or malformed ``* toggle:`` line, or a drive file that
+       holds ``VA`` or ``VAN``
+     - the drive file cannot be read
+
+Hand check
+~~~~~~~~~~
+
+An output with a single pole of time constant tau, driven by a square wave
+of period T, settles at tanh(T / (4 tau)) of its full swing, so it reaches
+90 % at T = 4 tau atanh(0.9). For a single pole the 20 to 80 % transition
+lasts tau ln 4. The transitions below are those that
+``signoff sim signoff/rift.toml toggle --corner typ`` prints for YN, the
+output that sets the rate, from its transient at 0.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Quantity
+     - Value
+   * - rise and fall of YN at 0.5 GHz, 20 to 80 %
+     - 12.46 and 6.97 ps
+   * - mean transition
+     - 9.72 ps
+   * - tau, the mean transition over ln 4
+     - 7.01 ps
+   * - T = 4 tau atanh(0.9)
+     - 41.3 ps
+   * - hand estimate, 1 / T
+     - 24.2 GHz
+   * - ``rate`` printed by the bench
+     - 19.91 GHz
+
+The hand estimate lies 22 % above the bench. The rise of YN takes almost
+twice as long as its fall, and a single pole is a poor model of such an
+output. Taking tau from the rise alone, 8.99 ps, gives 18.9 GHz, so the two
+single-pole estimates bracket the bench's rate. ``tests/test_toggle.py``
+checks the bench's swing measurement on a synthetic single-pole output
+against tanh(T / (4 tau)).

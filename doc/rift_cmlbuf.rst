@@ -106,8 +106,19 @@ Bias
 ----
 
 VB comes from rift_bias, which feeds up to 16 tail sources. Sign-off places
-one rift_bias in the cell's fixture (``signoff/rift.toml``), and the benches
-in ``doc/benches.rst`` load one rift_bias with one and with sixteen buffers.
+one rift_bias in the cell's fixture (``signoff/rift.toml``), on a supply of
+its own so that the cell's Liberty leakage and energy leave the bias cell
+out, and the benches in ``doc/benches.rst`` load one rift_bias with one and
+with sixteen buffers.
+
+Views
+-----
+
+The Liberty files lib/rift_typ.lib and lib/rift_slow.lib and the Verilog
+model verilog/rift_cmlbuf.v are written by the characteriser
+(``doc/characterisation.rst``), which adds specify delays to the functional
+model in cells/rift_cmlbuf/rift_cmlbuf.v. The figures are in the datasheet,
+``doc/datasheets/rift_cmlbuf.rst``.
 
 Layout
 ------

@@ -1,0 +1,135 @@
+rift_cmlbuf datasheet
+=====================
+
+rift_cmlbuf is a differential E2CL buffer with two emitter followers per
+input side, biased from rift_bias (doc/rift_cmlbuf.rst). Y follows A and YN
+follows AN. The inputs are driven between VCC - 0.2 V and VCC, and the
+outputs swing about 200 mV below VCC.
+
+Figures are given at the two characterisation corners of ``signoff/rift.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Corner
+     - Conditions
+   * - typ
+     - mos tt, hbt typ, res typ, cap typ, 25 C, VCC = 3.6 V
+   * - slow
+     - mos ss, hbt wcs, res wcs, cap wcs, 125 C, VCC = 3.42 V
+
+Performance
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Figure
+     - typ
+     - slow
+     - Source
+   * - single-ended swing, one fan-out
+     - 205.0 mV
+     - 198.3 mV
+     - ``swing`` row
+   * - supply current, without rift_bias
+     - 4.07 mA
+     - 3.60 mA
+     - leakage in lib/
+   * - delay A to Y, rise and fall
+     - 9.51 and 9.46 ps
+     - 11.81 and 11.74 ps
+     - lib/
+   * - output transition, rise and fall
+     - 14.29 and 8.10 ps
+     - 16.86 and 9.83 ps
+     - lib/
+   * - maximum toggle rate, one fan-out, 10 ps input edges
+     - 19.91 GHz
+     - 15.97 GHz
+     - ``toggle_rate`` row
+   * - input capacitance, A and AN
+     - 3.43 and 6.64 fF
+     - 3.74 and 7.04 fF
+     - lib/
+   * - area
+     - 1763.60 um2
+     - 1763.60 um2
+     - lef/rift_cmlbuf.lef
+
+The rows come from the run of ``signoff run signoff/rift.toml`` that ended
+SIGNOFF PASS on this library, read from its spec/values.csv. The figures
+marked lib/ are read from lib/rift_typ.lib and lib/rift_slow.lib, which
+``make lib`` writes and ``signoff`` simulates again. Delays and transitions
+are those of the tables at an input transition of 15 ps and a load of 10 fF
+on each output, and the supply current is the cell's leakage power over VCC.
+The delay is the same for Y and YN, because it runs between the crossings of
+the pairs. The rising output is slower than the falling one, because it is
+pulled up by its 200 ohm load while the switch pulls the other side down.
+
+The supply current was checked against the design currents of
+doc/rift_cmlbuf.rst, 0.5 mA in each first follower, 1.0 mA in each second
+follower and 1.0 mA in the tail, 4.0 mA in all, which lies 1.7 % under the
+characterised 4.07 mA at typ. The toggle rate was checked against a
+single-pole estimate from the measured output transitions in
+doc/benches.rst, which gives 18.9 to 24.2 GHz at typ against the bench's
+19.91 GHz.
+
+rift_bias adds 1.66 mA at typ for up to sixteen cells, which the supply
+current above leaves out.
+
+Comparison with the kit
+-----------------------
+
+The kit's sg13g2_buf_1 is a 1.2 V CMOS buffer with rail-to-rail output, and
+it is given here for scale. ``python -m char.compare`` reads both cells'
+Liberty tables at the kit's smallest input transition, 18.6 ps, and a load of
+10 fF, interpolated linearly in both indexes. The kit's figures come from its
+libraries sg13g2_stdcell_typ_1p20V_25C and sg13g2_stdcell_slow_1p08V_125C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - rift_cmlbuf typ
+     - sg13g2_buf_1 typ
+     - rift_cmlbuf slow
+     - sg13g2_buf_1 slow
+   * - area
+     - 1763.60 um2
+     - 7.26 um2
+     - 1763.60 um2
+     - 7.26 um2
+   * - delay, rise
+     - 9.69 ps
+     - 76.06 ps
+     - 11.98 ps
+     - 115.52 ps
+   * - delay, fall
+     - 9.63 ps
+     - 74.87 ps
+     - 11.92 ps
+     - 114.39 ps
+
+rift_cmlbuf is eight to ten times faster at 243 times the area, and it draws
+its 4 mA whether or not it switches.
+
+Limits
+------
+
+The toggle rate misses the stretch row's 25 GHz, the square wave of the
+reference paper's 50 Gb/s, at both corners. YN sets the rate at every corner.
+The AN input runs on Metal4 beside YN across the cell, and the extracted
+netlist holds 3.0 fF between them, while A has no wiring capacitance to
+either output. That route also gives AN 8.0 fF of wiring capacitance against
+1.9 fF on A, and so nearly twice the input capacitance. A scratch copy of the typ
+netlist without the AN to YN capacitance kept 92.4 % of YN's swing at
+19.91 GHz instead of 90.0 %, so a route that keeps AN away from YN would
+raise the rate. The collector diodes of the switch, which the plan names as
+the main risk to speed, are the other part of the limit.
+
+The Liberty tables assume that Y and YN carry equal loads, and the energy of
+the pair stands once, on Y (doc/characterisation.rst).

@@ -18,14 +18,15 @@ once characterised, Liberty.
 |---|---|
 | Cell template (rules/template.toml) | built |
 | Device generators (layout/) | built |
-| rift_cmlbuf (schematic, layout, LEF, Verilog) | built |
+| rift_cmlbuf (schematic, layout, LEF, Verilog, Liberty at typ and slow, datasheet) | built |
 | rift_bias (schematic, layout, LEF) | built |
 | rift_latch and the release 2 cells | not built |
 | `rift-check` command, deck (a) symmetry and deck (d) tap ring | built |
 | Deck (b) current and deck (c) bias isolation | not built |
 | Benches for bias, swing, slice, V_CE, current density and headroom | built |
 | Sizing study (j_CK) | built |
-| Characterisation, Liberty, datasheets, Monte Carlo | not built |
+| Characteriser for combinational cells, Liberty writer, Verilog generator | built |
+| Characterisation of sequential cells, Monte Carlo | not built |
 
 Every item that is not built or not met has a row in `signoff/pending`, and CI
 prints that list last.
@@ -37,10 +38,10 @@ Python environment.
 
 | Command | Does |
 |---|---|
-| `make` | builds every cell's GDS and LEF, extracts its netlist with `signoff extract` and runs rift-check on it |
+| `make` | builds every cell's GDS and LEF, extracts its netlist with `signoff extract`, characterises the logic cells into Liberty and Verilog, and runs rift-check on every cell |
 | `make test` | runs the unit tests and the deck cases |
 | `make signoff` | builds, then runs `signoff run signoff/rift.toml` |
-| `make views` | copies the rebuilt LEF over the committed files in lef/ after a deliberate change |
+| `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed files in lef/, lib/ and verilog/ after a deliberate change |
 
 The build writes only under build/, which is never committed.
 
@@ -55,9 +56,10 @@ Python 3.12 (found through pyenv or as `python3.12`), uv (installed with pip
 when missing) and `signoff`. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
 `signoff` is the project's sign-off. `signoff run signoff/rift.toml` judges the
-built cells against the kit's DRC and LVS, the extracted netlists, the LEF and
-the Verilog models, and runs the project's own benches (doc/benches.rst) on the
-extracted netlists at the five corners of the plan. Only a run whose last line
+built cells against the kit's DRC and LVS, the extracted netlists, the LEF,
+the Verilog models and the Liberty files, which it simulates again at typ and
+slow, and runs the project's own benches (doc/benches.rst) on the extracted
+netlists at the five corners of the plan. Only a run whose last line
 is `SIGNOFF PASS` is signed off.
 A last line of `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
@@ -90,10 +92,10 @@ kit's own KLayout PCell at Nx = 1 to 4.
 | bin/ | `rift-check`, which runs the command in the project's environment |
 | rules/ | template numbers, deck limits and per-cell declarations |
 | layout/ | device generators, template frame and the LEF writer |
-| cells/CELL/ | layout generator, schematic and Verilog model of each cell |
-| lef/ | committed LEF views, compared with the rebuilt ones by `signoff` |
+| cells/CELL/ | layout generator, schematic and functional Verilog of each cell |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, compared with the rebuilt ones by `signoff` |
 | benches/ | ngspice testbenches and the stress bench, run by `signoff` at every corner |
-| char/ | the sizing study (`python -m char.jck`), which writes rules/jck.toml |
+| char/ | the characteriser, the Liberty and Verilog writers (doc/characterisation.rst) and the sizing study (`python -m char.jck`) |
 | signoff/ | sign-off configuration and the pending list |
-| doc/ | design manual, cell pages, bench and deck manuals, sizing study and the design review table |
+| doc/ | design manual, cell pages and datasheets, bench, deck and characterisation manuals, sizing study and the design review table |
 | tests/ | unit tests; own cases in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
