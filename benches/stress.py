@@ -392,7 +392,7 @@ def write_deck(folder, header, netlist, drive, hbts, tran, corner):
     return path
 
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, deck, results=("op_corner.raw", "tran.raw", "op_high.raw"), log="ngspice"):
     binary = shutil.which("ngspice")
     if binary is None:
         raise StressError("ngspice is not on PATH")
@@ -401,14 +401,14 @@ def run_ngspice(folder, deck):
     if not pdk_root or not spiceinit.is_file():
         raise StressError(f"the kit's ngspice setup {spiceinit} is missing (PDK_ROOT {pdk_root})")
     shutil.copy(spiceinit, folder / ".spiceinit")
-    for name in ("op_corner.raw", "tran.raw", "op_high.raw"):
+    for name in results:
         (folder / name).unlink(missing_ok=True)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     run = subprocess.run([binary, "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(run.stdout)
-    (folder / "ngspice.err").write_text(run.stderr)
+    (folder / f"{log}.log").write_text(run.stdout)
+    (folder / f"{log}.err").write_text(run.stderr)
     if run.returncode != 0:
-        raise StressError(f"ngspice exited with {run.returncode}; see {folder / 'ngspice.log'}")
+        raise StressError(f"ngspice exited with {run.returncode}; see {folder / f'{log}.log'}")
     check_log(run.stdout, run.stderr)
 
 

@@ -1,10 +1,7 @@
 import argparse
 import itertools
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -162,22 +159,7 @@ def write_deck(folder, name, corner, header, netlist, drive_path, drive, frequen
 
 
 def run_ngspice(folder, deck):
-    binary = shutil.which("ngspice")
-    if binary is None:
-        raise ToggleError("ngspice is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    spiceinit = Path(pdk_root or "", "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    if not pdk_root or not spiceinit.is_file():
-        raise ToggleError(f"the kit's ngspice setup {spiceinit} is missing (PDK_ROOT {pdk_root})")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / deck.with_suffix(".raw").name).unlink(missing_ok=True)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run([binary, "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
-    deck.with_suffix(".log").write_text(run.stdout)
-    deck.with_suffix(".err").write_text(run.stderr)
-    if run.returncode != 0:
-        raise ToggleError(f"ngspice exited with {run.returncode}; see {deck.with_suffix('.log')}")
-    stress.check_log(run.stdout, run.stderr)
+    stress.run_ngspice(folder, deck, results=(deck.with_suffix(".raw").name,), log=deck.stem)
 
 
 def read_transient(path, drive, stop, vdd):
@@ -274,19 +256,12 @@ def search(measure, low_swings, bracket=BRACKET, steps=STEPS, share=SHARE):
     return lower, records
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ToggleError(f"{name} is not set; run the bench through signoff")
-    return value
-
-
 def run(arguments):
-    header = Path(environment("SIGNOFF_HEADER"))
-    netlist = Path(environment("SIGNOFF_NETLIST"))
-    folder = Path(environment("SIGNOFF_DIR"))
-    corner = environment("SIGNOFF_CORNER")
-    vdd = stress.parse_value(environment("SIGNOFF_VDD"))
+    header = Path(stress.environment("SIGNOFF_HEADER"))
+    netlist = Path(stress.environment("SIGNOFF_NETLIST"))
+    folder = Path(stress.environment("SIGNOFF_DIR"))
+    corner = stress.environment("SIGNOFF_CORNER")
+    vdd = stress.parse_value(stress.environment("SIGNOFF_VDD"))
     for path in (header, netlist, arguments.drive):
         if not path.is_file():
             raise ToggleError(f"{path} is missing")

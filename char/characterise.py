@@ -18,6 +18,7 @@ import numpy as np
 
 from char import liberty
 from char.measure import MeasureError, capacitance, delay, excess, leakage, read_waves, settled, switched, transition
+from char.ngspice import NgspiceError, check_messages
 
 KIT = "ihp-sg13g2"
 MODEL_FOLDER = Path("libs.tech", "ngspice", "models")
@@ -25,17 +26,6 @@ SUPPLY_DEFAULTS = {"VCC": "vdd", "VDD": "vdd", "VEE": "0", "VSS": "0"}
 DEFAULT_SETTINGS = "char/library.toml"
 DEFAULT_RUN_FOLDER = Path("build", "char")
 
-# ngspice and the kit's VBIC self-heating print these while an operating
-# point iterates; gmin stepping then converges, so they pass only when the
-# stepping that follows them completes
-CONVERGENCE_NOTICE = re.compile(
-    r"^(Warning: singular matrix: .*"
-    r"|The temperature limiting function received NaN\."
-    r"|Please check your power dissipation and improve your heat sink Rth!"
-    r"|This message will be shown only once\.)$"
-)
-STEPPING_START = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping$")
-STEPPING_DONE = re.compile(r"^Note: (Dynamic gmin|True gmin|Source) stepping completed$")
 STDOUT_MESSAGE = re.compile(r"^\s*(error|warning)\b", re.IGNORECASE)
 
 
@@ -395,25 +385,6 @@ def deck(cell, event, corner, settings, models, netlists):
     return "\n".join(lines), vectors, sources
 
 
-def check_messages(stderr, source):
-    unresolved = None
-    stepping = False
-    for line in (raw.strip() for raw in stderr.splitlines()):
-        if not line:
-            continue
-        if CONVERGENCE_NOTICE.match(line):
-            unresolved = unresolved or line
-        elif STEPPING_START.match(line):
-            stepping = True
-        elif STEPPING_DONE.match(line):
-            stepping = False
-            unresolved = None
-        elif not line.startswith("Note: "):
-            raise CharacterisationError(f"{source}: ngspice reported: {line}")
-    if stepping or unresolved:
-        raise CharacterisationError(f"{source}: ngspice reported: {unresolved or 'gmin stepping that did not complete'}")
-
-
 def simulate(cell, event, corner, settings, models, netlists, folder):
     folder.mkdir(parents=True, exist_ok=True)
     text, vectors, sources = deck(cell, event, corner, settings, models, netlists)
@@ -426,10 +397,12 @@ def simulate(cell, event, corner, settings, models, netlists, folder):
     (folder / "ngspice.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise CharacterisationError(f"{path}: ngspice exited with {run.returncode}; see {folder / 'ngspice.log'}")
-    check_messages(run.stderr + "\n" + "\n".join(line for line in run.stdout.splitlines() if STDOUT_MESSAGE.match(line)), path)
     try:
+        check_messages(run.stderr + "\n" + "\n".join(line for line in run.stdout.splitlines() if STDOUT_MESSAGE.match(line)), path)
         waves = read_waves(folder / "event.txt", vectors)
         return measure(cell, event, corner, settings, waves, sources)
+    except NgspiceError as error:
+        raise CharacterisationError(str(error)) from None
     except MeasureError as error:
         raise CharacterisationError(f"{path}: {error}") from None
 

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from char.ngspice import NgspiceError, check_messages
+
 CORNER = "hbt_wcs"
 TEMPERATURE = 125
 NX = 1
@@ -193,46 +195,12 @@ CHATTER = re.compile(r"^(\s*|Note: .*|Circuit: .*|Doing analysis at TEMP = .*|Us
 RESULT = re.compile(r"^(base|collector|ft) = (\S+)$")
 QUANTITIES = ("base", "collector", "ft")
 
-# When Newton fails from a fresh start, ngspice and the kit's self-heating
-# model print these before ngspice falls back to gmin stepping. They are let
-# through only when the gmin stepping that follows completes, since that
-# point then converged like any other.
-CONVERGENCE_WARNING = re.compile(
-    r"^(Warning: singular matrix: .*"
-    r"|The temperature limiting function received NaN\."
-    r"|Please check your power dissipation and improve your heat sink Rth!"
-    r"|This message will be shown only once\.)$"
-)
-GMIN_START = "Note: Starting dynamic gmin stepping"
-GMIN_DONE = "Note: Dynamic gmin stepping completed"
-
-
-def check_messages(stderr, source):
-    unresolved = None
-    stepping = False
-    for line in (raw.strip() for raw in stderr.splitlines()):
-        if not line:
-            continue
-        if CONVERGENCE_WARNING.match(line):
-            unresolved = unresolved or line
-        elif line == GMIN_START:
-            stepping = True
-        elif line == GMIN_DONE:
-            if not stepping:
-                raise StudyError(f"{source}: ngspice ended gmin stepping that it did not start")
-            stepping = False
-            unresolved = None
-        elif not line.startswith("Note: "):
-            raise StudyError(f"{source}: ngspice reported: {line}")
-    if stepping:
-        raise StudyError(f"{source}: ngspice started gmin stepping and did not complete it")
-    if unresolved:
-        raise StudyError(f"{source}: ngspice reported: {unresolved}")
-
-
 def parse_output(stdout, stderr, base_currents, source):
     """The (base, collector, f_T) samples of a run, in the order of base_currents."""
-    check_messages(stderr, source)
+    try:
+        check_messages(stderr, source)
+    except NgspiceError as error:
+        raise StudyError(str(error)) from None
     values = []
     for line in stdout.splitlines():
         if CHATTER.match(line):

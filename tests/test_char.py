@@ -4,10 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from char import characterise, compare, liberty, measure, verilog
+from char import characterise, compare, liberty, measure, ngspice, verilog
 from char.characterise import CharacterisationError, Event
 from char.liberty import LibertyError
 from char.measure import MeasureError
+from char.ngspice import NgspiceError
 from char.verilog import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -403,24 +404,24 @@ def test_energy_leaves_out_the_charged_load(tmp_path):
 
 
 def test_resolved_convergence_notice_passes():
-    characterise.check_messages(
+    ngspice.check_messages(
         "Warning: singular matrix: check node xdut.t\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "deck"
     )
 
 
 def test_unresolved_convergence_notice_fails():
-    with pytest.raises(CharacterisationError, match="singular matrix"):
-        characterise.check_messages("Warning: singular matrix: check node xdut.t\n", "deck")
+    with pytest.raises(NgspiceError, match="singular matrix"):
+        ngspice.check_messages("Warning: singular matrix: check node xdut.t\n", "deck")
 
 
 def test_stepping_that_never_completes_fails():
-    with pytest.raises(CharacterisationError, match="did not complete"):
-        characterise.check_messages("Note: Starting dynamic gmin stepping\n", "deck")
+    with pytest.raises(NgspiceError, match="did not complete"):
+        ngspice.check_messages("Note: Starting dynamic gmin stepping\n", "deck")
 
 
 def test_other_message_fails():
-    with pytest.raises(CharacterisationError, match="timestep too small"):
-        characterise.check_messages("Error: timestep too small\n", "deck")
+    with pytest.raises(NgspiceError, match="timestep too small"):
+        ngspice.check_messages("Error: timestep too small\n", "deck")
 
 
 # Liberty text
@@ -583,3 +584,8 @@ def test_deck_without_a_kit_model_file_fails(tmp_path):
     event = Event("buffer", "A", True, (), 0.015, 0.010)
     with pytest.raises(CharacterisationError, match="cornerMOSlv.lib does not exist"):
         characterise.deck(cells[0], event, corners[0], settings, tmp_path, [tmp_path / "buffer.spice"])
+
+
+def test_stepping_ended_but_never_started_fails():
+    with pytest.raises(NgspiceError, match="did not start"):
+        ngspice.check_messages("Note: Dynamic gmin stepping completed\n", "deck")

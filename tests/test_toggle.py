@@ -214,5 +214,5 @@ def test_ngspice_error_in_its_output_fails(tmp_path, monkeypatch):
 
 def test_ngspice_that_stops_midway_fails(tmp_path, monkeypatch):
     deck = fake_ngspice(tmp_path, monkeypatch, "echo 'Reference value :  1.2e-10'\nexit 1\n")
-    with pytest.raises(toggle.ToggleError, match="ngspice exited with 1"):
+    with pytest.raises(toggle.FAILURES, match="ngspice exited with 1"):
         toggle.run_ngspice(tmp_path, deck)
