@@ -65,7 +65,7 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/rift.toml
 	signoff extract signoff/rift.toml $*
 
 # one characterisation writes the libraries of both corners
-$(LIBERTY) &: $(EXTRACTED) $(LEF) char/characterise.py char/measure.py char/liberty.py char/library.toml signoff/rift.toml | $(VENV)/done
+$(LIBERTY) &: $(EXTRACTED) $(LEF) char/characterise.py char/measure.py char/ngspice.py char/liberty.py char/library.toml signoff/rift.toml | $(VENV)/done
 	$(RUN) -m char.characterise --output build/lib --lef build/lef
 
 build/verilog/%.v: cells/$$*/$$*.v $(LIBERTY) char/verilog.py char/liberty.py | $(VENV)/done

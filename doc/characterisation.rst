@@ -142,4 +142,7 @@ Limits
 
 Sequential cells are not characterised yet, so the characteriser has no
 setup, hold or clock-to-output arcs. The tables assume that both outputs of a
-pair carry the same load.
+pair carry the same load. Leakage is given for the input states that the
+events start from, which for rift_cmlbuf are both of its states but for a
+gate with side inputs would leave out a state in which no input reaches the
+output.
