@@ -69,10 +69,13 @@ The delay is the same for Y and YN, because it runs between the crossings of
 the pairs. The rising output is slower than the falling one, because it is
 pulled up by its 200 ohm load while the switch pulls the other side down.
 
-The supply current was checked against the design currents of
-doc/rift_cmlbuf.rst, 0.5 mA in each first follower, 1.0 mA in each second
-follower and 1.0 mA in the tail, 4.0 mA in all, which lies 1.7 % under the
-characterised 4.07 mA at typ. The toggle rate was checked against a
+The swing was checked against the tail current times the load. The
+``bias_tail`` row gives 1.031 mA at typ and an operating point of one load
+segment in ngspice gives 200.4 ohm, so the swing would be 206.6 mV, 0.8 %
+above the 205.0 mV of the ``swing`` row. The supply current was checked
+against the design currents of doc/rift_cmlbuf.rst, 0.5 mA in each first
+follower, 1.0 mA in each second follower and 1.0 mA in the tail, 4.0 mA in
+all, which lies 1.7 % under the characterised 4.07 mA at typ. The toggle rate was checked against a
 single-pole estimate from the measured output transitions in
 doc/benches.rst, which gives 18.9 to 24.2 GHz at typ against the bench's
 19.91 GHz.
