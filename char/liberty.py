@@ -101,12 +101,12 @@ def write(library, corner, settings, cells):
         "  }",
     ]
     for cell in cells:
-        lines += write_cell(cell, transitions, loads, corner)
+        lines += write_cell(cell, transitions, loads)
     lines += ["}", ""]
     return "\n".join(lines)
 
 
-def write_cell(cell, transitions, loads, corner):
+def write_cell(cell, transitions, loads):
     view = cell.view
     lines = [
         f"  cell ({view.name}) {{",
