@@ -30,9 +30,10 @@ CELLS := rift_cmlbuf rift_bias
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+OPERATING := $(CELLS:%=build/operating/%/done)
 CHECKS := $(CELLS:%=build/rift-check/%.json)
 LAYOUT_SOURCES := $(wildcard layout/*.py) rules/template.toml
-CHECK_SOURCES := $(wildcard rift_check/*.py) layout/template.py rules/template.toml rules/decks.toml
+CHECK_SOURCES := $(wildcard rift_check/*.py) layout/template.py rules/template.toml rules/decks.toml rules/current.toml
 LIBRARY_CELLS := rift_cmlbuf
 LIBERTY := build/lib/rift_typ.lib build/lib/rift_slow.lib
 MODELS := $(LIBRARY_CELLS:%=build/verilog/%.v)
@@ -40,13 +41,14 @@ RUN := PYTHONPATH=$(CURDIR) $(PY)
 
 .DEFAULT_GOAL := all
 .SECONDEXPANSION:
-.PHONY: all gds lef extract lib verilog check views test signoff clean
+.PHONY: all gds lef extract operating lib verilog check views test signoff bench clean
 
-all: gds lef extract lib verilog check
+all: gds lef extract operating lib verilog check
 
 gds: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
+operating: $(OPERATING)
 check: $(CHECKS)
 lib: $(LIBERTY)
 verilog: $(MODELS)
@@ -71,10 +73,17 @@ $(LIBERTY) &: $(EXTRACTED) $(LEF) char/characterise.py char/measure.py char/ngsp
 build/verilog/%.v: cells/$$*/$$*.v $(LIBERTY) char/verilog.py char/liberty.py | $(VENV)/done
 	$(RUN) -m char.verilog $< --cell $* --typical build/lib/rift_typ.lib --slow build/lib/rift_slow.lib --output $@
 
+# operating points of deck (b) at the em corner; the fixture of a cell may
+# instantiate any other cell, so every extracted netlist is a prerequisite
+build/operating/%/done: $(EXTRACTED) rules/cells/%.toml rules/current.toml char/operating.py char/characterise.py char/library.toml signoff/rift.toml signoff/rift.limits.toml | $(VENV)/done
+	@rm -f $@
+	$(RUN) -m char.operating --cell $* --output $(@D)
+	touch $@
+
 # a failing check leaves its report for the marker browser and loses its
 # JSON, so that the next make runs it again
-build/rift-check/%.json: build/gds/%.gds rules/cells/%.toml cells/$$*/$$*.spice $(CHECK_SOURCES) | $(VENV)/done
-	$(RUN) -m rift_check $< --cell $* --rules rules --report $(@D)
+build/rift-check/%.json: build/gds/%.gds build/operating/%/done rules/cells/%.toml cells/$$*/$$*.spice $(CHECK_SOURCES) | $(VENV)/done
+	$(RUN) -m rift_check $< --cell $* --rules rules --report $(@D) --op $(sort $(wildcard build/operating/$*/*.raw))
 
 # copy rebuilt views over the committed ones after a deliberate change
 views: $(LEF) $(LIBERTY) $(MODELS)
@@ -82,6 +91,11 @@ views: $(LEF) $(LIBERTY) $(MODELS)
 	mkdir -p lib verilog
 	cp $(LIBERTY) lib/
 	cp $(MODELS) verilog/
+
+# a benchmark, not a test: deck (b) against the kit's DRC on each cell,
+# both timed in the same run
+bench: $(GDS) $(OPERATING)
+	$(RUN) benches/speed.py $(CELLS)
 
 test: $(VENV)/done
 	$(RUN) -m pytest -q tests

@@ -92,6 +92,7 @@ class Settings:
     window: float
     step: float
     options: str
+    root: Path = Path(".")
     cells: list = field(default_factory=list)
 
 
@@ -167,18 +168,43 @@ def read_settings(path, root):
         window=float(simulation["window_ns"]) * 1e-9,
         step=float(simulation["step_ps"]) * 1e-12,
         options=simulation["options"],
+        root=Path(root),
         cells=data["cell"],
     )
 
 
+def read_configuration(path, root, seen=()):
+    """A sign-off configuration with its included files added in, as signoff reads it."""
+    path = Path(path)
+    if path.resolve() in seen:
+        raise CharacterisationError(f"{path} includes itself")
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CharacterisationError(f"{path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterisationError(f"{path}: {error}") from None
+
+    includes = data.pop("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    if not isinstance(includes, list) or not all(isinstance(item, str) for item in includes):
+        raise CharacterisationError(f"{path}: include must name files, not {includes!r}")
+    for item in includes:
+        included = read_configuration(Path(root, item), root, (*seen, path.resolve()))
+        for key, value in included.items():
+            if isinstance(value, list) and isinstance(data.get(key, []), list):
+                data[key] = value + data.get(key, [])
+            elif key in data:
+                raise CharacterisationError(f"{path} and its include {item} both set {key}")
+            else:
+                data[key] = value
+    return data
+
+
 def read_signoff(settings):
     """Corners and cell views from the sign-off configuration, so that both simulate the same cell."""
-    try:
-        data = tomllib.loads(settings.signoff.read_text())
-    except FileNotFoundError:
-        raise CharacterisationError(f"{settings.signoff} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CharacterisationError(f"{settings.signoff}: {error}") from None
+    data = read_configuration(settings.signoff, settings.root)
     if data.get("kit") != KIT:
         raise CharacterisationError(f"{settings.signoff} names the kit {data.get('kit')!r}; the characteriser knows only {KIT}")
 

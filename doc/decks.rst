@@ -3,16 +3,17 @@ rift-check decks
 
 rift-check reads a cell's GDS, its hand-written schematic and its declaration,
 recognises the kit's devices in the layout, names each of them after the
-schematic, and runs the decks on the named devices. Decks (a) symmetry and
-(d) tap ring are built. Decks (b) current and (c) bias isolation are not built
-yet, and asking for them is an error.
+schematic, and runs the decks on the named devices. Decks (a) symmetry,
+(b) current and (d) tap ring are built. Deck (c) bias isolation is not built
+yet, and asking for it is an error.
 
 Running a check
 ---------------
 
 ``make`` runs every deck on every built cell. A single cell is checked with::
 
-   bin/rift-check build/gds/rift_cmlbuf.gds --cell rift_cmlbuf
+   bin/rift-check build/gds/rift_cmlbuf.gds --cell rift_cmlbuf \
+       --op build/operating/rift_cmlbuf/A0.raw build/operating/rift_cmlbuf/A1.raw
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,11 @@ Running a check
      - the cell's declaration (default ``DIR/cells/CELL.toml``)
    * - ``--schematic FILE``
      - schematic netlist (default the declaration's ``schematic``)
-   * - ``--deck a,d``
+   * - ``--deck a,b,d``
      - decks to run (default every built deck)
+   * - ``--op RAW ...``
+     - ngspice operating points of the cell, one raw file each, for deck (b);
+       the file name without its suffix names the point
    * - ``--report DIR``
      - folder for the report (default ``build/rift-check/CELL``)
    * - ``--layer-map FILE``
@@ -142,6 +146,13 @@ pairs::
        outlines. It must map the 5 nm grid onto itself.
    * - ``unpaired.devices``, ``unpaired.reason``
      - devices that look matched to SYM.d but are not, with the reason
+   * - ``logic``
+     - ``false`` for a cell with no logic (a bias cell, a termination);
+       default ``true``
+   * - ``pin_current.pin``, ``current``, ``driver``
+     - for a cell with no logic, the current into the cell at a pin in mA
+       (negative where the cell drives current out), and the driver model
+       and run it was taken from, as the largest over all corners
 
 An unknown key, a pair that names a device the schematic does not hold, and
 a port that the layout does not label are errors.
@@ -196,6 +207,177 @@ SYM.d catches a pair that was never declared. It looks only at devices that
 are in no declaration, so a cell with several identical pull-downs on VEE
 declares its real pairs and lists the rest as unpaired.
 
+Deck (b), current
+-----------------
+
+Deck (b) judges the current in every metal strip, cut and device of a cell
+at the cell's operating points. The ratings of the SG13G2 Process
+Specification (section 2.15) hold for 11 years at 105 C, so the operating
+points are taken at the em corner of ``rules/current.toml``: bcs models,
+105 C and VCC = 3.78 V.
+
+Operating points
+~~~~~~~~~~~~~~~~
+
+``make operating`` runs ``python -m char.operating --cell CELL`` for every
+cell. It runs an ngspice ``.op`` on the netlist that ``signoff extract``
+writes, with the drive that ``signoff/rift.toml`` states for the cell
+(levels, bias and fixture) and the outputs open, once for every legal input
+vector and, for a cell that stores, once for every stored state. The points
+are named after the true inputs (``A0``, ``A1``) and the state (``A1_Q0``),
+and each is written as ``build/operating/CELL/POINT.raw``. Every point is
+needed, because the idle half of a switch carries almost nothing in one point
+and the full tail current in the next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Cell
+     - Points
+   * - logic cell
+     - every combination of the free inputs of its ``[[cell]]`` in
+       ``char/library.toml``, complements set opposite
+   * - storing cell
+     - each of those for every entry of ``states`` in its ``[[cell]]``
+       (for example ``states = [{ Q = 1 }, { Q = 0 }]``), set by ``.nodeset``
+       at the output levels and checked after the run
+   * - cell with no logic
+     - one point, ``dc``, with a current source at every pin that carries a
+       declared ``pin_current``
+
+The runner names each extracted device after the schematic and puts each
+resistor's nodes in the schematic's order, in ``build/operating/CELL/CELL.spice``,
+so that the raw files carry schematic names. The cell is the instance
+``XDUT``. The deck reads each HBT's ``[ic]``, ``[ib]`` and ``[ie]`` and each
+resistor's ``flow(b_re1)`` and ``flow(b_re2)``, the currents into its first
+and second node, with spicelib. A run that fails, that does not converge or
+that loses its stored state leaves no raw file.
+
+Network and solution
+~~~~~~~~~~~~~~~~~~~~
+
+Each net that carries device current gets a resistor network from
+klayout.pex's RNetExtractor, by square counting, over GatPoly wiring, Metal1
+to TopMetal2 and the cuts between them, with the typical sheet and cut
+resistances of ``rules/current.toml``. A node is placed at every joint between
+the convex parts of a conductor, so that each strip element lies inside one
+part. Each device terminal's current enters on Metal1 at the terminal's
+contacts (the collector and base contacts and the emitter windows of an
+npn13G2, the head contacts of a resistor), shared among them by area. Current
+leaves the net through the cell's own pins. On a supply net it leaves only
+through the strap landings on TopMetal1, joined as one node, because a block
+straps every landing and no current passes along the rails from cell to
+cell. The networks are solved with scipy for all points at once, and every
+element keeps its largest current and the point that set it.
+
+The width of a strip element is the narrowest cross-section of its conductor
+across the element's direction, sampled at five points between its nodes.
+Contacts inside a device (in TRANS, or on a resistor head) belong to the
+device and are judged by its rating. A contact outside a device joins GatPoly
+wiring to Metal1.
+
+A net whose device currents do not add up to zero, where no pin lets current
+out, stops the check, because the operating point then belongs to another
+netlist. So does a pin current of a cell with no logic that differs from its
+declaration. The tolerance is 1 uA plus 0.1 % of the largest current on the
+net (``balance`` in ``rules/current.toml``).
+
+Rules
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 30
+
+   * - Rule
+     - Check
+     - Limit and source
+   * - CUR.m1
+     - Metal1 strip
+     - 0.36 mA up to 0.36 um wide, 1 mA per um above (section 2.15)
+   * - CUR.m2 to CUR.m5
+     - Metal2 to Metal5 strip
+     - 0.6 mA up to 0.30 um wide, 2 mA per um above (section 2.15)
+   * - CUR.tm1, CUR.tm2
+     - TopMetal1 and TopMetal2 strip
+     - 15 and 16 mA per um (section 2.15)
+   * - CUR.cnt
+     - square contact outside a device
+     - 0.3 mA (section 2.15)
+   * - CUR.v1 to CUR.v4, CUR.tv1, CUR.tv2
+     - each Via1 to Via4, TopVia1 and TopVia2 cut
+     - 0.4, 1.4 and 10 mA (section 2.15)
+   * - CUR.bar
+     - contact bar outside a device
+     - 0.3 mA for each 0.16 um contact that fits along it at 0.18 um space,
+       the project's own assumption
+   * - CUR.rppd
+     - rppd body
+     - 1.2 mA per um of width (section 2.8, IMRPPD)
+   * - CUR.rsil
+     - rsil, by its weaker head
+     - its head contacts, each rated as a contact bar (section 2.7 leaves
+       rsil to its contacts)
+   * - CUR.npn
+     - npn13G2 collector
+     - 3.5 mA per emitter (section 3.1, NPN13G2_ICMAX)
+
+The collector current density against j_CK is judged by the stress bench's
+``density`` row over the transient at every corner (``doc/benches.rst``),
+not by this deck.
+
+Results
+~~~~~~~
+
+From ``make`` on the cells of this change (``build/rift-check/CELL.json``,
+``figures.b``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Cell
+     - Largest
+     - Where
+   * - rift_cmlbuf
+     - 0.98
+     - CUR.m1, the emitter Metal1 of the collector diode XD2A (net C2A),
+       0.683 mA against 0.70 mA at A1, and of XD2B at A0
+   * - rift_bias
+     - 0.86
+     - CUR.rppd, XRFEED carries 2.07 mA against 2.40 mA
+
+The first run of the deck found two Via2 cuts of the OUT lane of rift_bias at
+0.42 mA, because the whole reference current (0.84 mA) came down one column
+of two cuts. The lane was widened from 0.60 to 0.70 um so that it holds two
+columns, and those cuts now carry 0.21 mA.
+
+The solver was checked at one point against a hand calculation. In rift_cmlbuf
+at A1 the switch XQ3A draws 1.1707 mA of emitter current. The Metal3 riser of
+net T from the tail landing up to its emitter carries exactly that by
+Kirchhoff's current law, and the solver gives 1.1707 mA. The emitter window
+sits midway between two Via1 columns, so each half of the emitter Metal1
+carries half of it, 0.5854 mA by hand against 0.5850 mA solved. A unit test
+puts 10 um Metal2 strips of 0.5 and 1.0 um in parallel between two bars; they
+share 3 mA as 1.000 and 2.000 mA, as their conductances give.
+
+Limits of the model
+~~~~~~~~~~~~~~~~~~~
+
+Square counting treats each convex part as a strip along its longer axis.
+Where current enters a pad from the side, the deck overstates the current per
+width. The emitter Metal1 of the npn13G2 (0.70 x 1.555 um, with a Via1
+column on each side of the window) is judged as a 0.70 um strip and reaches
+its limit at 1.40 mA of emitter current, 40 % of NPN13G2_ICMAX for Nx = 1.
+The sharing between parallel paths follows the parts too: strips that join
+wide pads halfway up their edge share 4 % away from their conductance ratio
+in the same unit test's geometry. Elements whose nodes sit side by side in a
+part, with no run of strip between them, are not judged. GatPoly wiring has
+no rating in the specification and is solved but not judged. Substrate
+currents, tens of pA, are not injected. The resistances are typical values at
+25 C, and a common temperature factor leaves the sharing unchanged.
+
 Deck (d), tap ring
 ------------------
 
@@ -245,10 +427,12 @@ Every run writes three files to the report folder and prints the summary.
      - Contents
    * - ``CELL.txt``
      - the summary: devices mapped, each deck's count and violations, and
-       the result
+       the result; deck (b) adds its largest ratio of current to limit, where
+       it sits and at which point
    * - ``CELL.json``
      - the same with the rule texts, every device's schematic name, layout
-       size and outline, and each violation with its devices
+       size and outline, each violation with its devices, and deck (b)'s
+       figures
    * - ``CELL.lyrdb``
      - KLayout report database with one category per rule and one item per
        violation, whose markers lie on the differing shapes, the uncovered
@@ -266,12 +450,15 @@ Cases and planted faults
 ------------------------
 
 ``tests/cases/`` holds the generator of small layouts that sit just inside
-and just past each limit of decks (a) and (d), with their schematics and
-declarations. ``make test`` draws and checks them. A case that a deck gets
-wrong is printed as a miss and does not stop the run.
+and just past each limit of decks (a), (b) and (d), with their schematics,
+declarations and, for deck (b), their operating points. ``make test`` draws
+and checks them. A case that a deck gets wrong is printed as a miss and does
+not stop the run. Missing, garbled and truncated raw files, an operating point
+that did not converge and undeclared pin currents are unit tests
+(``tests/test_current.py``, ``tests/test_rift_check.py``).
 
-Two faults are planted in a copy of the project by ``signoff``, and each must
-make ``make check`` fail with its message.
+Three faults are planted in a copy of the project by ``signoff``, and each
+must make ``make check`` fail with its message.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +474,11 @@ make ``make check`` fail with its message.
    * - ``tests/faults/ring_gap.patch``
      - the tail source XQT of rift_cmlbuf left with only the kit's own tie
      - RING.a
+   * - ``tests/faults/buffer_tail_strip.patch``
+     - the Metal3 strips of rift_cmlbuf's net T from the tail landing up to
+       the switch emitters drawn 0.30 um wide; each carries 1.17 mA against
+       0.6 mA in the point where its switch conducts
+     - CUR.m3
 
 Limitations
 -----------

@@ -32,8 +32,8 @@ and has a row in ``signoff/pending``.
      - high
      - Followers are pulled down by rppd resistors, and Nx and strips are
        sized for the higher current at hot corners.
-     - stress bench rows ``vce`` and ``density``; pending: deck (b)
-       (``plan:deck:current``)
+     - stress bench rows ``vce`` and ``density``; deck (b) on every cell at
+       the em corner, with the followers' currents at 105 C and 3.78 V
    * - R3
      - A reference fed from VCC, resistor contact heads and tail base
        currents move the swing out of the 180 to 220 mV band.
@@ -41,28 +41,32 @@ and has a row in ``signoff/pending``.
      - rift_bias uses a bandgap core, VB is driven by a follower, and R_C and
        R_ref are built from identical rppd unit segments at least 2 um wide.
      - ``swing`` and ``bias16`` benches at all five corners (rows
-       ``swing``, ``bias16_swing``, ``bias16_tail``); pending: the resistor
-       width rule of deck (b)
+       ``swing``, ``bias16_swing``, ``bias16_tail``); CUR.rppd of deck (b)
+       on every cell
    * - R4
      - A rail stack rated by adding layer ratings carries more than its
        Metal2 and Metal3 allow once Metal1 shares the current.
      - high
      - No continuous Metal1 rail, TopMetal1 strap landings in every cell,
        shared clock followers, and deck (b) currents at 105 C.
-     - pending: deck (b) (``plan:deck:current``)
+     - deck (b) on every cell, its supply current entering at the strap
+       landings only (``make``, ``build/rift-check/CELL.json``)
    * - R5
      - Rating every cut at 0.3 mA fails the kit's own HBT ContBars at 1 mA.
      - high
      - Cuts inside a kit device are judged by the device ratings, and a
        ContBar outside a device by the square contacts that fit along it.
-     - pending: deck (b) cases
+     - deck (b) cases in ``tests/cases/``: a clean npn13G2 at 1 mA passes,
+       a contact bar just past its rating fails (CUR.bar)
    * - R6
      - One operating point leaves the idle half of a switch nearly without
        current, so a narrowed strip on that side passes.
      - medium
      - An operating point for every legal input vector and stored state,
        keeping the largest current of each element.
-     - pending: deck (b) cases
+     - deck (b) cases of a collector strip narrowed on each side of a switch
+       and of a strip used in one stored state only; the planted fault
+       ``buffer_tail_strip``, caught at A1 on one side and at A0 on the other
    * - R7
      - The tail's base-collector junction is 0.40 to 0.45 V forward at
        cold_low and 3.42 V.
@@ -98,7 +102,8 @@ and has a row in ``signoff/pending``.
      - medium
      - The rate is taken at 90 % of the cell's own low-frequency swing at
        that corner.
-     - pending: toggle-rate bench (``plan:bench:toggle``)
+     - toggle-rate bench ``benches/toggle.py`` at typ and slow (row
+       ``toggle_rate``)
 
 Second review
 -------------
@@ -124,8 +129,9 @@ three more cases. Each held for the plan as written.
      - Deck (b) takes declared external pin currents from
        ``rules/cells/CELL.toml`` and fails on an undeclared current at a
        no-logic cell's pin. rift_term50's pins are at least 2.5 um wide.
-     - pending: deck (b) and rift_term50 (``plan:deck:current``,
-       ``plan:cell:rift_term50``)
+     - declared pin currents in deck (b), with tests of a missing and a
+       differing declaration (``tests/test_rift_check.py``) and rift_bias's
+       VB; pending: rift_term50 (``plan:cell:rift_term50``)
    * - S2
      - A rift_bias stuck in its zero-current state holds a constant VB,
        which passes a row that asks only for VB to settle within 1 %. A
@@ -203,7 +209,8 @@ falls steeply below 0.45 V, so the lowest V_CE must come from the transient.
      - Deck (b) rates rsil heads as the square contacts that fit along the
        ContBar, a marked assumption of the project, so rift_term50's rsil
        is at least 4.72 um wide.
-     - pending: deck (b) and rift_term50
+     - CUR.rsil cases in ``tests/cases/``; pending: rift_term50
+       (``plan:cell:rift_term50``)
    * - A1b
      - Pins 2.5 um wide cannot keep the 0.96 um pair pitch, which needs at
        least 2.74 um (M2.e).
@@ -224,7 +231,9 @@ falls steeply below 0.45 V, so the lowest V_CE must come from the transient.
      - The declared current comes from a stated driver model over all
        corners, and every pin of a no-logic cell carries a declaration
        (zero allowed).
-     - pending: deck (b) (``plan:deck:current``)
+     - a declaration on every pin of a cell with no logic
+       (``tests/test_rift_check.py``); rift_bias declares VB from the five
+       corners
 
 Deck definitions
 ----------------

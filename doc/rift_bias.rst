@@ -194,7 +194,10 @@ need.
        bar of XQREF
 
 The core nets run across on Metal2 and up on Metal3 lanes beside the
-transistor column and over the resistor columns. No signal uses Metal4,
+transistor column and over the resistor columns. The lanes are 0.60 um wide,
+except OUT at 0.70 um: OUT takes the whole reference current, 0.84 mA at the
+em corner, and its Via2 arrays need two columns to keep each cut under the
+0.4 mA of deck (b). No signal uses Metal4,
 Metal5 or TopMetal1. The VB head of XRREF5 keeps the isolation spacing of
 1.00 um from the transistor rings, as the VB stacks keep it from the ring of
 XQREF. The LEF view is written from the GDS by ``layout/lef.py`` and committed

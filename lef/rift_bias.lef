@@ -154,7 +154,7 @@ MACRO rift_bias
       RECT 7.435 29.405 9.285 30.96 ;
       RECT 9.285 29.59 11.46 30.79 ;
       RECT 12.24 30.165 13.36 30.885 ;
-      RECT 4.41 31.2 9.285 31.91 ;
+      RECT 4.31 31.2 9.285 31.91 ;
       RECT 0.43 35.1 5.01 35.82 ;
       RECT 5.26 35.15 7.985 35.88 ;
       RECT 7.435 36.115 11.135 37.67 ;
@@ -168,7 +168,7 @@ MACRO rift_bias
       RECT 10.485 6.43 11.185 7.04 ;
       RECT 2.25 9.08 11.135 10.28 ;
       RECT 2.25 10.28 3.45 21.72 ;
-      RECT 4.41 10.49 5.01 35.82 ;
+      RECT 4.31 10.49 5.01 35.82 ;
       RECT 5.26 20.07 5.86 35.88 ;
       RECT 10.86 22.785 11.46 30.79 ;
       RECT 2.25 28.44 2.85 40.51 ;

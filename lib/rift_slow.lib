@@ -95,29 +95,29 @@ library (rift_slow) {
         cell_rise (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00969723, 0.010759, 0.0134879", \
-          "0.0106218, 0.0118073, 0.0146152", \
-          "0.0114422, 0.0130012, 0.0166299");
+          values ("0.00969721, 0.010759, 0.013488", \
+          "0.0106218, 0.0118074, 0.0146153", \
+          "0.0114423, 0.0130012, 0.0166299");
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.0107147, 0.0124216, 0.0175873", \
-          "0.0157742, 0.0168559, 0.0206348", \
+          values ("0.0107146, 0.0124215, 0.0175873", \
+          "0.0157738, 0.0168556, 0.0206346", \
           "0.0294837, 0.0303106, 0.0329193");
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00962673, 0.0107134, 0.0134643", \
-          "0.0105394, 0.0117442, 0.0145755", \
+          values ("0.00962671, 0.0107134, 0.0134643", \
+          "0.0105394, 0.0117442, 0.0145756", \
           "0.0113902, 0.0129524, 0.016593");
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00591795, 0.00803974, 0.0146032", \
-          "0.00866041, 0.00983069, 0.0145931", \
+          values ("0.00591832, 0.00804046, 0.0146034", \
+          "0.00866065, 0.009831, 0.0145935", \
           "0.0228267, 0.0236033, 0.0260723");
         }
       }
@@ -134,30 +134,30 @@ library (rift_slow) {
         cell_rise (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00962673, 0.0107134, 0.0134643", \
-          "0.0105394, 0.0117442, 0.0145755", \
+          values ("0.00962671, 0.0107134, 0.0134643", \
+          "0.0105394, 0.0117442, 0.0145756", \
           "0.0113902, 0.0129524, 0.016593");
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.0122622, 0.0139024, 0.0187819", \
-          "0.0168638, 0.0179762, 0.0217466", \
+          values ("0.0122621, 0.0139023, 0.0187819", \
+          "0.0168634, 0.0179759, 0.0217464", \
           "0.0297305, 0.0305904, 0.033194");
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00969723, 0.010759, 0.0134879", \
-          "0.0106218, 0.0118073, 0.0146152", \
-          "0.0114422, 0.0130012, 0.0166299");
+          values ("0.00969721, 0.010759, 0.013488", \
+          "0.0106218, 0.0118074, 0.0146153", \
+          "0.0114423, 0.0130012, 0.0166299");
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00663856, 0.00898748, 0.0154712", \
-          "0.0092535, 0.010516, 0.0154736", \
-          "0.0229399, 0.023776, 0.026308");
+          values ("0.00663907, 0.00898824, 0.0154713", \
+          "0.00925377, 0.0105163, 0.0154739", \
+          "0.0229399, 0.023776, 0.0263081");
         }
       }
     }

@@ -83,7 +83,7 @@ library (rift_typ) {
         fall_power (energy_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("-0.0269183, -0.130604, -0.389811", \
+          values ("-0.0269184, -0.130604, -0.389811", \
           "-0.0270425, -0.130724, -0.389927", \
           "-0.0270867, -0.130768, -0.38997");
         }
@@ -95,30 +95,30 @@ library (rift_typ) {
         cell_rise (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00736962, 0.00825726, 0.0107188", \
-          "0.00846461, 0.00951484, 0.0120041", \
+          values ("0.00736961, 0.00825728, 0.010719", \
+          "0.00846463, 0.00951488, 0.0120042", \
           "0.0092879, 0.0107199, 0.0140067");
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00895732, 0.0105299, 0.0154341", \
-          "0.0132172, 0.0142922, 0.0178736", \
+          values ("0.00895715, 0.0105298, 0.0154341", \
+          "0.0132168, 0.0142919, 0.0178734", \
           "0.0236125, 0.0244901, 0.0272533");
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00730207, 0.00821133, 0.0106958", \
-          "0.00838684, 0.00945701, 0.0119686", \
+          values ("0.00730205, 0.00821135, 0.0106959", \
+          "0.00838687, 0.00945706, 0.0119686", \
           "0.00923943, 0.0106745, 0.0139733");
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00424932, 0.00680315, 0.0128677", \
-          "0.00697973, 0.00809925, 0.012477", \
-          "0.0184906, 0.0193068, 0.0218595");
+          values ("0.00424987, 0.00680427, 0.0128678", \
+          "0.00697991, 0.00809947, 0.0124774", \
+          "0.0184906, 0.0193068, 0.0218596");
         }
       }
     }
@@ -134,30 +134,30 @@ library (rift_typ) {
         cell_rise (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00730207, 0.00821133, 0.0106958", \
-          "0.00838684, 0.00945701, 0.0119686", \
+          values ("0.00730205, 0.00821135, 0.0106959", \
+          "0.00838687, 0.00945706, 0.0119686", \
           "0.00923943, 0.0106745, 0.0139733");
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.0102284, 0.0118237, 0.016587", \
-          "0.0140367, 0.0151432, 0.018731", \
+          values ("0.0102283, 0.0118236, 0.016587", \
+          "0.0140362, 0.0151428, 0.0187308", \
           "0.0238381, 0.024763, 0.0275346");
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00736962, 0.00825726, 0.0107188", \
-          "0.00846461, 0.00951484, 0.0120041", \
+          values ("0.00736961, 0.00825728, 0.010719", \
+          "0.00846463, 0.00951488, 0.0120042", \
           "0.0092879, 0.0107199, 0.0140067");
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00503279, 0.00776387, 0.0136131", \
-          "0.00721583, 0.00850316, 0.013138", \
-          "0.018588, 0.0194697, 0.0220886");
+          values ("0.00503352, 0.00776486, 0.0136132", \
+          "0.00721604, 0.0085034, 0.0131384", \
+          "0.018588, 0.0194697, 0.0220887");
         }
       }
     }

@@ -3,14 +3,14 @@ import sys
 import traceback
 from pathlib import Path
 
-from rift_check import declarations, extract, mapping, symmetry, tap_ring
+from rift_check import current, declarations, extract, mapping, symmetry, tap_ring
 from rift_check.errors import CheckError
 from rift_check.layermap import LayerMap
 from rift_check.report import Report
 from rift_check.rules import Rules
 
-DECKS = {"a": symmetry, "d": tap_ring}
-PLANNED = {"b": "current", "c": "bias isolation"}
+DECKS = {"a": symmetry, "b": current, "d": tap_ring}
+PLANNED = {"c": "bias isolation"}
 
 
 def parse_decks(text):
@@ -33,6 +33,7 @@ def arguments(argv):
     parser.add_argument("--declaration", help="declaration of the cell (default: RULES/cells/CELL.toml)")
     parser.add_argument("--schematic", help="schematic netlist (default: the declaration's schematic)")
     parser.add_argument("--deck", default=",".join(sorted(DECKS)), help="decks to run, such as a,d (default: every built deck)")
+    parser.add_argument("--op", nargs="+", action="extend", default=[], metavar="RAW", help="ngspice operating points of the cell for deck b, one raw file each")
     parser.add_argument("--report", help="folder for CELL.lyrdb, CELL.txt and CELL.json (default: build/rift-check/CELL)")
     parser.add_argument("--layer-map", help="KLayout layer properties of the kit (default: the kit's own under PDK_ROOT)")
     return parser.parse_args(argv)
@@ -40,6 +41,8 @@ def arguments(argv):
 
 def run(options):
     decks = parse_decks(options.deck)
+    if options.op and current not in decks:
+        raise CheckError("--op is given, but only deck b reads operating points")
     rules = Rules(options.rules)
 
     # limits are read before any geometry work
@@ -99,7 +102,14 @@ def run(options):
         report.notes.append("the layout does not match its schematic everywhere; devices were named as far as the comparison went, and LVS belongs to signoff")
 
     for deck in decks:
-        for violation in deck.check(extraction, device_map, declaration, rules):
+        if deck is current:
+            result = current.check(extraction, device_map, declaration, rules, schematic_circuit, options.op)
+            violations = result.violations
+            report.counts["b"] = result.summary
+            report.figures["b"] = result.figures
+        else:
+            violations = deck.check(extraction, device_map, declaration, rules)
+        for violation in violations:
             report.add(violation)
     report.counts["a"] = f"{len(declaration.pairs)} declared pairs"
     report.counts["d"] = f"{sum(1 for _ in extraction.devices('npn13G2'))} HBTs"

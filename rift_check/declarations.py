@@ -1,3 +1,4 @@
+import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,12 +30,23 @@ class Pair:
 
 
 @dataclass(frozen=True)
+class PinCurrent:
+    """An external current declared at a pin of a cell with no logic, in mA into the cell."""
+
+    pin: str
+    current: float
+    driver: str
+
+
+@dataclass(frozen=True)
 class Declaration:
     path: Path
     schematic: Path | None
     ports: dict
     pairs: tuple
     unpaired: dict
+    logic: bool = True
+    pin_currents: tuple = ()
 
     @property
     def ground(self):
@@ -95,7 +107,7 @@ def read(path):
     """A cell's declaration: its schematic, port nets and matched pairs."""
     path = Path(path)
     data = read_toml(path, "declaration")
-    unknown = set(data) - {"schematic", "ports", "pair", "unpaired"}
+    unknown = set(data) - {"schematic", "ports", "pair", "unpaired", "logic", "pin_current"}
     if unknown:
         raise CheckError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
 
@@ -139,4 +151,32 @@ def read(path):
             if name in seen or name in unpaired:
                 raise CheckError(f"{where}: {name} is already declared")
             unpaired[name] = reason.strip()
-    return Declaration(path, schematic, ports, pairs, unpaired)
+
+    logic = data.get("logic", True)
+    if not isinstance(logic, bool):
+        raise CheckError(f"{path}: logic must be true or false, not {logic!r}")
+    pin_currents = _pin_currents(path, data.get("pin_current", []))
+    if pin_currents and logic:
+        raise CheckError(f"{path}: pin currents are declared only for a cell with no logic (logic = false)")
+    return Declaration(path, schematic, ports, pairs, unpaired, logic, pin_currents)
+
+
+def _pin_currents(path, entries):
+    if not isinstance(entries, list):
+        raise CheckError(f"{path}: pin_current must be an array of tables ([[pin_current]])")
+    found = {}
+    for index, entry in enumerate(entries):
+        where = f"{path}: pin_current {index + 1}"
+        if not isinstance(entry, dict) or set(entry) != {"pin", "current", "driver"}:
+            raise CheckError(f"{where} must hold exactly pin, current and driver")
+        pin, current, driver = entry["pin"], entry["current"], entry["driver"]
+        if not isinstance(pin, str) or not pin:
+            raise CheckError(f"{where}: pin must be a name, not {pin!r}")
+        if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current):
+            raise CheckError(f"{where}: current = {current!r} is not a current in mA")
+        if not isinstance(driver, str) or not driver.strip():
+            raise CheckError(f"{where}: driver must state the driver model the current comes from")
+        if pin.upper() in found:
+            raise CheckError(f"{where}: pin {pin} is declared twice")
+        found[pin.upper()] = PinCurrent(pin.upper(), float(current), driver.strip())
+    return tuple(found.values())

@@ -27,6 +27,7 @@ class Extraction:
     layer_names: dict
     errors: list = field(default_factory=list)
     warnings: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)
 
     def devices(self, kind=None):
         for device in self.circuit.each_device():
@@ -74,6 +75,13 @@ def read_layout(path, cell_name, layer_map):
             raise CheckError(f"layout {path}: layer {info.layer}/{info.datatype} of {cell_name} is not in the kit's layer map")
         names[index] = name
 
+    # pins drawn in the cell itself; the kit's devices carry pins of their own
+    pins = {}
+    for index, name in names.items():
+        base, purpose = name.split(".", 1)
+        if purpose == "pin" and base in METALS:
+            pins[base] = db.Region(cell.shapes(index))
+
     flat = db.Layout()
     flat.dbu = layout.dbu
     top = flat.create_cell(cell_name)
@@ -83,7 +91,7 @@ def read_layout(path, cell_name, layer_map):
     for index, name in names.items():
         info = layout.get_info(index)
         flat_names[flat.find_layer(info.layer, info.datatype)] = name
-    return flat, top, flat_names
+    return flat, top, flat_names, pins
 
 
 def extract(path, cell_name, layer_map, rules):
@@ -92,7 +100,7 @@ def extract(path, cell_name, layer_map, rules):
     Substrate ties (ptap) are recognised as a region and not as conductors,
     so that a net reaches a ring only through its contacts and metal.
     """
-    layout, cell, layer_names = read_layout(path, cell_name, layer_map)
+    layout, cell, layer_names, pins = read_layout(path, cell_name, layer_map)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     l2n.threads = 1
 
@@ -162,5 +170,16 @@ def extract(path, cell_name, layer_map, rules):
     if circuit is None:
         raise CheckError(f"extraction of {cell_name} gave no circuit")
 
-    regions = {"Cont": cont, "ptap": (activ & psd) - trans - nwell, **metals}
-    return Extraction(layout, cell, l2n, netlist, circuit, regions, layer_names, errors, warnings)
+    regions = {
+        "Cont": cont,
+        "ptap": (activ & psd) - trans - nwell,
+        "GatPoly": poly,
+        "TRANS": trans,
+        "EmWind": emwind,
+        "hbt_collector": hbt_collector,
+        "hbt_base": hbt_base,
+        "resistor_body": rppd_body + rsil_body,
+        **metals,
+        **cuts,
+    }
+    return Extraction(layout, cell, l2n, netlist, circuit, regions, layer_names, errors, warnings, pins)

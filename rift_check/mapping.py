@@ -105,12 +105,15 @@ class DeviceMap:
         self.matched = comparer.compare(layout_netlist, schematic_netlist, cross)
         self.by_name = {}
         self.layout_name = {}
+        self.net_names = {}
         self.ambiguous = []
         unmapped_layout, unmapped_schematic = [], []
         for circuit_pair in cross.each_circuit_pair():
             for pair in cross.each_net_pair(circuit_pair):
                 if pair.status() == db.NetlistCrossReference.MatchWithWarning and pair.second() is not None:
                     self.ambiguous.append(pair.second().name)
+                if pair.first() is not None and pair.second() is not None:
+                    self.net_names[pair.first().cluster_id] = pair.second().name.upper()
             for pair in cross.each_device_pair(circuit_pair):
                 layout_device, schematic_device = pair.first(), pair.second()
                 if layout_device is None:
@@ -137,6 +140,10 @@ class DeviceMap:
 
     def name(self, device):
         return self.layout_name[device.id()]
+
+    def net_name(self, net):
+        """Schematic name of a layout net, or None where the comparison paired it with nothing."""
+        return self.net_names.get(net.cluster_id)
 
 
 def describe(device):

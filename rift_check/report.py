@@ -26,6 +26,7 @@ class Report:
     rules: dict = field(default_factory=dict)
     devices: dict = field(default_factory=dict)
     counts: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
     violations: list = field(default_factory=list)
 
@@ -64,6 +65,7 @@ class Report:
             "rules": self.rules,
             "devices": self.devices,
             "checked": self.counts,
+            "figures": self.figures,
             "notes": self.notes,
             "violations": [
                 {"rule": violation.rule, "devices": list(violation.devices), "message": violation.message}

@@ -247,6 +247,38 @@ def test_settings_and_signoff_read(tmp_path):
     assert cells[0].complements == {"A": "AN", "AN": "A", "Y": "YN", "YN": "Y"}
 
 
+def test_included_limits_are_read(tmp_path):
+    head, corner, rest = SIGNOFF.partition("[[corner]]")
+    limits = 'kind = "cells"\nkit = "ihp-sg13g2"\n\n[[corner]]' + rest.split("[[cell]]")[0]
+    (tmp_path / "limits.toml").write_text(limits)
+    signoff = 'include = "limits.toml"\n\n[[cell]]' + rest.split("[[cell]]")[1]
+    _settings, corners, cells = project(tmp_path, signoff=signoff)
+    assert [corner.name for corner in corners] == ["typ"]
+    assert cells[0].name == "buffer"
+
+
+def test_garbled_include_fails(tmp_path):
+    (tmp_path / "limits.toml").write_text("[[corner]\n")
+    with pytest.raises(CharacterisationError, match="limits.toml"):
+        project(tmp_path, signoff='include = "limits.toml"\n' + SIGNOFF)
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="limits.toml does not exist"):
+        project(tmp_path, signoff='include = "limits.toml"\n' + SIGNOFF)
+
+
+def test_include_of_itself_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="includes itself"):
+        project(tmp_path, signoff='include = "signoff.toml"\n' + SIGNOFF)
+
+
+def test_key_set_twice_fails(tmp_path):
+    (tmp_path / "limits.toml").write_text('kind = "cells"\n')
+    with pytest.raises(CharacterisationError, match="both set kind"):
+        project(tmp_path, signoff='include = "limits.toml"\n' + SIGNOFF)
+
+
 def test_settings_missing_a_key_fail(tmp_path):
     with pytest.raises(CharacterisationError, match="missing keys \\['loads'\\]"):
         project(tmp_path, settings=SETTINGS.replace("loads = [0.002, 0.010]\n", ""))

@@ -75,7 +75,7 @@ def result(folder):
 
 def test_clean_pair(tmp_path, capsys):
     folder = draw_pair(tmp_path)
-    assert run(folder) == 0
+    assert run(folder, "--deck", "a,d") == 0
     report = result(folder)
     assert report["result"] == "clean"
     assert sorted(report["devices"]) == ["XQA", "XQB"]
@@ -163,8 +163,20 @@ def test_unknown_cell_and_deck(tmp_path, capsys):
     folder = draw_pair(tmp_path)
     assert main([str(folder / "pair.gds"), "--cell", "other", "--rules", str(RULES), "--declaration", str(folder / "pair.toml")]) == 2
     assert "has no cell other" in capsys.readouterr().err
-    assert run(folder, "--deck", "b") == 2
+    assert run(folder, "--deck", "c") == 2
     assert "not built yet" in capsys.readouterr().err
+    assert run(folder, "--deck", "e") == 2
+    assert "unknown deck 'e'" in capsys.readouterr().err
+
+
+def test_operating_points_go_with_deck_b(tmp_path, capsys):
+    folder = draw_pair(tmp_path)
+    assert run(folder) == 2
+    assert "deck b needs the cell's operating points" in capsys.readouterr().err
+    assert run(folder, "--deck", "a", "--op", str(folder / "A1.raw")) == 2
+    assert "only deck b reads operating points" in capsys.readouterr().err
+    assert run(folder, "--deck", "b", "--op", str(folder / "A1.raw")) == 2
+    assert "A1.raw does not exist" in capsys.readouterr().err
 
 
 def test_missing_kit_is_an_error(tmp_path, capsys, monkeypatch):
@@ -217,3 +229,82 @@ def test_unrecognised_device_is_an_error(tmp_path, capsys):
     folder = draw_pair(tmp_path, extra=long_emitter)
     assert run(folder) == 2
     assert "not the npn13G2 emitter" in capsys.readouterr().err
+
+
+# deck b on a cell with no logic
+
+PAIR_CURRENTS = {"i(@q.xdut.xqa.qnpn13g2[ic])": 1e-3, "i(@q.xdut.xqa.qnpn13g2[ib])": 1e-5, "i(@q.xdut.xqa.qnpn13g2[ie])": -1.01e-3}
+PAIR_CURRENTS.update({name.replace("xqa", "xqb"): 0.0 for name in PAIR_CURRENTS})
+NO_LOGIC = 'logic = false\n' + DECLARATION.replace("[[pair]]", "{pins}\n[[pair]]")
+
+
+def pin_entries(currents):
+    return "".join(f'[[pin_current]]\npin = "{pin}"\ncurrent = {value}\ndriver = "a stated source"\n\n' for pin, value in currents.items())
+
+
+def no_logic_pair(tmp_path, currents):
+    from test_current import write_raw
+
+    text = NO_LOGIC.replace("{pins}", pin_entries(currents))
+    folder = draw_pair(tmp_path, declaration=text.replace("\n[ports]", "\n[ports]", 1))
+    write_raw(folder / "dc.raw", PAIR_CURRENTS)
+    return folder
+
+
+DECLARED = {"C1": 1.0, "B1": 0.01, "E1": -1.01, "C2": 0, "B2": 0, "E2": 0}
+
+
+def test_declared_pin_currents_pass(tmp_path, capsys):
+    folder = no_logic_pair(tmp_path, DECLARED)
+    assert run(folder, "--deck", "b", "--op", str(folder / "dc.raw")) == 0, capsys.readouterr().err
+    assert result(folder)["figures"]["b"]["points"] == ["dc"]
+
+
+def test_undeclared_pin_of_a_cell_with_no_logic_fails(tmp_path, capsys):
+    folder = no_logic_pair(tmp_path, {pin: value for pin, value in DECLARED.items() if pin != "B2"})
+    assert run(folder, "--deck", "b", "--op", str(folder / "dc.raw")) == 2
+    assert "every pin needs a declared current" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("pin, value", [("C1", 0.9), ("C1", 1.1), ("C2", 0.05)])
+def test_pin_current_unlike_its_declaration_fails(tmp_path, capsys, pin, value):
+    folder = no_logic_pair(tmp_path, {**DECLARED, pin: value})
+    assert run(folder, "--deck", "b", "--op", str(folder / "dc.raw")) == 2
+    assert f"pin {pin} carries" in capsys.readouterr().err
+
+
+def test_pin_current_on_a_supply_or_no_pin_fails(tmp_path, capsys):
+    folder = no_logic_pair(tmp_path / "supply", {**DECLARED, "VEE": 0})
+    assert run(folder, "--deck", "b", "--op", str(folder / "dc.raw")) == 2
+    assert "names the supply VEE" in capsys.readouterr().err
+    folder = no_logic_pair(tmp_path / "none", {**DECLARED, "X9": 0})
+    assert run(folder, "--deck", "b", "--op", str(folder / "dc.raw")) == 2
+    assert "names X9, which is no port" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize(
+    "entry, message",
+    [
+        ('[[pin_current]]\npin = "C1"\ncurrent = 1.0\n', "exactly pin, current and driver"),
+        ('[[pin_current]]\npin = "C1"\ncurrent = "1 mA"\ndriver = "a source"\n', "not a current in mA"),
+        ('[[pin_current]]\npin = "C1"\ncurrent = nan\ndriver = "a source"\n', "not a current in mA"),
+        ('[[pin_current]]\npin = "C1"\ncurrent = 1.0\ndriver = " "\n', "must state the driver model"),
+        ('[[pin_current]]\npin = "C1"\ncurrent = 1.0\ndriver = "a"\n\n[[pin_current]]\npin = "c1"\ncurrent = 1.0\ndriver = "a"\n', "declared twice"),
+        ("pin_current = 3\n", "array of tables"),
+    ],
+)
+def test_garbled_pin_current_fails(tmp_path, capsys, entry, message):
+    # a plain key must come before the first table of the file
+    text = "logic = false\n" + (entry + DECLARATION if entry.startswith("pin_current =") else DECLARATION + "\n" + entry)
+    folder = draw_pair(tmp_path, declaration=text)
+    assert run(folder, "--deck", "a") == 2
+    assert message in capsys.readouterr().err
+
+
+def test_pin_current_needs_a_cell_without_logic(tmp_path, capsys):
+    folder = draw_pair(tmp_path, declaration=DECLARATION + '\n[[pin_current]]\npin = "C1"\ncurrent = 1.0\ndriver = "a"\n')
+    assert run(folder, "--deck", "a") == 2
+    assert "only for a cell with no logic" in capsys.readouterr().err
+    folder = draw_pair(tmp_path / "word", declaration='logic = "no"\n' + DECLARATION)
+    assert run(folder, "--deck", "a") == 2
+    assert "logic must be true or false" in capsys.readouterr().err

@@ -38,6 +38,10 @@ METAL_SPACE = 210  # Mn.b, Metal2 to Metal5
 
 # lanes and gaps, nm
 LANE_SPACE = 250
+# The OUT lane takes the whole reference current at the em corner (0.84 mA),
+# which two rows of one Via2 column would carry at 0.42 mA a cut, over the
+# 0.4 mA of the Process Specification, section 2.15. Two columns fit here.
+OUT_LANE = 700
 CORE_GAP = 2000  # open ground above the reference diode's ring, as above a tail source
 
 
@@ -130,7 +134,7 @@ class Plan:
         # lanes left of the transistor column, off TRANS
         right = self.x + double.trans.left - TRANS_CLEARANCE
         self.lanes = {"B1": (right - LANE, right)}
-        self.lanes["OUT"] = (right - 2 * LANE - LANE_SPACE, right - LANE - LANE_SPACE)
+        self.lanes["OUT"] = (right - LANE - LANE_SPACE - OUT_LANE, right - LANE - LANE_SPACE)
         self.vb_lane = (self.chain_x + chain_low.left, self.chain_x + chain_low.left + STRIP)
         if self.lanes["OUT"][0] < self.vb_lane[1] + LANE_SPACE:
             raise ValueError("the OUT lane comes too close to the VB lane")

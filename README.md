@@ -21,8 +21,8 @@ once characterised, Liberty.
 | rift_cmlbuf (schematic, layout, LEF, Verilog, Liberty at typ and slow, datasheet) | built |
 | rift_bias (schematic, layout, LEF) | built |
 | rift_latch and the release 2 cells | not built |
-| `rift-check` command, deck (a) symmetry and deck (d) tap ring | built |
-| Deck (b) current and deck (c) bias isolation | not built |
+| `rift-check` command, deck (a) symmetry, deck (b) current and deck (d) tap ring | built |
+| Deck (c) bias isolation | not built |
 | Benches for bias, swing, slice, V_CE, current density and headroom | built |
 | Sizing study (j_CK) | built |
 | Characteriser for combinational cells, Liberty writer, Verilog generator | built |
@@ -38,16 +38,19 @@ Python environment.
 
 | Command | Does |
 |---|---|
-| `make` | builds every cell's GDS and LEF, extracts its netlist with `signoff extract`, characterises the logic cells into Liberty and Verilog, and runs rift-check on every cell |
+| `make` | builds every cell's GDS and LEF, extracts its netlist with `signoff extract`, runs its operating points for deck (b), characterises the logic cells into Liberty and Verilog, and runs rift-check on every cell |
 | `make test` | runs the unit tests and the deck cases |
 | `make signoff` | builds, then runs `signoff run signoff/rift.toml` |
+| `make bench` | times deck (b) against the kit's DRC on every cell, both in the same run |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed files in lef/, lib/ and verilog/ after a deliberate change |
 
 The build writes only under build/, which is never committed.
 
-`bin/rift-check GDS --cell CELL` checks one cell from the command line. It
-exits with 0 on a clean cell, 1 on a violation and 2 when it cannot run, and
-its manual is rift-check decks in doc/.
+`bin/rift-check GDS --cell CELL --op RAW ...` checks one cell from the
+command line, where the raw files are the cell's operating points that
+`make operating` writes to build/operating/CELL/. It exits with 0 on a clean
+cell, 1 on a violation and 2 when it cannot run, and its manual is rift-check
+decks in doc/.
 
 ## Tools
 
@@ -95,7 +98,7 @@ kit's own KLayout PCell at Nx = 1 to 4.
 | cells/CELL/ | layout generator, schematic and functional Verilog of each cell |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, compared with the rebuilt ones by `signoff` |
 | benches/ | ngspice testbenches and the stress bench, run by `signoff` at every corner |
-| char/ | the characteriser, the Liberty and Verilog writers (doc/characterisation.rst) and the sizing study (`python -m char.jck`) |
+| char/ | the characteriser, the Liberty and Verilog writers (doc/characterisation.rst), the operating points of deck (b) (`python -m char.operating`) and the sizing study (`python -m char.jck`) |
 | signoff/ | sign-off configuration and the pending list |
 | doc/ | design manual, cell pages and datasheets, bench, deck and characterisation manuals, sizing study and the design review table |
 | tests/ | unit tests; own cases in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
