@@ -264,8 +264,11 @@ resistances of ``rules/current.toml``. A node is placed at every joint between
 the convex parts of a conductor, so that each strip element lies inside one
 part. Each device terminal's current enters on Metal1 at the terminal's
 contacts (the collector and base contacts and the emitter windows of an
-npn13G2, the head contacts of a resistor), shared among them by area. Current
-leaves the net through the cell's own pins. On a supply net it leaves only
+npn13G2, the head contacts of a resistor), shared among them by area. Each
+contact and pin is cut into pieces of at most 0.25 um, so that the current of
+a contact bar or an emitter window enters all along it and reaches the cuts
+beneath it without running along the pad. Current leaves the net through the
+cell's own pins. On a supply net it leaves only
 through the strap landings on TopMetal1, joined as one node, because a block
 straps every landing and no current passes along the rails from cell to
 cell. The networks are solved with scipy for all points at once, and every
@@ -341,9 +344,9 @@ From ``make`` on the cells of this change (``build/rift-check/CELL.json``,
      - Largest
      - Where
    * - rift_cmlbuf
-     - 0.98
-     - CUR.m1, the emitter Metal1 of the collector diode XD2A (net C2A),
-       0.683 mA against 0.70 mA at A1, and of XD2B at A0
+     - 0.69
+     - CUR.m1, the Metal1 below the pull-down XR2A down to the VEE rail,
+       1.36 mA in 1.96 um at A1, and below XR2B at A0
    * - rift_bias
      - 0.86
      - CUR.rppd, XRFEED carries 2.07 mA against 2.40 mA
@@ -353,26 +356,33 @@ The first run of the deck found two Via2 cuts of the OUT lane of rift_bias at
 of two cuts. The lane was widened from 0.60 to 0.70 um so that it holds two
 columns, and those cuts now carry 0.21 mA.
 
-The solver was checked at one point against a hand calculation. In rift_cmlbuf
-at A1 the switch XQ3A draws 1.1707 mA of emitter current. The Metal3 riser of
-net T from the tail landing up to its emitter carries exactly that by
-Kirchhoff's current law, and the solver gives 1.1707 mA. The emitter window
-sits midway between two Via1 columns, so each half of the emitter Metal1
-carries half of it, 0.5854 mA by hand against 0.5850 mA solved. A unit test
-puts 10 um Metal2 strips of 0.5 and 1.0 um in parallel between two bars; they
-share 3 mA as 1.000 and 2.000 mA, as their conductances give.
+The solver was checked against hand calculations at two places in
+rift_cmlbuf at A1. The switch XQ3A draws 1.1707 mA of emitter current, and
+the Metal3 strip of net T from the tail landing to its riser carries exactly
+that by Kirchhoff's current law; the solver gives 1.1707 mA. The collector
+diode XD2A passes 1.3563 mA out of its emitter through eight Via1 cuts in two
+columns beside the window, 0.1695 mA each by hand; the solver gives 0.1671 to
+0.1711 mA. A unit test
+puts 10 um Metal2 strips of 0.5 and 1.0 um in parallel between two bars 4 um
+wide; they share 3 mA as their conductances give, 1.000 and 2.000 mA, within
+0.5 %.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
 
 Square counting treats each convex part as a strip along its longer axis.
-Where current enters a pad from the side, the deck overstates the current per
-width. The emitter Metal1 of the npn13G2 (0.70 x 1.555 um, with a Via1
-column on each side of the window) is judged as a 0.70 um strip and reaches
-its limit at 1.40 mA of emitter current, 40 % of NPN13G2_ICMAX for Nx = 1.
-The sharing between parallel paths follows the parts too: strips that join
-wide pads halfway up their edge share 4 % away from their conductance ratio
-in the same unit test's geometry. Elements whose nodes sit side by side in a
+Where current crosses a pad sideways, the deck sees a current along the pad
+and judges it against the pad's width across that axis. The emitter Metal1 of
+the npn13G2 (0.70 x 1.555 um, with a Via1 column on each side of the window)
+is judged as a 0.70 um strip along the window. With the window fed in pieces
+about a quarter of the emitter current runs along it, so it reaches its limit
+near 2.8 mA, 80 % of NPN13G2_ICMAX for Nx = 1, and its eight Via1 cuts reach
+theirs at 3.2 mA. The sharing between parallel paths follows the parts too. Two
+strips of 0.5 and 1.0 um between pads 2 um wide share 3 mA within 0.3 % of
+their conductance ratio where they join the pads halfway up their edge, but
+the narrow one takes 16 % less than its share where it runs flush with the
+pads' bottom edge, because the decomposition then lays the pads' edge into
+its part. Elements whose nodes sit side by side in a
 part, with no run of strip between them, are not judged. GatPoly wiring has
 no rating in the specification and is solved but not judged. Substrate
 currents, tens of pA, are not injected. The resistances are typical values at

@@ -56,17 +56,18 @@ and has a row in ``signoff/pending``.
      - high
      - Cuts inside a kit device are judged by the device ratings, and a
        ContBar outside a device by the square contacts that fit along it.
-     - deck (b) cases in ``tests/cases/``: a clean npn13G2 at 1 mA passes,
-       a contact bar just past its rating fails (CUR.bar)
+     - deck (b) cases ``npn_clean`` (a clean npn13G2 at 1 mA passes) and
+       ``bar_jumper_835`` (a contact bar just past its rating, CUR.bar)
    * - R6
      - One operating point leaves the idle half of a switch nearly without
        current, so a narrowed strip on that side passes.
      - medium
      - An operating point for every legal input vector and stored state,
        keeping the largest current of each element.
-     - deck (b) cases of a collector strip narrowed on each side of a switch
-       and of a strip used in one stored state only; the planted fault
-       ``buffer_tail_strip``, caught at A1 on one side and at A0 on the other
+     - deck (b) cases ``switch_left_narrow``, ``switch_right_narrow``,
+       ``switch_right_narrow_left_point_only`` (passes with one point) and
+       ``latch_q0_lead_narrow``; the planted fault ``buffer_tail_strip``,
+       caught at A1 on one side and at A0 on the other
    * - R7
      - The tail's base-collector junction is 0.40 to 0.45 V forward at
        cold_low and 3.42 V.
@@ -209,7 +210,8 @@ falls steeply below 0.45 V, so the lowest V_CE must come from the transient.
      - Deck (b) rates rsil heads as the square contacts that fit along the
        ContBar, a marked assumption of the project, so rift_term50's rsil
        is at least 4.72 um wide.
-     - CUR.rsil cases in ``tests/cases/``; pending: rift_term50
+     - deck (b) cases ``rsil_1p79ma`` and ``rsil_1p82ma``; pending:
+       rift_term50
        (``plan:cell:rift_term50``)
    * - A1b
      - Pins 2.5 um wide cannot keep the 0.96 um pair pitch, which needs at

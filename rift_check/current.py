@@ -33,6 +33,14 @@ HBT_CURRENT = "i(@q.{instance}.{name}.qnpn13g2[i{terminal}])"
 RESISTOR_CURRENT = "v(n.{instance}.{name}.nr1#flow(b_re{end}))"
 RESISTOR_ENDS = {"A": 1, "B": 2}
 
+# a current equal to its limit passes; the conversion from A to mA leaves
+# such a ratio a few parts in 1e16 above one
+RATIO_ROUNDING = 1e-9
+
+# longest piece of a port, um; below the cut pitch of every via layer but
+# TopVia1 and TopVia2, whose pads are wider than this anyway
+PORT_PIECE = 0.25
+
 # a square-counted element between nodes that overlap along the strip has no
 # resistance; a floor far below any strip keeps the network solvable and
 # shares the current of such a short as KCL demands
@@ -354,6 +362,32 @@ def _box(location, dbu):
     return db.Box(round(location.left / dbu), round(location.bottom / dbu), round(location.right / dbu), round(location.top / dbu))
 
 
+def port_pieces(polygon, step):
+    """A port cut into boxes no longer than step, so that its current enters all along it.
+
+    A port is one node of the network. A contact bar or an emitter window
+    taken whole would feed its current in at one point of the square-counted
+    chain and send it along the pad to cuts that in the layout sit right
+    under it.
+    """
+    pieces = []
+    for part in polygon.decompose_convex(db.Polygon.PO_any):
+        box = part.bbox()
+        if not db.Polygon(part).is_box():
+            pieces.append(db.Polygon(part))
+            continue
+        along_x = box.width() >= box.height()
+        length = box.width() if along_x else box.height()
+        count = max(1, math.ceil(length / step))
+        edges = [round(length * index / count) for index in range(count + 1)]
+        for low, high in zip(edges, edges[1:]):
+            if along_x:
+                pieces.append(db.Polygon(db.Box(box.left + low, box.bottom, box.left + high, box.top)))
+            else:
+                pieces.append(db.Polygon(db.Box(box.left, box.bottom + low, box.right, box.bottom + high)))
+    return pieces
+
+
 def joints(region):
     """Midpoints of the edges where the convex parts of a conductor meet.
 
@@ -402,8 +436,9 @@ def extract_network(geometry, ports, table, dbu, where):
     for port in ports:
         layer = ids[port.layer]
         for polygon in port.polygons:
-            tags[(layer, len(polygons.setdefault(layer, [])))] = (port.tag, polygon.area())
-            polygons[layer].append(polygon)
+            for piece in port_pieces(polygon, round(PORT_PIECE / dbu)):
+                tags[(layer, len(polygons.setdefault(layer, [])))] = (port.tag, piece.area())
+                polygons[layer].append(piece)
     vertex_ports = {layer: [db.Point(x, y) for x, y in points] for layer, points in vertices.items() if points}
     network = pex.RNetExtractor(dbu).extract(tech, shapes, vertex_ports, polygons)
 
@@ -672,7 +707,7 @@ def _violations(findings):
     """One violation per rule, net and connected group of failing markers, with its largest current."""
     groups = {}
     for finding in findings:
-        if finding.ratio > 1:
+        if finding.ratio > 1 + RATIO_ROUNDING:
             groups.setdefault((finding.rule, finding.net), []).append(finding)
     violations = []
     for (rule, net), members in sorted(groups.items()):

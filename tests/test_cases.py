@@ -16,6 +16,11 @@ RULES = ROOT / "rules"
 SUFFIXES = ("gds", "spice", "toml")
 
 
+def operating_points(folder, case):
+    """The operating points of a deck (b) case, sorted, or none for another deck."""
+    return sorted((folder / case.name).glob("*.raw")) if case.deck == "b" else []
+
+
 @dataclass(frozen=True)
 class Outcome:
     case: object
@@ -62,6 +67,11 @@ def test_generation(corpus):
         for suffix in SUFFIXES:
             path = folder / case.name / f"{case.name}.{suffix}"
             assert path.is_file() and path.stat().st_size, f"{path} is missing or empty"
+        points = operating_points(folder, case)
+        if case.deck == "b":
+            assert points, f"{case.name} has no operating point"
+        for path in points:
+            assert path.stat().st_size, f"{path} is empty"
 
 
 def test_generation_is_deterministic(corpus, tmp_path_factory):
@@ -69,8 +79,10 @@ def test_generation_is_deterministic(corpus, tmp_path_factory):
     again = tmp_path_factory.mktemp("again")
     generate(again)
     for case in cases:
-        for suffix in SUFFIXES:
-            name = f"{case.name}/{case.name}.{suffix}"
+        points = [path.name for path in operating_points(folder, case)]
+        assert [path.name for path in operating_points(again, case)] == points, f"{case.name}: operating points differ between two runs"
+        names = [f"{case.name}/{case.name}.{suffix}" for suffix in SUFFIXES] + [f"{case.name}/{point}" for point in points]
+        for name in names:
             assert (again / name).read_bytes() == (folder / name).read_bytes(), f"{name} differs between two runs"
 
 
@@ -93,6 +105,11 @@ def run(cli, case, folder, reports):
         "--deck", case.deck,
         "--report", str(report),
     ]
+    if case.deck == "b":
+        points = operating_points(folder, case)
+        if not points:
+            return Outcome(case, None, (), "no operating point to run")
+        argv += ["--op", *map(str, points)]
     errors = io.StringIO()
     try:
         with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(errors):

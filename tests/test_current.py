@@ -221,18 +221,18 @@ def table_for_solve():
 
 
 def strip_network(widths, table):
-    """Metal2 strips 10 um long between two bars 0.5 um wide, which are the pin and the terminal."""
-    shapes = db.Region(db.Box(0, 0, 500, 6000)) + db.Region(db.Box(10500, 0, 11000, 6000))
+    """Metal2 strips 10 um long between two bars 4 um wide, which are the pin and the terminal."""
+    shapes = db.Region(db.Box(0, 0, 4000, 6000)) + db.Region(db.Box(14000, 0, 18000, 6000))
     bottom = 1000
     for width in widths:
-        shapes += db.Region(db.Box(500, bottom, 10500, bottom + width))
+        shapes += db.Region(db.Box(4000, bottom, 14000, bottom + width))
         bottom += width + 1000
     shapes.merge()
     geometry = {name: db.Region() for name in current.CONDUCTORS + tuple(current.CUT_LAYERS)}
     geometry["Metal2"] = shapes
     ports = [
-        current.Port("Metal2", [db.Polygon(db.Box(0, 0, 500, 6000))], ("external",)),
-        current.Port("Metal2", [db.Polygon(db.Box(10500, 0, 11000, 6000))], ("device", "XR1", "A")),
+        current.Port("Metal2", [db.Polygon(db.Box(0, 0, 4000, 6000))], ("external",)),
+        current.Port("Metal2", [db.Polygon(db.Box(14000, 0, 18000, 6000))], ("device", "XR1", "A")),
     ]
     nodes, elements = current.extract_network(geometry, ports, table, DBU, "net X")
     return geometry, nodes, elements
@@ -244,13 +244,14 @@ def test_strip_current_matches_a_hand_calculation(table, widths):
     currents, _entering = current.solve(nodes, elements, {("device", "XR1", "A"): [3.0]}, ["p"], table, "net X")
     findings, strips, _cuts = current._judge_elements("X", nodes, elements, currents, ["p"], geometry, table, DBU)
 
-    # 10 um strips of 0.5 and 1.0 um between ideal bars share 3 mA as 1 : 2
+    # 10 um strips of 0.5 and 1.0 um share 3 mA as 1 : 2; the bars, fed all
+    # along, add a little of their own resistance to each side
     by_width = {}
     for finding in findings:
         width = round(float(finding.text.split()[2]), 3)
         by_width[width] = max(by_width.get(width, 0), finding.current)
-    assert by_width[0.5] == pytest.approx(1.0, rel=0.001)
-    assert by_width[1.0] == pytest.approx(2.0, rel=0.001)
+    assert by_width[0.5] == pytest.approx(1.0, rel=0.01)
+    assert by_width[1.0] == pytest.approx(2.0, rel=0.01)
     assert strips >= 2
 
 
@@ -292,7 +293,16 @@ def test_touching_failures_give_one_violation_with_the_largest_current(reverse):
 
 def test_limit_itself_passes_and_just_past_fails():
     assert current._violations([finding(1.0)]) == []
+    assert current._violations([finding(0.36e-3 * 1000 / 0.36)]) == []
     assert len(current._violations([finding(1.0001)])) == 1
+
+
+def test_port_is_cut_into_pieces_along_its_length():
+    pieces = current.port_pieces(db.Polygon(db.Box(0, 0, 1000, 160)), 250)
+    assert [piece.bbox() for piece in pieces] == [db.Box(x, 0, x + 250, 160) for x in range(0, 1000, 250)]
+    pieces = current.port_pieces(db.Polygon(db.Box(0, 0, 70, 900)), 250)
+    assert len(pieces) == 4 and sum(piece.area() for piece in pieces) == 70 * 900
+    assert current.port_pieces(db.Polygon(db.Box(0, 0, 190, 190)), 250) == [db.Polygon(db.Box(0, 0, 190, 190))]
 
 
 def test_separate_failures_stay_separate():

@@ -1,5 +1,6 @@
 import argparse
 import math
+import struct
 import sys
 from dataclasses import dataclass
 from functools import partial
@@ -36,7 +37,56 @@ BESIDE = {"left": "left of", "right": "right of", "bottom": "below", "top": "abo
 HBT = ("npn13G2", 1)
 LOAD = ("rppd", 2000, 1280)
 
-DECK_RULES = {"a": ("SYM.a", "SYM.b", "SYM.c", "SYM.d"), "d": ("RING.a", "RING.b", "RING.c", "RING.d", "RING.e")}
+DECK_RULES = {
+    "a": ("SYM.a", "SYM.b", "SYM.c", "SYM.d"),
+    "b": (
+        "CUR.m1", "CUR.m2", "CUR.m3", "CUR.m4", "CUR.m5", "CUR.tm1", "CUR.tm2",
+        "CUR.cnt", "CUR.v1", "CUR.v2", "CUR.v3", "CUR.v4", "CUR.tv1", "CUR.tv2",
+        "CUR.bar", "CUR.rppd", "CUR.rsil", "CUR.npn",
+    ),
+    "d": ("RING.a", "RING.b", "RING.c", "RING.d", "RING.e"),
+}
+
+# the layout package stops at TopMetal1; TopVia2 and TopMetal2 follow the
+# kit's layer map and the Layout Rules TV2.a to TV2.d
+TOPVIA2 = db.LayerInfo(133, 0, "TopVia2.drawing")
+TOPMETAL2 = db.LayerInfo(134, 0, "TopMetal2.drawing")
+TOPMETAL2_PIN = db.LayerInfo(134, 2, "TopMetal2.pin")
+TOPMETAL2_TEXT = db.LayerInfo(134, 25, "TopMetal2.text")
+METALS = {**layers.METALS, "TopMetal2": (TOPMETAL2, TOPMETAL2_PIN, TOPMETAL2_TEXT)}
+STACK = kit.STACK + ("TopMetal2",)
+CUTS = {**kit.CUTS, "TopVia2": kit.Cut("TopVia2", TOPVIA2, layers.TOPMETAL1, TOPMETAL2, 900, 1060, 1060, 0, 500, 500)}
+CUT_BELOW = {**kit.CUT_BELOW, "TopMetal2": "TopVia2"}
+
+# operating points as ngspice writes them for the cell instantiated as XDUT;
+# spicelib tells the binary layout from the simulator named in Command, and
+# a fixed date keeps the files equal from run to run
+RAW_DATE = "Thu Jan  1 00:00:00  1970"
+RAW_COMMAND = "ngspice-45"
+HBT_VECTOR = "i(@q.xdut.{name}.qnpn13g2[i{terminal}])"
+RESISTOR_VECTOR = "v(n.xdut.{name}.nr1#flow(b_re{end}))"
+
+# deck (b): drawing sizes in nm
+LEAD_LENGTH = 5000
+PIN_LENGTH = 500
+PAD_DEPTH = 3000
+PAD_MARGIN = 2000
+HEAD_CLEARANCE = 500
+JUNCTION_LENGTH = 3000
+JUMPER_WIDTH = 1000
+JUMPER_LENGTH = 4000
+JUMPER_OVERLAP = 500
+COLLECTOR_LEAD = 5000
+BASE_LEAD = 3000
+EMITTER_REACH = 6000
+NODE_WIDTH = 3000
+NODE_HEIGHT = 2500
+CROSS_WIRE = 1000
+# metal ratings that size the leads around the strip under test, in mA per um
+PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0, "TopMetal2": 16.0}
+# off side of a conducting pair, in mA
+LEAKAGE = 1e-6
+BETA = 100
 
 
 @dataclass(frozen=True)
@@ -149,6 +199,8 @@ class Sheet:
         self.outlines = []
         self.trans = []
         self.rings = []
+        self.points = {}
+        self.internal = []
 
     def insert(self, info, shape):
         self.cell.shapes(self.layout.layer(info)).insert(shape)
@@ -161,27 +213,43 @@ class Sheet:
     def add_nets(self, names):
         self.nets += [net for net in names if net not in self.nets]
 
-    def hbt(self, name, nets, x=0, y=0, nx=1, rotation=0, mirror=False):
-        """An npn13G2 with collector, base and emitter labelled as nets; returns the instance."""
+    def hbt(self, name, nets, x=0, y=0, nx=1, rotation=0, mirror=False, labelled=True):
+        """An npn13G2 with collector, base and emitter labelled as nets unless told otherwise; returns the instance."""
         instance = self.place(devices.npn13G2(self.layout, nx), x, y, rotation, mirror)
         pins = devices.terminals(instance)
-        for terminal, net in zip("CBE", nets):
+        for terminal, net in zip("CBE", nets if labelled else ()):
             shapes.label(self.cell, "Metal2" if terminal == "E" else "Metal1", pins[terminal], net)
         self.trans.append(shapes.region(instance.cell, layers.TRANS).bbox().transformed(instance.trans))
         self.lines.append(f"{name} {' '.join(nets)} VEE npn13G2 Nx={nx}")
         self.add_nets(nets)
         return instance
 
-    def resistor(self, name, kind, nets, width, length, x=0, y=0, rotation=0, mirror=False):
-        """An rppd or rsil with both heads labelled, the first net on the lower (then left) head."""
+    def resistor(self, name, kind, nets, width, length, x=0, y=0, rotation=0, mirror=False, labelled=True):
+        """An rppd or rsil with both heads labelled unless told otherwise, the first net on the lower (then left) head."""
         child = resistor_cell(self.layout, kind, width, length)
         instance = self.place(child, x, y, rotation, mirror)
-        heads = [shape.box.transformed(instance.trans) for shape in child.shapes(self.layout.layer(layers.METAL1_PIN)).each()]
-        for head, net in zip(sorted(heads, key=lambda box: (box.bottom, box.left)), nets):
+        for head, net in zip(self.heads(instance), nets if labelled else ()):
             shapes.label(self.cell, "Metal1", head, net)
         self.lines.append(f"{name} {' '.join(nets)} VEE {kind} w={microns(width)}u l={microns(length)}u m=1 b=0")
         self.add_nets(nets)
         return instance
+
+    def heads(self, instance):
+        """Head metal of a placed resistor, lower (then left) head first."""
+        pins = instance.cell.shapes(self.layout.layer(layers.METAL1_PIN)).each()
+        return sorted((shape.box.transformed(instance.trans) for shape in pins), key=lambda box: (box.bottom, box.left))
+
+    def hbt_current(self, point, name, collector, base):
+        """Terminal currents of an HBT at an operating point, in mA into the device."""
+        vectors = self.points.setdefault(point, {})
+        for terminal, value in (("c", collector), ("b", base), ("e", -collector - base)):
+            vectors[HBT_VECTOR.format(name=name.lower(), terminal=terminal)] = value / 1000
+
+    def resistor_current(self, point, name, current):
+        """Current through a resistor from its first schematic node to its second at an operating point, in mA."""
+        vectors = self.points.setdefault(point, {})
+        for end, value in ((1, current), (2, -current)):
+            vectors[RESISTOR_VECTOR.format(name=name.lower(), end=end)] = value / 1000
 
     def device(self, device, tag, x=0, y=0, rotation=0, mirror=False):
         """Device XQ<tag> (nets C<tag>, B<tag>, E<tag>) or XR<tag> (nets <tag>1, <tag>2)."""
@@ -286,7 +354,8 @@ class Sheet:
         return "\n".join(lines) + "\n"
 
     def schematic(self, description):
-        pins = " ".join(self.nets + ([] if "VEE" in self.nets else ["VEE"]))
+        nets = [net for net in self.nets if net not in self.internal]
+        pins = " ".join(nets + ([] if "VEE" in nets else ["VEE"]))
         lines = [f"* {self.name}: {description}", "", f".subckt {self.name} {pins}", *self.lines, f".ends {self.name}"]
         return "\n".join(lines) + "\n"
 
@@ -296,6 +365,27 @@ class Sheet:
         shapes.write_gds(self.layout, folder / f"{self.name}.gds", self.cell)
         (folder / f"{self.name}.spice").write_text(self.schematic(description))
         (folder / f"{self.name}.toml").write_text(self.declaration())
+        for point, vectors in sorted(self.points.items()):
+            write_raw(folder / f"{point}.raw", f"{self.name} {point}", vectors)
+
+
+def write_raw(path, title, vectors):
+    """One ngspice binary operating point holding vectors, a map of vector name to value in A or V."""
+    names = list(vectors)
+    lines = [
+        f"Title: * {title}",
+        f"Date: {RAW_DATE}",
+        f"Command: {RAW_COMMAND}",
+        "Plotname: Operating Point",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        "No. Points: 1",
+        "Variables:",
+        *(f"\t{index}\t{name}\t{'current' if name.startswith('i(') else 'voltage'}" for index, name in enumerate(names)),
+        "Binary:",
+    ]
+    values = struct.pack(f"<{len(names)}d", *(vectors[name] for name in names))
+    Path(path).write_bytes(("\n".join(lines) + "\n").encode("ascii") + values)
 
 
 # deck (a) drawings
@@ -538,6 +628,316 @@ def guard_ring(sheet, distance=3000):
     sheet.tie(instance)
     sheet.ring(hole_around(sheet.trans[0], distance))
     sheet.strip()
+
+
+# deck (b) drawings
+
+
+def metal_name(info):
+    return info.name.split(".")[0]
+
+
+def conductor(sheet, metal, box):
+    return shapes.rectangle(sheet.cell, METALS[metal][0], box)
+
+
+def name_net(sheet, metal, box, net):
+    """The net's name as text in the middle of box; without a pin shape it names the net and makes no port."""
+    centre = box.center()
+    where = db.Trans(db.Point(kit.snap_down(centre.x), kit.snap_down(centre.y)))
+    sheet.cell.shapes(sheet.layout.layer(METALS[metal][2])).insert(db.Text(net, where))
+
+
+def port(sheet, metal, box, net):
+    """A pin of net on metal over box, drawn with the metal under it."""
+    drawing, pin, _ = METALS[metal]
+    shapes.rectangle(sheet.cell, drawing, box)
+    shapes.rectangle(sheet.cell, pin, box)
+    name_net(sheet, metal, box, net)
+    return box
+
+
+def cut_boxes(cut, box):
+    columns, rows = shapes.cut_grid(cut, box)
+    return [db.Box(x, y, x + cut.size, y + cut.size) for y in rows for x in columns]
+
+
+def stack(sheet, box, bottom, top):
+    """Metals from bottom to top on box, joined by full cut arrays."""
+    low, high = STACK.index(bottom), STACK.index(top)
+    for lower, upper in zip(STACK[low:high], STACK[low + 1 : high + 1]):
+        cut = CUTS[CUT_BELOW[upper]]
+        for item in cut_boxes(cut, box):
+            sheet.insert(cut.cut, item)
+        conductor(sheet, lower, box)
+        conductor(sheet, upper, box)
+
+
+def even(nm):
+    """nm rounded up to a width that centres on the 5 nm grid."""
+    return 2 * kit.GRID * math.ceil(nm / (2 * kit.GRID))
+
+
+def ample(current, metal="Metal1"):
+    """Width in nm of a lead on metal that carries current (mA) with a quarter to spare."""
+    return even(1250 * current / PER_UM[metal])
+
+
+def lead(sheet, metal, x, edge, width, length, net, upward=False):
+    """A strip of width nm on metal centred on x, from edge for length nm, with the pin of net on its last PIN_LENGTH."""
+    left = kit.snap_down(x - width // 2)
+    if upward:
+        box = db.Box(left, edge, left + width, edge + length)
+        pin = db.Box(left, box.top - PIN_LENGTH, box.right, box.top)
+    else:
+        box = db.Box(left, edge - length, left + width, edge)
+        pin = db.Box(left, box.bottom, box.right, box.bottom + PIN_LENGTH)
+    conductor(sheet, metal, box)
+    port(sheet, metal, pin, net)
+    return box
+
+
+def head_pad(sheet, head, current, upward=False):
+    """Metal1 over a resistor head, PAD_DEPTH away from the body and PAD_MARGIN past the head, at least ample for current (mA)."""
+    width = max(even(head.width() + 2 * PAD_MARGIN), ample(current))
+    left = kit.snap_down(head.center().x) - width // 2
+    if upward:
+        box = db.Box(left, head.bottom, left + width, head.top + PAD_DEPTH)
+    else:
+        box = db.Box(left, head.bottom - PAD_DEPTH, left + width, head.top)
+    return conductor(sheet, "Metal1", box)
+
+
+def via_field(pad, head):
+    """The part of a lower head's pad straight below the head, HEAD_CLEARANCE clear of its metal, where vias may land."""
+    return db.Box(head.left, pad.bottom, head.right, head.bottom - HEAD_CLEARANCE)
+
+
+def outlet(sheet, head, current, net, upward=False):
+    """A head pad with the pin of net across its far end."""
+    pad = head_pad(sheet, head, current, upward)
+    if upward:
+        port(sheet, "Metal1", db.Box(pad.left, pad.top - PIN_LENGTH, pad.right, pad.top), net)
+    else:
+        port(sheet, "Metal1", db.Box(pad.left, pad.bottom, pad.right, pad.bottom + PIN_LENGTH), net)
+    return pad
+
+
+def feeder(current):
+    """An rppd that carries current (mA) with its heads at no more than 0.8 mA per um, so that Metal1 drains them on one side."""
+    return ("rppd", max(LOAD[1], 500 * math.ceil(2.5 * current)), LOAD[2])
+
+
+def source(sheet, device, current):
+    """Resistor XR (nets A on the lower head, B on the upper) carrying current (mA) from A to B, B led out upward.
+
+    device is the resistor, or None for the feeder of the current. Returns
+    the lower head and a Metal1 pad over it.
+    """
+    device = device or feeder(current)
+    resistor = sheet.resistor("XR", device[0], ("A", "B"), *device[1:], labelled=False)
+    lower, upper = sheet.heads(resistor)
+    outlet(sheet, upper, current, "B", upward=True)
+    sheet.resistor_current("op", "XR", current)
+    return lower, head_pad(sheet, lower, current)
+
+
+def strip_case(sheet, metal, width, current):
+    """A resistor's lower head led out on metal by a strip width nm wide, stacked up from Metal1 on ample arrays."""
+    lower, pad = source(sheet, None, current)
+    if metal != "Metal1":
+        pad = via_field(pad, lower)
+        stack(sheet, pad, "Metal1", metal)
+    lead(sheet, metal, pad.center().x, pad.bottom, width, LEAD_LENGTH, "A")
+
+
+def block(cut, centre, columns, rows):
+    """Cuts of a kind at their minimum space, columns x rows centred on centre."""
+    pitch = cut.size + cut.space
+    left = kit.snap_down(centre.x - (columns * pitch - cut.space) // 2)
+    bottom = kit.snap_down(centre.y - (rows * pitch - cut.space) // 2)
+    return [db.Box(left + column * pitch, bottom + row * pitch, left + column * pitch + cut.size, bottom + row * pitch + cut.size)
+            for row in range(rows) for column in range(columns)]
+
+
+def via_case(sheet, kind, columns, rows, current, short=False):
+    """Current from a resistor's lower head down through a junction of columns x rows cuts, one left out if short.
+
+    The metal below the cut comes down from the head pad, the metal above
+    it goes on to the pin, both wider than the current needs.
+    """
+    cut = CUTS[kind]
+    below, above = metal_name(cut.below), metal_name(cut.above)
+    lower, pad = source(sheet, None, current)
+    if below != "Metal1":
+        pad = via_field(pad, lower)
+        stack(sheet, pad, "Metal1", below)
+    pitch = cut.size + cut.space
+    array = max(columns, rows) * pitch - cut.space + 2 * max(cut.below_enclosure, cut.above_enclosure)
+    width = max(2 * CONNECTOR_WIDTH, even(array), ample(current, below), ample(current, above))
+    x = pad.center().x
+    left = kit.snap_down(x - width // 2)
+    junction = db.Box(left, pad.bottom - JUNCTION_LENGTH - width, left + width, pad.bottom - JUNCTION_LENGTH)
+    conductor(sheet, below, db.Box(junction.left, junction.bottom, junction.right, pad.bottom))
+    conductor(sheet, above, junction)
+    cuts = block(cut, junction.center(), columns, rows)
+    for item in cuts[: len(cuts) - 1 if short else len(cuts)]:
+        sheet.insert(cut.cut, item)
+    lead(sheet, above, x, junction.bottom, width, LEAD_LENGTH, "A")
+
+
+def contact_row(sheet, x, bottom, lengths):
+    """Contacts across a GatPoly wire centred on x: one 0.16 um deep contact per length in nm, at the minimum space."""
+    cut = kit.CUTS["Cont"]
+    left = kit.snap_down(x - (sum(lengths) + cut.space * (len(lengths) - 1)) // 2)
+    for length in lengths:
+        sheet.insert(layers.CONT, db.Box(left, bottom, left + length, bottom + cut.size))
+        left += length + cut.space
+
+
+def jumper_case(sheet, upper, lower, current):
+    """A resistor's lower head led out on Metal1 through a GatPoly jumper.
+
+    upper and lower give the contacts at each end of the jumper as their
+    lengths across it in nm: (160, 160) is two square contacts, (840,) a bar.
+    """
+    cut = kit.CUTS["Cont"]
+    _, pad = source(sheet, None, current)
+    x = pad.center().x
+    top = pad.bottom - JUNCTION_LENGTH
+    wire = db.Box(x - JUMPER_WIDTH // 2, top - JUMPER_LENGTH, x + JUMPER_WIDTH // 2, top)
+    sheet.insert(layers.GATPOLY, wire)
+    width = ample(current)
+    left = kit.snap_down(x - width // 2)
+    conductor(sheet, "Metal1", db.Box(left, top - JUMPER_OVERLAP, left + width, pad.bottom))
+    contact_row(sheet, x, top - cut.below_enclosure - cut.size, upper)
+    contact_row(sheet, x, wire.bottom + cut.below_enclosure, lower)
+    lead(sheet, "Metal1", x, wire.bottom + JUMPER_OVERLAP, width, LEAD_LENGTH, "A")
+
+
+def resistor_case(sheet, device, current):
+    """A resistor carrying current (mA), both heads led out on ample Metal1."""
+    lower, _ = source(sheet, device, current)
+    outlet(sheet, lower, current, "A")
+
+
+def hbt_leads(sheet, instance, nets, collector_width, collector_current, emitter=True):
+    """Collector lead upward and base lead downward on Metal1, emitter lead leftward on Metal2, each with a pin at its far end."""
+    pins = devices.terminals(instance)
+    bar = pins["C"]
+    lead(sheet, "Metal1", bar.center().x, bar.bottom, collector_width, COLLECTOR_LEAD + bar.height(), nets[0], upward=True)
+    base = pins["B"]
+    lead(sheet, "Metal1", base.center().x, base.top, base.width(), BASE_LEAD + base.height(), nets[1])
+    if emitter:
+        plate = pins["E"]
+        height = max(4 * CONNECTOR_WIDTH, ample(collector_current, "Metal2"))
+        middle = kit.snap_down(plate.center().y)
+        box = db.Box(plate.left - EMITTER_REACH, middle - height // 2, plate.right, middle + height // 2)
+        conductor(sheet, "Metal2", box)
+        port(sheet, "Metal2", db.Box(box.left, box.bottom, box.left + PIN_LENGTH, box.top), nets[2])
+
+
+def hbt_case(sheet, nx, collector):
+    """One npn13G2 at collector current (mA), its terminals led out on metal wider than the current needs."""
+    instance = sheet.hbt("XQ", ("C", "B", "E"), nx=nx, labelled=False)
+    width = max(even(devices.terminals(instance)["C"].width()), ample(collector))
+    hbt_leads(sheet, instance, ("C", "B", "E"), width, collector)
+    sheet.hbt_current("op", "XQ", collector, collector / BETA)
+
+
+def conducting(sheet, point, on, off, current):
+    """Operating point in which HBT on carries current (mA) and HBT off leaks."""
+    sheet.hbt_current(point, on, current, current / BETA)
+    sheet.hbt_current(point, off, LEAKAGE, LEAKAGE / BETA)
+
+
+def mirrored_pair(sheet, names, nets):
+    """Two npn13G2, the second mirrored PAIR_GAP to the right, emitters joined on Metal2; returns both instances."""
+    first = sheet.hbt(names[0], nets[0], labelled=False)
+    origin = outline_at_origin(device_cell(sheet.layout, HBT), 2, True)
+    x = sheet.outlines[0].right + PAIR_GAP - origin.left
+    second = sheet.hbt(names[1], nets[1], x, 0, 1, 2, True, labelled=False)
+    left, right = devices.terminals(first)["E"], devices.terminals(second)["E"]
+    conductor(sheet, "Metal2", db.Box(left.right, left.bottom, right.left, left.top))
+    lead(sheet, "Metal2", (left.right + right.left) // 2, left.bottom, CONNECTOR_WIDTH * 2, LEAD_LENGTH, "E")
+    return first, second
+
+
+def switch(sheet, widths, points=("left_on", "right_on"), current=1.0):
+    """A current switch: XQL and XQR on emitter net E, collector leads widths (left, right) nm wide.
+
+    Each side conducts current (mA) in its own operating point, and only
+    the points named are written.
+    """
+    sides = mirrored_pair(sheet, ("XQL", "XQR"), (("CL", "BL", "E"), ("CR", "BR", "E")))
+    for instance, width, side in zip(sides, widths, "LR"):
+        hbt_leads(sheet, instance, (f"C{side}", f"B{side}"), width, current, emitter=False)
+    states = {"left_on": ("XQL", "XQR"), "right_on": ("XQR", "XQL")}
+    for point in points:
+        conducting(sheet, point, *states[point], current)
+
+
+def latch(sheet, width, partner=1200, current=1.0):
+    """A storing cell: XQA and XQB cross-coupled, loads XRA and XRB from VCC, tail pin E.
+
+    XQA's collector lead, width nm wide, runs up to the node pad under XRA
+    and carries current (mA) only in state_q0, where XQA conducts; XQB's
+    lead is partner nm wide. The cross wires leave from pads under the
+    bases, on Metal3 to the right and on Metal4 to the left, and the
+    nodes CA and CB carry their names but no pins.
+    """
+    first, second = mirrored_pair(sheet, ("XQA", "XQB"), (("CA", "CB", "E"), ("CB", "CA", "E")))
+    sheet.internal += ["CA", "CB"]
+    load = resistor_cell(sheet.layout, *LOAD)
+    below = min(shape.box.top for shape in load.shapes(sheet.layout.layer(layers.METAL1_PIN)).each())
+    nodes, bases, supplies = [], [], []
+
+    # XQA's base pad lies lower, so that its Metal3 wire passes under XQB's pad
+    for instance, resistor, net, lead_width, drop in (
+        (first, "XRA", "CA", width, BASE_LEAD + 4000),
+        (second, "XRB", "CB", partner, BASE_LEAD),
+    ):
+        pins = devices.terminals(instance)
+        bar, base = pins["C"], pins["B"]
+        x = kit.snap_down(bar.center().x)
+        low = bar.top + COLLECTOR_LEAD
+        node = conductor(sheet, "Metal1", db.Box(x - NODE_WIDTH // 2, low, x + NODE_WIDTH // 2, low + NODE_HEIGHT))
+        left = kit.snap_down(x - lead_width // 2)
+        conductor(sheet, "Metal1", db.Box(left, bar.bottom, left + lead_width, node.bottom))
+        placed = sheet.resistor(resistor, "rppd", ("VCC", net), *LOAD[1:], x - LOAD[1] // 2, node.top - below, labelled=False)
+        heads = sheet.heads(placed)
+        supplies.append(heads[1])
+        nodes.append(db.Box(node.left, node.bottom, node.right, heads[0].bottom - HEAD_CLEARANCE))
+        name_net(sheet, "Metal1", node, net)
+        high = base.bottom - drop
+        pad = conductor(sheet, "Metal1", db.Box(x - NODE_WIDTH // 2, high - NODE_HEIGHT, x + NODE_WIDTH // 2, high))
+        middle = kit.snap_down(base.center().x)
+        conductor(sheet, "Metal1", db.Box(middle - CROSS_WIRE // 2, pad.top, middle + CROSS_WIRE // 2, base.top))
+        bases.append(pad)
+
+    # cross wires: XQA's base to node CB on Metal3, XQB's base to node CA on Metal4
+    stack(sheet, bases[0], "Metal1", "Metal3")
+    stack(sheet, nodes[1], "Metal1", "Metal3")
+    stack(sheet, bases[1], "Metal1", "Metal4")
+    stack(sheet, nodes[0], "Metal1", "Metal4")
+    right = sheet.outlines[1].right + PAD_MARGIN
+    left = sheet.outlines[0].left - PAD_MARGIN - CROSS_WIRE
+    for metal, start, end, turn in (("Metal3", bases[0], nodes[1], right), ("Metal4", bases[1], nodes[0], left)):
+        far = turn + CROSS_WIRE
+        conductor(sheet, metal, db.Box(min(start.left, turn), start.bottom, max(start.right, far), start.bottom + CROSS_WIRE))
+        conductor(sheet, metal, db.Box(turn, start.bottom, far, end.top))
+        conductor(sheet, metal, db.Box(min(end.left, turn), end.top - CROSS_WIRE, max(end.right, far), end.top))
+
+    # supply rail over both upper heads, its pin at the far left
+    rail = db.Box(left, supplies[0].bottom, max(head.right for head in supplies) + PAD_MARGIN, supplies[0].top + PAD_MARGIN)
+    conductor(sheet, "Metal1", rail)
+    port(sheet, "Metal1", db.Box(rail.left, rail.bottom, rail.left + PIN_LENGTH, rail.top), "VCC")
+
+    for point, on, off in (("state_q0", "XQA", "XQB"), ("state_q1", "XQB", "XQA")):
+        conducting(sheet, point, on, off, current)
+        collector = {on: current, off: LEAKAGE}
+        sheet.resistor_current(point, "XRA", collector["XQA"] + collector["XQB"] / BETA)
+        sheet.resistor_current(point, "XRB", collector["XQB"] + collector["XQA"] / BETA)
 
 
 def catalogue():
@@ -832,6 +1232,135 @@ def catalogue():
     add("ring_shared_gap_3005", "d", "RING.c",
         "RING.c: declared pair in one ring, TRANS 3.005 um apart, the middle of the gap 1.5025 um from both",
         ring_pair, trans_gap=3005)
+    # deck (b): strips just inside and just past the rating of each metal class
+    add("strip_m1_narrow_0p36ma", "b", "pass",
+        "CUR.m1 at the limit: 0.36 mA in a 0.30 um Metal1 strip, rated 0.36 mA up to 0.36 um wide",
+        strip_case, metal="Metal1", width=300, current=0.36)
+    add("strip_m1_narrow_0p37ma", "b", "CUR.m1",
+        "CUR.m1: 0.37 mA in a 0.30 um Metal1 strip",
+        strip_case, metal="Metal1", width=300, current=0.37)
+    add("strip_m1_wide_1500", "b", "pass",
+        "CUR.m1 just inside: 1.497 mA in a 1.500 um Metal1 strip, rated 1.500 mA",
+        strip_case, metal="Metal1", width=1500, current=1.497)
+    add("strip_m1_wide_1495", "b", "CUR.m1",
+        "CUR.m1: 1.497 mA in a 1.495 um Metal1 strip, rated 1.495 mA",
+        strip_case, metal="Metal1", width=1495, current=1.497)
+    add("strip_m2_narrow_0p595ma", "b", "pass",
+        "CUR.m2 just inside: 0.595 mA in a 0.30 um Metal2 strip, rated 0.6 mA",
+        strip_case, metal="Metal2", width=300, current=0.595)
+    add("strip_m2_narrow_0p605ma", "b", "CUR.m2",
+        "CUR.m2: 0.605 mA in a 0.30 um Metal2 strip",
+        strip_case, metal="Metal2", width=300, current=0.605)
+    add("strip_m2_wide_1000", "b", "pass",
+        "CUR.m2 just inside: 1.995 mA in a 1.000 um Metal2 strip, rated 2.000 mA",
+        strip_case, metal="Metal2", width=1000, current=1.995)
+    add("strip_m2_wide_995", "b", "CUR.m2",
+        "CUR.m2: 1.995 mA in a 0.995 um Metal2 strip, rated 1.990 mA",
+        strip_case, metal="Metal2", width=995, current=1.995)
+    add("strip_m3_narrow_0p605ma", "b", "CUR.m3",
+        "CUR.m3: 0.605 mA in a 0.30 um Metal3 strip, rated 0.6 mA",
+        strip_case, metal="Metal3", width=300, current=0.605)
+    add("strip_m4_wide_995", "b", "CUR.m4",
+        "CUR.m4: 1.995 mA in a 0.995 um Metal4 strip, rated 1.990 mA",
+        strip_case, metal="Metal4", width=995, current=1.995)
+    add("strip_m5_wide_995", "b", "CUR.m5",
+        "CUR.m5: 1.995 mA in a 0.995 um Metal5 strip, rated 1.990 mA",
+        strip_case, metal="Metal5", width=995, current=1.995)
+    add("strip_tm1_1645", "b", "pass",
+        "CUR.tm1 just inside: 24.65 mA from a 31 um rppd in a 1.645 um TopMetal1 strip, rated 24.675 mA",
+        strip_case, metal="TopMetal1", width=1645, current=24.65)
+    add("strip_tm1_1640", "b", "CUR.tm1",
+        "CUR.tm1: the same 24.65 mA in a 1.640 um TopMetal1 strip, the minimum width, rated 24.6 mA",
+        strip_case, metal="TopMetal1", width=1640, current=24.65)
+    add("strip_tm2_2005", "b", "pass",
+        "CUR.tm2 just inside: 32.05 mA from a 40.5 um rppd in a 2.005 um TopMetal2 strip, rated 32.08 mA",
+        strip_case, metal="TopMetal2", width=2005, current=32.05)
+    add("strip_tm2_2000", "b", "CUR.tm2",
+        "CUR.tm2: the same 32.05 mA in a 2.000 um TopMetal2 strip, the minimum width, rated 32.0 mA",
+        strip_case, metal="TopMetal2", width=2000, current=32.05)
+
+    # deck (b): a current switch, each side conducting in its own operating point
+    add("switch_full", "b", "pass",
+        "CUR.m1 met: current switch at 1 mA, both collector leads 1.2 um wide, points left_on and right_on",
+        switch, widths=(1200, 1200))
+    add("switch_left_narrow", "b", "CUR.m1",
+        "CUR.m1: the left collector lead narrowed to 0.9 um, over its rating in left_on",
+        switch, widths=(900, 1200))
+    add("switch_right_narrow", "b", "CUR.m1",
+        "CUR.m1: the right collector lead narrowed to 0.9 um, over its rating in right_on",
+        switch, widths=(1200, 900))
+    add("switch_right_narrow_left_point_only", "b", "pass",
+        "CUR.m1 unseen: the right lead narrowed to 0.9 um, but only left_on given, where the right side leaks; every input vector is needed",
+        switch, widths=(1200, 900), points=("left_on",))
+
+    # deck (b): a storing cell in its two states
+    add("latch_q0_lead_wide", "b", "pass",
+        "CUR.m1 met: cross-coupled pair at 1 mA, XQA's collector lead 1.2 um wide, points state_q0 and state_q1",
+        latch, width=1200)
+    add("latch_q0_lead_narrow", "b", "CUR.m1",
+        "CUR.m1: XQA's collector lead, which conducts only in state_q0, narrowed to 0.9 um",
+        latch, width=900)
+
+    # deck (b): cut arrays one cut short
+    add("via1_2x2", "b", "pass",
+        "CUR.v1 just inside: 1.58 mA through a 2 x 2 Via1 array, 0.395 mA a cut",
+        via_case, kind="Via1", columns=2, rows=2, current=1.58)
+    add("via1_2x2_short", "b", "CUR.v1",
+        "CUR.v1: the same 1.58 mA through three Via1 of the array",
+        via_case, kind="Via1", columns=2, rows=2, current=1.58, short=True)
+    add("via2_2x2_short", "b", "CUR.v2",
+        "CUR.v2: 1.58 mA through three Via2 of a 2 x 2 array",
+        via_case, kind="Via2", columns=2, rows=2, current=1.58, short=True)
+    add("via3_2x2_short", "b", "CUR.v3",
+        "CUR.v3: 1.58 mA through three Via3 of a 2 x 2 array",
+        via_case, kind="Via3", columns=2, rows=2, current=1.58, short=True)
+    add("via4_2x2_short", "b", "CUR.v4",
+        "CUR.v4: 1.58 mA through three Via4 of a 2 x 2 array",
+        via_case, kind="Via4", columns=2, rows=2, current=1.58, short=True)
+    add("topvia1_pair", "b", "pass",
+        "CUR.tv1 just inside: 2.78 mA from a 3.5 um rppd through two TopVia1 side by side, 1.39 mA a cut",
+        via_case, kind="TopVia1", columns=2, rows=1, current=2.78)
+    add("topvia1_pair_short", "b", "CUR.tv1",
+        "CUR.tv1: the same 2.78 mA through one TopVia1",
+        via_case, kind="TopVia1", columns=2, rows=1, current=2.78, short=True)
+    add("topvia2_pair", "b", "pass",
+        "CUR.tv2 just inside: 19.8 mA from a 25 um rppd through two TopVia2 side by side, 9.9 mA a cut",
+        via_case, kind="TopVia2", columns=2, rows=1, current=19.8)
+    add("topvia2_pair_short", "b", "CUR.tv2",
+        "CUR.tv2: the same 19.8 mA through one TopVia2",
+        via_case, kind="TopVia2", columns=2, rows=1, current=19.8, short=True)
+    add("cont_jumper", "b", "pass",
+        "CUR.cnt just inside: 0.59 mA through a GatPoly jumper with two square contacts at each end, 0.295 mA a contact",
+        jumper_case, upper=(160, 160), lower=(160, 160), current=0.59)
+    add("cont_jumper_short", "b", "CUR.cnt",
+        "CUR.cnt: the same jumper with one square contact at its lower end",
+        jumper_case, upper=(160, 160), lower=(160,), current=0.59)
+    add("bar_jumper_840", "b", "pass",
+        "CUR.bar at the count's edge: 0.85 mA through 0.84 um contact bars, three contacts long (0.9 mA)",
+        jumper_case, upper=(840,), lower=(840,), current=0.85)
+    add("bar_jumper_835", "b", "CUR.bar",
+        "CUR.bar: the lower bar 0.835 um, two contacts long (0.6 mA)",
+        jumper_case, upper=(840,), lower=(835,), current=0.85)
+
+    # deck (b): device ratings
+    add("rppd_2000", "b", "pass",
+        "CUR.rppd just inside: 2.395 mA in an rppd 2.000 um wide, rated 2.400 mA",
+        resistor_case, device=("rppd", 2000, 1280), current=2.395)
+    add("rppd_1995", "b", "CUR.rppd",
+        "CUR.rppd: 2.395 mA in an rppd 1.995 um wide, rated 2.394 mA",
+        resistor_case, device=("rppd", 1995, 1280), current=2.395)
+    add("rsil_1p79ma", "b", "pass",
+        "CUR.rsil just inside: 1.79 mA in an rsil 2 um wide, whose 1.86 um head bars count six contacts (1.8 mA)",
+        resistor_case, device=("rsil", 2000, 1280), current=1.79)
+    add("rsil_1p82ma", "b", "CUR.rsil",
+        "CUR.rsil: 1.82 mA in the same rsil",
+        resistor_case, device=("rsil", 2000, 1280), current=1.82)
+    add("npn_clean", "b", "pass",
+        "CUR.npn and every strip and cut met: kit npn13G2 Nx=1 at 1 mA, led out on ample metal",
+        hbt_case, nx=1, collector=1.0)
+    add("npn_overload", "b", "CUR.npn",
+        "CUR.npn: npn13G2 Nx=1 at 3.6 mA, rated 3.5 mA; the kit's emitter finger and its eight Via1 are over their ratings too",
+        hbt_case, nx=1, collector=3.6)
     return entries
 
 
