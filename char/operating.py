@@ -37,7 +37,7 @@ from char.ngspice import STEPPING_DONE, NgspiceError, check_messages
 from rift_check import declarations, devices
 from rift_check.current import HBT_CURRENT, INSTANCE, RESISTOR_CURRENT, RESISTOR_ENDS
 from rift_check.errors import CheckError
-from rift_check.mapping import SchematicReader, read_schematic
+from rift_check.mapping import SchematicReader, compare, read_schematic
 from rift_check.rules import read_toml
 
 CORNER_KEYS = ("name", "process", "hbt", "res", "cap", "temp", "vdd")
@@ -247,22 +247,7 @@ def schematic_names(extracted_path, schematic_path, cell_name):
     netlist, circuit = read_extracted(extracted_path, cell_name)
     schematic_netlist, schematic_circuit = read_schematic(schematic_path, cell_name)
 
-    comparer = db.NetlistComparer()
-    comparer.same_circuits(circuit, schematic_circuit)
-    for kind in devices.KINDS:
-        extracted_class = netlist.device_class_by_name(kind)
-        schematic_class = schematic_netlist.device_class_by_name(kind)
-        if extracted_class is not None and schematic_class is not None:
-            comparer.same_device_classes(extracted_class, schematic_class)
-
-    # nets of the same name anchor the comparison, which a symmetric cell needs
-    for net in schematic_circuit.each_net():
-        extracted_net = circuit.net_by_name(net.name)
-        if extracted_net is not None:
-            comparer.same_nets(circuit, schematic_circuit, extracted_net, net)
-
-    cross = db.NetlistCrossReference()
-    matched = comparer.compare(netlist, schematic_netlist, cross)
+    matched, cross = compare(netlist, circuit, schematic_netlist, schematic_circuit)
 
     nets, unmatched_nets, ambiguous = {}, [], []
     device_pairs, extracted_only, schematic_only = [], [], []

@@ -75,6 +75,26 @@ def read_schematic(path, cell_name):
     return netlist, circuit
 
 
+def compare(netlist, circuit, schematic_netlist, schematic_circuit):
+    """Whether a netlist's circuit matches the schematic's, and the cross reference of the two."""
+    comparer = db.NetlistComparer()
+    comparer.same_circuits(circuit, schematic_circuit)
+    for kind in devices.KINDS:
+        own_class = netlist.device_class_by_name(kind)
+        schematic_class = schematic_netlist.device_class_by_name(kind)
+        if own_class is not None and schematic_class is not None:
+            comparer.same_device_classes(own_class, schematic_class)
+
+    # nets of the same name anchor the comparison, which a symmetric cell needs
+    for net in schematic_circuit.each_net():
+        own_net = circuit.net_by_name(net.name)
+        if own_net is not None:
+            comparer.same_nets(circuit, schematic_circuit, own_net, net)
+
+    cross = db.NetlistCrossReference()
+    return comparer.compare(netlist, schematic_netlist, cross), cross
+
+
 class DeviceMap:
     """Layout devices named by the schematic, found by comparing the two netlists.
 
@@ -87,22 +107,7 @@ class DeviceMap:
         layout_circuit = extraction.circuit
         layout_netlist.make_top_level_pins()
 
-        comparer = db.NetlistComparer()
-        comparer.same_circuits(layout_circuit, schematic_circuit)
-        for kind in devices.KINDS:
-            layout_class = layout_netlist.device_class_by_name(kind)
-            schematic_class = schematic_netlist.device_class_by_name(kind)
-            if layout_class is not None and schematic_class is not None:
-                comparer.same_device_classes(layout_class, schematic_class)
-
-        # nets of the same name anchor the comparison, which a symmetric cell needs
-        for net in schematic_circuit.each_net():
-            layout_net = layout_circuit.net_by_name(net.name)
-            if layout_net is not None:
-                comparer.same_nets(layout_circuit, schematic_circuit, layout_net, net)
-
-        cross = db.NetlistCrossReference()
-        self.matched = comparer.compare(layout_netlist, schematic_netlist, cross)
+        self.matched, cross = compare(layout_netlist, layout_circuit, schematic_netlist, schematic_circuit)
         self.by_name = {}
         self.layout_name = {}
         self.net_names = {}

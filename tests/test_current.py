@@ -1,10 +1,10 @@
-import struct
 from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 import pytest
 
+from cases.generate import write_raw as write_point
 from rift_check import current
 from rift_check.errors import CheckError
 from rift_check.rules import Rules
@@ -14,16 +14,13 @@ RULES = ROOT / "rules"
 DBU = 0.001
 
 
-def write_raw(path, vectors, plot="Operating Point", points=1, cut=0):
-    """An ngspice binary raw file holding one value per vector; cut drops that many bytes from its end."""
-    lines = ["Title: * test point", "Date: Thu Jan  1 00:00:00  1970", "Command: ngspice-45", f"Plotname: {plot}", "Flags: real"]
-    lines += [f"No. Variables: {len(vectors)}", f"No. Points: {points}", "Variables:"]
-    for index, name in enumerate(vectors):
-        kind = "current" if name.startswith("i(") or "#flow" in name else "voltage"
-        lines.append(f"\t{index}\t{name}\t{kind}")
-    data = ("\n".join(lines) + "\nBinary:\n").encode() + b"".join(struct.pack("<d", value) for value in vectors.values()) * points
-    Path(path).write_bytes(data[: len(data) - cut] if cut else data)
-    return Path(path)
+def write_raw(path, vectors, plot="Operating Point", cut=0):
+    """An operating point as the case corpus writes it, with another plot name or cut bytes off its end."""
+    path = Path(path)
+    write_point(path, "test point", vectors)
+    data = path.read_bytes().replace(b"Plotname: Operating Point", f"Plotname: {plot}".encode())
+    path.write_bytes(data[: len(data) - cut] if cut else data)
+    return path
 
 
 @pytest.fixture(scope="module")
