@@ -336,19 +336,19 @@ def device_ports(extraction, device_map, schematic_circuit, currents):
     return by_net, heads.merged()
 
 
-def external_ports(extraction, net, geometry, declaration, device_map, strap_layer):
-    """Pin shapes through which current enters a net from outside, or [] for an internal net."""
-    name = device_map.net_name(net) or net.name
-    if name is None:
+def external_ports(extraction, net, geometry, declaration, device_map, strap_layer, pins):
+    """Pin shapes through which current enters a port net from outside, or [] for an internal net."""
+    name = device_map.net_name(net)
+    if name not in pins:
         return []
     supplies = set(declaration.ports.get("power", ())) | set(declaration.ground)
     layers = (strap_layer,) if name in supplies else METALS
     ports = []
     for layer in layers:
-        pins = extraction.pins.get(layer)
-        if pins is None:
+        shapes = extraction.pins.get(layer)
+        if shapes is None:
             continue
-        for polygon in (pins & geometry[layer]).merged().each():
+        for polygon in (shapes & geometry[layer]).merged().each():
             ports.append(Port(layer, [polygon], ("external",)))
     if name in supplies and not ports:
         raise CheckError(f"supply net {name} has no strap landing on {strap_layer} for its current to enter")
@@ -740,6 +740,7 @@ def check(extraction, device_map, declaration, rules, schematic_circuit, paths):
 
     dbu = extraction.layout.dbu
     strap_layer = rules.template.name("strap.layer")
+    pins = {pin.name().upper() for pin in schematic_circuit.each_pin()}
     by_net, heads = device_ports(extraction, device_map, schematic_circuit, currents)
     findings = []
     strips = cuts = 0
@@ -749,7 +750,7 @@ def check(extraction, device_map, declaration, rules, schematic_circuit, paths):
         if not injections and not declared.get(name):
             continue
         geometry = net_geometry(extraction, net, heads)
-        external = external_ports(extraction, net, geometry, declaration, device_map, strap_layer)
+        external = external_ports(extraction, net, geometry, declaration, device_map, strap_layer, pins)
         ports = [Port("Metal1", injection.ports, ("device", injection.device, injection.terminal)) for injection in injections] + external
         flows = {("device", injection.device, injection.terminal): injection.currents for injection in injections}
         nodes, elements = extract_network(geometry, ports, table, dbu, f"net {name}")

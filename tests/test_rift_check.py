@@ -308,3 +308,15 @@ def test_pin_current_needs_a_cell_without_logic(tmp_path, capsys):
     folder = draw_pair(tmp_path / "word", declaration='logic = "no"\n' + DECLARATION)
     assert run(folder, "--deck", "a") == 2
     assert "logic must be true or false" in capsys.readouterr().err
+
+
+def test_pin_shape_on_an_internal_net_lets_no_current_out(tmp_path, capsys):
+    from test_current import write_raw
+
+    schematic = SCHEMATIC.replace("pair C1 B1 E1 C2 B2 E2 VEE", "pair C1 B1 E1 C2 B2 VEE").format(first=1, second=1)
+    folder = draw_pair(tmp_path, schematic=schematic)
+    currents = {name.replace("xqa", "xqb"): value for name, value in PAIR_CURRENTS.items() if "xqa" in name}
+    currents.update({name: 0.0 for name in PAIR_CURRENTS if "xqa" in name})
+    write_raw(folder / "A1.raw", currents)
+    assert run(folder, "--deck", "b", "--op", str(folder / "A1.raw")) == 2
+    assert "net E2: device currents" in capsys.readouterr().err
