@@ -228,18 +228,10 @@ class ExtractedReader(SchematicReader):
 
 
 def read_extracted(path, cell_name):
-    reader = ExtractedReader()
-    netlist = db.Netlist()
     try:
-        netlist.read(str(path), db.NetlistSpiceReader(reader))
-    except RuntimeError as error:
-        raise OperatingError(f"cannot read the extracted netlist {path}: {error}") from None
-    if reader.problems:
-        raise OperatingError(f"extracted netlist {path}: " + "; ".join(reader.problems))
-    circuit = netlist.circuit_by_name(cell_name)
-    if circuit is None:
-        raise OperatingError(f"extracted netlist {path} has no subcircuit {cell_name}")
-    return netlist, circuit
+        return read_schematic(path, cell_name, ExtractedReader(), "extracted netlist")
+    except CheckError as error:
+        raise OperatingError(str(error)) from None
 
 
 def schematic_names(extracted_path, schematic_path, cell_name):

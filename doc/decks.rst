@@ -356,13 +356,13 @@ The first run of the deck found two Via2 cuts of the OUT lane of rift_bias at
 of two cuts. The lane was widened from 0.60 to 0.70 um so that it holds two
 columns, and those cuts now carry 0.21 mA.
 
-The solver was checked against hand calculations at two places in
-rift_cmlbuf at A1. The switch XQ3A draws 1.1707 mA of emitter current, and
-the Metal3 strip of net T from the tail landing to its riser carries exactly
-that by Kirchhoff's current law; the solver gives 1.1707 mA. The collector
-diode XD2A passes 1.3563 mA out of its emitter through eight Via1 cuts in two
-columns beside the window, 0.1695 mA each by hand; the solver gives 0.1671 to
-0.1711 mA. A unit test
+The solver was compared with hand calculations at two places in rift_cmlbuf
+at A1. The switch XQ3A draws 1.1707 mA of emitter current, and the Metal3
+strip of net T from the tail landing to its riser carries exactly that by
+Kirchhoff's current law; the solver gives 1.1707 mA. The collector diode XD2A
+passes 1.3563 mA out of its emitter through eight Via1 cuts in two columns
+beside the window, which shared evenly is 0.1695 mA a cut; the solver gives
+0.1671 to 0.1711 mA. A unit test
 puts 10 um Metal2 strips of 0.5 and 1.0 um in parallel between two bars 4 um
 wide; they share 3 mA as their conductances give, 1.000 and 2.000 mA, within
 0.5 %.

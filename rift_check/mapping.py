@@ -55,23 +55,24 @@ class SchematicReader(db.NetlistSpiceReaderDelegate):
         return True
 
 
-def read_schematic(path, cell_name):
+def read_schematic(path, cell_name, reader=None, what="schematic"):
+    """A netlist of the kit's devices and its subcircuit cell_name; what names the netlist in messages."""
     path = Path(path)
     if not path.is_file():
-        raise CheckError(f"schematic {path} does not exist")
-    reader = SchematicReader()
+        raise CheckError(f"{what} {path} does not exist")
+    reader = reader or SchematicReader()
     netlist = db.Netlist()
     try:
         netlist.read(str(path), db.NetlistSpiceReader(reader))
     except RuntimeError as error:
-        raise CheckError(f"cannot read schematic {path}: {error}") from None
+        raise CheckError(f"cannot read {what} {path}: {error}") from None
     if reader.problems:
-        raise CheckError(f"schematic {path}: " + "; ".join(reader.problems))
+        raise CheckError(f"{what} {path}: " + "; ".join(reader.problems))
     circuit = netlist.circuit_by_name(cell_name)
     if circuit is None:
-        raise CheckError(f"schematic {path} has no subcircuit {cell_name}")
+        raise CheckError(f"{what} {path} has no subcircuit {cell_name}")
     if not any(True for _ in circuit.each_device()):
-        raise CheckError(f"schematic {path}: subcircuit {cell_name} holds no npn13G2, rppd or rsil")
+        raise CheckError(f"{what} {path}: subcircuit {cell_name} holds no npn13G2, rppd or rsil")
     return netlist, circuit
 
 
