@@ -46,6 +46,16 @@ PORT_PIECE = 0.25
 # shares the current of such a short as KCL demands
 RESISTANCE_FLOOR = 1e-4
 
+# rule of each metal, cut and device kind
+RULE_OF = {
+    **dict(zip(METALS, ("CUR.m1", "CUR.m2", "CUR.m3", "CUR.m4", "CUR.m5", "CUR.tm1", "CUR.tm2"))),
+    **dict(zip(CUT_LAYERS, ("CUR.cnt", "CUR.v1", "CUR.v2", "CUR.v3", "CUR.v4", "CUR.tv1", "CUR.tv2"))),
+    "rppd": "CUR.rppd",
+    "rsil": "CUR.rsil",
+    "npn13G2": "CUR.npn",
+}
+DEVICE_RULES = ("CUR.npn", "CUR.rppd", "CUR.rsil")
+
 RULES = {
     "CUR.m1": "a Metal1 strip carries at most {Metal1} ({source}, section 2.15)",
     "CUR.m2": "a Metal2 strip carries at most {Metal2} ({source}, section 2.15)",
@@ -129,23 +139,23 @@ def read_table(rules):
         raise CheckError(f"{path}: unknown tables {', '.join(sorted(unknown))}")
 
     metals = {}
-    for layer, rule in zip(METALS, ("CUR.m1", "CUR.m2", "CUR.m3", "CUR.m4", "CUR.m5", "CUR.tm1", "CUR.tm2")):
+    for layer in METALS:
         section = data.get("metal", {})
-        _rule(path, section, layer, rule)
+        _rule(path, section, layer, RULE_OF[layer])
         entry = _entry(path, section, layer, ("per_width",), ("narrow_width", "narrow_current"))
         if ("narrow_width" in entry) != ("narrow_current" in entry):
             raise CheckError(f"{path}: [metal.{layer}] needs both narrow_width and narrow_current, or neither")
         metals[layer] = entry
     cuts = {}
-    for cut, rule in zip(CUT_LAYERS, ("CUR.cnt", "CUR.v1", "CUR.v2", "CUR.v3", "CUR.v4", "CUR.tv1", "CUR.tv2")):
+    for cut in CUT_LAYERS:
         section = data.get("cut", {})
-        _rule(path, section, cut, rule)
+        _rule(path, section, cut, RULE_OF[cut])
         cuts[cut] = _entry(path, section, cut, ("size", "current"))
     _rule(path, data, "contact_bar", "CUR.bar")
     bar = _entry(path, data, "contact_bar", ("space",))
     device_section = data.get("device", {})
-    for name, rule in (("rppd", "CUR.rppd"), ("rsil", "CUR.rsil"), ("npn13G2", "CUR.npn")):
-        _rule(path, device_section, name, rule)
+    for name in devices.KINDS:
+        _rule(path, device_section, name, RULE_OF[name])
     rppd = _entry(path, device_section, "rppd", ("per_width",))
     _entry(path, device_section, "rsil", ())
     npn = _entry(path, device_section, "npn13G2", ("per_emitter",))
@@ -656,12 +666,6 @@ def _judge_elements(name, nodes, elements, currents, points, geometry, table, db
     return findings, strips, cuts
 
 
-RULE_OF = {
-    **dict(zip(METALS, ("CUR.m1", "CUR.m2", "CUR.m3", "CUR.m4", "CUR.m5", "CUR.tm1", "CUR.tm2"))),
-    **dict(zip(CUT_LAYERS, ("CUR.cnt", "CUR.v1", "CUR.v2", "CUR.v3", "CUR.v4", "CUR.tv1", "CUR.tv2"))),
-}
-
-
 def _judge_devices(extraction, device_map, currents, points, table):
     findings = []
     dbu = extraction.layout.dbu
@@ -674,7 +678,7 @@ def _judge_devices(extraction, device_map, currents, points, table):
             flows = [abs(point[name]["C"]) for point in currents]
             count = round(device.parameter("NX"))
             limit = table.npn_per_emitter * count
-            rule, text = "CUR.npn", f"collector of Nx = {count}"
+            text = f"collector of Nx = {count}"
         else:
             flows = [abs(point[name]["A"]) for point in currents]
             region = db.Region(box)
@@ -682,7 +686,7 @@ def _judge_devices(extraction, device_map, currents, points, table):
             if kind == "rppd":
                 width = device.parameter("W") * dbu
                 limit = table.rppd_per_width * width
-                rule, text = "CUR.rppd", f"body {width:g} um wide"
+                text = f"body {width:g} um wide"
             else:
                 heads = extraction.regions["GatPoly"].interacting(body) & region
                 ratings = []
@@ -692,10 +696,10 @@ def _judge_devices(extraction, device_map, currents, points, table):
                     ratings.append(count)
                 count = min(ratings) if ratings else 0
                 limit = count * table.cuts["Cont"]["current"]
-                rule, text = "CUR.rsil", f"weaker head rated as {count} contacts"
+                text = f"weaker head rated as {count} contacts"
         worst = int(np.argmax(flows))
         ratio = flows[worst] / limit if limit > 0 else math.inf
-        findings.append(Finding(rule, name, ratio, flows[worst], limit, points[worst], box, text))
+        findings.append(Finding(RULE_OF[kind], name, ratio, flows[worst], limit, points[worst], box, text))
     return findings
 
 
@@ -722,8 +726,6 @@ def _violations(findings):
         violations += [Violation(rule, _message(member), named, [member.marker]) for member in left]
     return violations
 
-
-DEVICE_RULES = ("CUR.npn", "CUR.rppd", "CUR.rsil")
 
 
 def check(extraction, device_map, declaration, rules, schematic_circuit, paths):
