@@ -16,8 +16,7 @@ class SpeedError(Exception):
 def timed(command, folder):
     """Wall time of one command in seconds; a command that could not run stops the benchmark.
 
-    Exit 1 is a finished run with violations, for the kit's DRC and
-    rift-check alike.
+    Exit 1 is rift-check's finished run with violations.
     """
     start = time.monotonic()
     run = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
