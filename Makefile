@@ -28,7 +28,7 @@ env: $(VENV)/done
 
 CELLS := rift_cmlbuf rift_bias
 GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(CELLS:%=build/lef/%.lef)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/rift_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 OPERATING := $(CELLS:%=build/operating/%/done)
 CHECKS := $(CELLS:%=build/rift-check/%.json)
@@ -63,11 +63,14 @@ build/gds/rift_bias.gds: cells/rift_cmlbuf/layout.py
 build/lef/%.lef: build/gds/%.gds rules/cells/%.toml layout/lef.py | $(VENV)/done
 	$(RUN) -m layout.lef $< --cell $* --ports rules/cells/$*.toml --output $@
 
+build/lef/rift_site.lef: rules/template.toml layout/lef.py layout/template.py | $(VENV)/done
+	$(RUN) -m layout.lef --site --output $@
+
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/rift.toml
 	signoff extract signoff/rift.toml $*
 
 # one characterisation writes the libraries of both corners
-$(LIBERTY) &: $(EXTRACTED) $(LEF) char/characterise.py char/measure.py char/ngspice.py char/liberty.py char/library.toml signoff/rift.toml | $(VENV)/done
+$(LIBERTY) &: $(EXTRACTED) $(LEF) $(CELLS:%=rules/cells/%.toml) char/characterise.py char/measure.py char/ngspice.py char/liberty.py char/library.toml rift_check/declarations.py signoff/rift.toml | $(VENV)/done
 	$(RUN) -m char.characterise --output build/lib --lef build/lef
 
 build/verilog/%.v: cells/$$*/$$*.v $(LIBERTY) char/verilog.py char/liberty.py | $(VENV)/done

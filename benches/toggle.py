@@ -24,6 +24,8 @@ SETTLED_TOLERANCE = 0.005
 EDGE_SHARE = 0.6
 SUPPLY_SOURCE = "vcc"
 TRANSIENT = "Transient Analysis"
+UNWIRED_CORNER = "typ"
+UNWIRED = "unwired"
 
 
 class ToggleError(Exception):
@@ -256,6 +258,130 @@ def search(measure, low_swings, bracket=BRACKET, steps=STEPS, share=SHARE):
     return lower, records
 
 
+def remove_wiring(text):
+    """The netlist without the C elements of its subcircuits, and how many were removed."""
+    kept = []
+    removed = 0
+    inside = False
+    dropping = False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(raw)
+            continue
+        if not line or line.startswith("*"):
+            kept.append(raw)
+            continue
+        word = line.split()[0].lower()
+        if word in (".include", ".inc", ".lib"):
+            raise ToggleError(f"the netlist reads '{line}', whose capacitors a copy cannot remove")
+        if word == ".subckt":
+            inside = True
+        elif word == ".ends":
+            inside = False
+        dropping = inside and word.startswith("c")
+        if dropping:
+            removed += 1
+        else:
+            kept.append(raw)
+    return "\n".join(kept) + "\n", removed
+
+
+def subcircuit_elements(text):
+    # the copy is read again line by line as ngspice joins them, so that
+    # any continuation or element that the removal mishandled shows here
+    elements = []
+    inside = False
+    for line in stress.spice_lines(text):
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            inside = True
+        elif word == ".ends":
+            inside = False
+        elements.append((inside and word.startswith("c"), line))
+    return elements
+
+
+def unwired_netlist(text, source):
+    copy, removed = remove_wiring(text)
+    if removed == 0:
+        raise ToggleError(f"{source} holds no wiring capacitor in its subcircuits, so an unwired run would repeat the wired one")
+    try:
+        before = subcircuit_elements(text)
+        after = subcircuit_elements(copy)
+        if stress.read_netlist(copy).keys() != stress.read_netlist(text).keys():
+            raise ToggleError(f"the copy of {source} without wiring capacitors lost a subcircuit")
+    except stress.StressError as error:
+        raise ToggleError(f"the copy of {source} without wiring capacitors cannot be read: {error}") from None
+    wanted = [element for element in before if not element[0]]
+    if after != wanted or len(before) - len(after) != removed:
+        raise ToggleError(f"the copy of {source} without wiring capacitors does not hold the same other lines")
+    return copy
+
+
+@dataclass
+class Rate:
+    low: dict
+    rate: float
+    records: list
+
+
+def find_rate(simulate, prefix=""):
+    # low-frequency swing and edges
+    low = {}
+    low_period = 1 / LOW_FREQUENCY
+    times, waves = simulate(f"{prefix}low", LOW_FREQUENCY, LOW_PERIODS, LOW_STEP)
+    after = times[-1] - low_period
+    for name, wave in waves.items():
+        swing, bottom, top = settled_swing(times, wave, low_period, name)
+        edges = [transition(times, wave, bottom, top, rising, after) for rising in (True, False)]
+        if None in edges:
+            raise ToggleError(f"{name.upper()} lacks a full rising and falling edge in its last low-frequency period")
+        low[name] = (swing, *edges)
+
+    # search
+    count = itertools.count(1)
+
+    def measure(frequency):
+        period = 1 / frequency
+        times, waves = simulate(f"{prefix}step{next(count):02d}", frequency, PERIODS, period / POINTS_PER_PERIOD)
+        return {name: period_swing(times, wave, period, PERIODS, SETTLING_PERIODS, name) for name, wave in waves.items()}
+
+    low_swings = {name: values[0] for name, values in low.items()}
+    rate, records = search(measure, low_swings)
+    return Rate(low, rate, records)
+
+
+def low_line(name, swing, rise, fall):
+    return f"{name.upper()}: swing {swing:.5f} V at {LOW_FREQUENCY / 1e9:g} GHz, 20 to 80 % rise {rise * 1e12:.2f} ps, fall {fall * 1e12:.2f} ps"
+
+
+def record_lines(result):
+    lines = []
+    for frequency, swings, passed in result.records:
+        parts = [f"{name.upper()} {swings[name]:.5f} V ({100 * swings[name] / result.low[name][0]:.1f} %)" for name in swings]
+        lines.append(f"{frequency / 1e9:.3f} GHz: {', '.join(parts)}, {'passes' if passed else 'fails'}")
+    return lines
+
+
+def report(wired, unwired=None):
+    lines = []
+    for name, (swing, rise, fall) in wired.low.items():
+        lines += [low_line(name, swing, rise, fall), f"swing_low = {swing!r}"]
+    lines += record_lines(wired)
+    lines.append(f"rate = {wired.rate / 1e9!r}")
+    if unwired is None:
+        return lines
+
+    # every value printed under a name joins that figure, so the unwired run
+    # prints no swing_low of its own
+    lines += [f"{UNWIRED}: {low_line(name, *values)}" for name, values in unwired.low.items()]
+    lines += [f"{UNWIRED}: {line}" for line in record_lines(unwired)]
+    lines += [f"rate_unwired = {unwired.rate / 1e9!r}", f"rate_kept = {wired.rate / unwired.rate!r}"]
+    return lines
+
+
 def run(arguments):
     header = Path(stress.environment("SIGNOFF_HEADER"))
     netlist = Path(stress.environment("SIGNOFF_NETLIST"))
@@ -269,48 +395,31 @@ def run(arguments):
 
     # drive and cells
     drive = read_drive(arguments.drive.read_text())
-    subcircuits = stress.read_netlist(netlist.read_text())
+    text = netlist.read_text()
+    subcircuits = stress.read_netlist(text)
     if not any(instance.model in subcircuits for instance in drive.instances):
         raise ToggleError(f"the drive file instantiates none of {', '.join(sorted(subcircuits))}")
     drive_path = arguments.drive.resolve()
 
-    def simulate(name, frequency, periods, step):
-        deck = write_deck(folder, name, corner, header, netlist, drive_path, drive, frequency, periods, step)
-        run_ngspice(folder, deck)
-        return read_transient(folder / f"{name}.raw", drive, stop_time(frequency, periods), vdd)
+    # copy without wiring capacitors, made before any run so that a
+    # netlist with none fails at once
+    unwired = None
+    if corner == UNWIRED_CORNER:
+        unwired = folder / f"{UNWIRED}.spice"
+        unwired.write_text(unwired_netlist(text, netlist))
 
-    # low-frequency swing and edges
-    lines = []
-    low_swings = {}
-    low_period = 1 / LOW_FREQUENCY
-    times, waves = simulate("low", LOW_FREQUENCY, LOW_PERIODS, LOW_STEP)
-    after = times[-1] - low_period
-    for name, wave in waves.items():
-        swing, low, high = settled_swing(times, wave, low_period, name)
-        edges = [transition(times, wave, low, high, rising, after) for rising in (True, False)]
-        if None in edges:
-            raise ToggleError(f"{name.upper()} lacks a full rising and falling edge in its last low-frequency period")
-        low_swings[name] = swing
-        lines += [
-            f"{name.upper()}: swing {swing:.5f} V at {LOW_FREQUENCY / 1e9:g} GHz, "
-            f"20 to 80 % rise {edges[0] * 1e12:.2f} ps, fall {edges[1] * 1e12:.2f} ps",
-            f"swing_low = {swing!r}",
-        ]
+    def simulator(cells):
+        def simulate(name, frequency, periods, step):
+            deck = write_deck(folder, name, corner, header, cells, drive_path, drive, frequency, periods, step)
+            run_ngspice(folder, deck)
+            return read_transient(folder / f"{name}.raw", drive, stop_time(frequency, periods), vdd)
 
-    # search
-    count = itertools.count(1)
+        return simulate
 
-    def measure(frequency):
-        period = 1 / frequency
-        times, waves = simulate(f"step{next(count):02d}", frequency, PERIODS, period / POINTS_PER_PERIOD)
-        return {name: period_swing(times, wave, period, PERIODS, SETTLING_PERIODS, name) for name, wave in waves.items()}
-
-    rate, records = search(measure, low_swings)
-    for frequency, swings, passed in records:
-        parts = [f"{name.upper()} {swings[name]:.5f} V ({100 * swings[name] / low_swings[name]:.1f} %)" for name in swings]
-        lines.append(f"{frequency / 1e9:.3f} GHz: {', '.join(parts)}, {'passes' if passed else 'fails'}")
-    lines.append(f"rate = {rate / 1e9!r}")
-    return lines
+    wired = find_rate(simulator(netlist))
+    if unwired is None:
+        return report(wired)
+    return report(wired, find_rate(simulator(unwired.resolve()), f"{UNWIRED}_"))
 
 
 def main(argv=None):

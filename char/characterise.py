@@ -17,14 +17,17 @@ from pathlib import Path
 import numpy as np
 
 from char import liberty
-from char.measure import MeasureError, capacitance, delay, excess, leakage, read_waves, settled, switched, transition
+from char.measure import MeasureError, capacitance, delay, excess, leakage, read_point, read_waves, settled, switched, transition
 from char.ngspice import NgspiceError, check_messages
+from rift_check import declarations
+from rift_check.errors import CheckError
 
 KIT = "ihp-sg13g2"
 MODEL_FOLDER = Path("libs.tech", "ngspice", "models")
 SUPPLY_DEFAULTS = {"VCC": "vdd", "VDD": "vdd", "VEE": "0", "VSS": "0"}
 DEFAULT_SETTINGS = "char/library.toml"
 DEFAULT_RUN_FOLDER = Path("build", "char")
+POINT_FILE = "point.txt"
 
 STDOUT_MESSAGE = re.compile(r"^\s*(error|warning)\b", re.IGNORECASE)
 
@@ -57,6 +60,10 @@ class Cell:
     bias: dict
     fixture: str
     area: float = 0.0
+    logic: bool = True
+    # declared pin currents of a cell with no logic, in mA into the cell
+    currents: dict = field(default_factory=dict)
+    power: list = field(default_factory=list)
 
 
 @dataclass(frozen=True)
@@ -83,6 +90,7 @@ class Settings:
     signoff: Path
     corners: list
     netlists: str
+    declarations: str
     transitions: list
     loads: list
     delay_threshold: float
@@ -139,8 +147,9 @@ def read_settings(path, root):
         raise CharacterisationError(f"{path}: {error}") from None
 
     keys = ("library", "signoff", "corners", "netlists", "transitions", "loads", "delay_threshold", "slew_lower", "slew_upper", "simulation", "cell")
+    optional = ("declarations",)
     missing = [key for key in keys if key not in data]
-    unknown = [key for key in data if key not in keys]
+    unknown = [key for key in data if key not in keys + optional]
     if missing or unknown:
         raise CharacterisationError(f"{path}: missing keys {missing}, unknown keys {unknown}")
     simulation = data["simulation"]
@@ -159,6 +168,7 @@ def read_settings(path, root):
         signoff=Path(root, data["signoff"]),
         corners=list(data["corners"]),
         netlists=data["netlists"],
+        declarations=data.get("declarations", ""),
         transitions=[float(value) for value in data["transitions"]],
         loads=[float(value) for value in data["loads"]],
         delay_threshold=float(data["delay_threshold"]),
@@ -229,34 +239,82 @@ def cell_views(settings, defaults, entries, lef_folder):
         if name not in entries:
             raise CharacterisationError(f"{settings.signoff} has no [[cell]] {name}")
         entry = {**defaults, **entries[name]}
-        pairs = description.get("pairs", [])
-        complements = {}
-        for first, second in pairs:
-            complements[first] = second
-            complements[second] = first
-        cell = Cell(
-            name=name,
-            ports=entry["ports"].split(),
-            inputs=list(description["inputs"]),
-            outputs=list(description["outputs"]),
-            complements=complements,
-            functions=dict(description["functions"]),
-            energy=list(description.get("energy", description["outputs"])),
-            levels=dict(entry.get("levels", {})),
-            bias=dict(entry.get("bias", {})),
-            fixture=entry.get("fixture", ""),
-        )
-        for pin in cell.inputs + cell.outputs:
-            if pin not in cell.ports:
-                raise CharacterisationError(f"{name}: pin {pin} is not among the ports {entry['ports']}")
-            if pin not in cell.levels:
-                raise CharacterisationError(f"{name}: {settings.signoff} states no levels for {pin}")
-        for output in cell.outputs:
-            if output not in cell.functions:
-                raise CharacterisationError(f"{name}: output {output} has no function")
+        logic = description.get("logic", True)
+        if not isinstance(logic, bool):
+            raise CharacterisationError(f"{name}: logic must be true or false, not {logic!r}")
+        cell = logic_view(settings, description, entry) if logic else no_logic_view(settings, description, entry)
         cell.area = lef_area(Path(lef_folder, f"{name}.lef"))
         cells.append(cell)
     return cells
+
+
+def logic_view(settings, description, entry):
+    name = description["name"]
+    pairs = description.get("pairs", [])
+    complements = {}
+    for first, second in pairs:
+        complements[first] = second
+        complements[second] = first
+    cell = Cell(
+        name=name,
+        ports=entry["ports"].split(),
+        inputs=list(description["inputs"]),
+        outputs=list(description["outputs"]),
+        complements=complements,
+        functions=dict(description["functions"]),
+        energy=list(description.get("energy", description["outputs"])),
+        levels=dict(entry.get("levels", {})),
+        bias=dict(entry.get("bias", {})),
+        fixture=entry.get("fixture", ""),
+    )
+    for pin in cell.inputs + cell.outputs:
+        if pin not in cell.ports:
+            raise CharacterisationError(f"{name}: pin {pin} is not among the ports {entry['ports']}")
+        if pin not in cell.levels:
+            raise CharacterisationError(f"{name}: {settings.signoff} states no levels for {pin}")
+    for output in cell.outputs:
+        if output not in cell.functions:
+            raise CharacterisationError(f"{name}: output {output} has no function")
+    return cell
+
+
+def no_logic_view(settings, description, entry):
+    """A cell with no logic, with the pin currents and power ports of its declaration."""
+    name = description["name"]
+    stray = [key for key in ("inputs", "pairs", "functions", "energy") if key in description]
+    if stray:
+        raise CharacterisationError(f"{name} has logic = false, so its entry in the settings takes no {', '.join(stray)}")
+    cell = Cell(
+        name=name,
+        ports=entry["ports"].split(),
+        inputs=[],
+        outputs=list(description.get("outputs", [])),
+        complements={},
+        functions={},
+        energy=[],
+        levels=dict(entry.get("levels", {})),
+        bias=dict(entry.get("bias", {})),
+        fixture=entry.get("fixture", ""),
+        logic=False,
+    )
+
+    if not settings.declarations:
+        raise CharacterisationError(f"{name} has logic = false, but the settings name no declarations to give its pin currents and power ports")
+    path = Path(settings.root, settings.declarations.format(cell=name))
+    try:
+        declaration = declarations.read(path)
+    except CheckError as error:
+        raise CharacterisationError(str(error)) from None
+    if declaration.logic:
+        raise CharacterisationError(f"{name} has logic = false in the settings, but {path} declares it with logic")
+    cell.currents = {current.pin: current.current for current in declaration.pin_currents}
+    cell.power = list(declaration.ports.get("power", []))
+    if not cell.power:
+        raise CharacterisationError(f"{path} declares no power port, so {name} has no supply current to give its leakage")
+    for pin in [*cell.outputs, *cell.currents, *cell.power]:
+        if pin not in cell.ports:
+            raise CharacterisationError(f"{name}: pin {pin} is not among the ports {entry['ports']}")
+    return cell
 
 
 def lef_area(path):
@@ -351,6 +409,20 @@ def fixture_cells(cell, names):
     return [name for name in names if re.search(rf"\b{re.escape(name)}\b", cell.fixture, re.IGNORECASE)]
 
 
+def supplies(cell, vdd):
+    """The level of each port that a voltage source holds: supplies and stated bias."""
+    held = {}
+    for port in cell.ports:
+        if port in cell.inputs or port in cell.outputs or port in cell.currents:
+            continue
+        level = cell.bias.get(port, SUPPLY_DEFAULTS.get(port))
+        if level is None:
+            raise CharacterisationError(f"{cell.name}: port {port} is no pin, supply or stated bias")
+        if level != "open":
+            held[port] = evaluate(level, vdd)
+    return held
+
+
 def deck(cell, event, corner, settings, models, netlists):
     vdd = corner.vdd
     lower_share = settings.slew_lower / 100
@@ -364,17 +436,9 @@ def deck(cell, event, corner, settings, models, netlists):
         f"XDUT {' '.join(cell.ports)} {cell.name}",
     ]
 
-    sources = []
-    for port in cell.ports:
-        if port in cell.inputs or port in cell.outputs:
-            continue
-        level = cell.bias.get(port, SUPPLY_DEFAULTS.get(port))
-        if level is None:
-            raise CharacterisationError(f"{cell.name}: port {port} is no pin, supply or stated bias")
-        if level == "open":
-            continue
-        sources.append(port)
-        lines.append(f"V{port} {port} 0 {evaluate(level, vdd):.6g}")
+    held = supplies(cell, vdd)
+    sources = list(held)
+    lines += [f"V{port} {port} 0 {volts:.6g}" for port, volts in held.items()]
     lines.append(cell.fixture.strip())
 
     values = pin_values(cell, {**dict(event.side), event.pin: 0 if event.rising else 1})
@@ -411,12 +475,12 @@ def deck(cell, event, corner, settings, models, netlists):
     return "\n".join(lines), vectors, sources
 
 
-def simulate(cell, event, corner, settings, models, netlists, folder):
+def run_deck(text, folder, name, output, models):
+    """Runs one deck in its own folder, failing on a bad exit or any message that ngspice prints."""
     folder.mkdir(parents=True, exist_ok=True)
-    text, vectors, sources = deck(cell, event, corner, settings, models, netlists)
-    path = folder / "event.sp"
+    path = folder / name
     path.write_text(text)
-    (folder / "event.txt").unlink(missing_ok=True)
+    (folder / output).unlink(missing_ok=True)
     shutil.copy(models.parents[0] / ".spiceinit", folder / ".spiceinit")
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
@@ -425,12 +489,66 @@ def simulate(cell, event, corner, settings, models, netlists, folder):
         raise CharacterisationError(f"{path}: ngspice exited with {run.returncode}; see {folder / 'ngspice.log'}")
     try:
         check_messages(run.stderr + "\n" + "\n".join(line for line in run.stdout.splitlines() if STDOUT_MESSAGE.match(line)), path)
-        waves = read_waves(folder / "event.txt", vectors)
-        return measure(cell, event, corner, settings, waves, sources)
     except NgspiceError as error:
         raise CharacterisationError(str(error)) from None
+    return path
+
+
+def simulate(cell, event, corner, settings, models, netlists, folder):
+    text, vectors, sources = deck(cell, event, corner, settings, models, netlists)
+    path = run_deck(text, folder, "event.sp", "event.txt", models)
+    try:
+        waves = read_waves(folder / "event.txt", vectors)
+        return measure(cell, event, corner, settings, waves, sources)
     except MeasureError as error:
         raise CharacterisationError(f"{path}: {error}") from None
+
+
+def point_deck(cell, corner, settings, models, netlists):
+    """A DC operating point of a cell with no logic, with its declared pin currents drawn."""
+    vdd = corner.vdd
+    held = supplies(cell, vdd)
+    unheld = [port for port in cell.power if port not in held]
+    if unheld:
+        raise CharacterisationError(f"{cell.name}: no supply holds the power port {', '.join(unheld)}")
+    lines = [
+        f"* {cell.name}, operating point, at {corner.name}",
+        *model_lines(corner, models),
+        f".temp {corner.temp:g}",
+        f".param vdd={vdd:g}",
+        *(f".include {path}" for path in netlists),
+        f"XDUT {' '.join(cell.ports)} {cell.name}",
+        *(f"V{port} {port} 0 {volts:.6g}" for port, volts in held.items()),
+        cell.fixture.strip(),
+    ]
+
+    # a source from ground to the pin drives its declared current into the cell
+    lines += [f"I{pin} 0 {pin} {current * 1e-3:.6g}" for pin, current in cell.currents.items()]
+
+    names = [f"i(v{port.lower()})" for port in held] + [f"v({pin.lower()})" for pin in cell.outputs]
+    lines += [
+        f".option {settings.options}",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        "op",
+        f"print {' '.join(names)} > {POINT_FILE}",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), names, held
+
+
+def operating_point(cell, corner, settings, models, netlists, folder):
+    text, names, held = point_deck(cell, corner, settings, models, netlists)
+    path = run_deck(text, folder, "point.sp", POINT_FILE, models)
+    try:
+        values = read_point(folder / POINT_FILE, names)
+    except MeasureError as error:
+        raise CharacterisationError(f"{path}: {error}") from None
+    return standing(cell, corner, values, held)
 
 
 def measure(cell, event, corner, settings, waves, sources):
@@ -487,6 +605,26 @@ class CellResult:
     capacitance: dict
     leakage: dict
     leakage_mean: float
+
+
+def standing(cell, corner, values, held):
+    """Leakage and output levels of a cell with no logic at its operating point."""
+    drawn = {port: -values[f"i(v{port.lower()})"] for port in held}
+    for port in cell.power:
+        if drawn[port] <= 0:
+            raise CharacterisationError(
+                f"{cell.name} at {corner.name} draws {drawn[port] * 1e3:.4g} mA from {port}, "
+                "and a cell with no logic must draw a positive supply current"
+            )
+    return CellResult(
+        view=cell,
+        levels={pin: values[f"v({pin.lower()})"] for pin in cell.outputs},
+        timing={},
+        energy={},
+        capacitance={},
+        leakage={},
+        leakage_mean=sum(volts * drawn[port] for port, volts in held.items()),
+    )
 
 
 def state_name(cell, values):
@@ -584,30 +722,38 @@ def characterise(settings, root, run_folder, workers, lef_folder):
     cells = cell_views(settings, defaults, entries, lef_folder)
     known = list(entries)
 
-    jobs = []
+    jobs, points = [], []
     for corner in corners:
         for cell in cells:
             netlists = netlist_paths(settings, cell, root, known)
+            if not cell.logic:
+                points.append((corner, cell, netlists, Path(run_folder, corner.name, cell.name, "operating_point")))
+                continue
             for event in events(cell, settings):
                 folder = Path(run_folder, corner.name, cell.name, event.label)
                 jobs.append((corner, cell, event, netlists, folder))
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(simulate, cell, event, corner, settings, models, netlists, folder) for corner, cell, event, netlists, folder in jobs]
+        standing_futures = [pool.submit(operating_point, cell, corner, settings, models, netlists, folder) for corner, cell, netlists, folder in points]
         outcomes = [future.result() for future in futures]
+        standing_results = {(corner.name, cell.name): future.result() for (corner, cell, _netlists, _folder), future in zip(points, standing_futures)}
 
     libraries = {}
     for corner in corners:
         assembled = []
         for cell in cells:
+            if not cell.logic:
+                assembled.append(standing_results[(corner.name, cell.name)])
+                continue
             results = {job[2]: outcome for job, outcome in zip(jobs, outcomes) if job[0] is corner and job[1] is cell}
             assembled.append(assemble(cell, corner, settings, results))
         libraries[corner.name] = liberty.write(settings.library, corner, settings, assembled)
-    return libraries, len(jobs)
+    return libraries, len(jobs) + len(points)
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(prog="python -m char.characterise", description="Liberty of the library's logic cells from ngspice runs on their extracted netlists")
+    parser = argparse.ArgumentParser(prog="python -m char.characterise", description="Liberty of the library's cells from ngspice runs on their extracted netlists")
     parser.add_argument("--settings", default=DEFAULT_SETTINGS, help=f"characterisation settings (default: {DEFAULT_SETTINGS})")
     parser.add_argument("--output", type=Path, default=Path("build", "lib"), help="folder for LIBRARY_CORNER.lib (default: build/lib)")
     parser.add_argument("--lef", type=Path, default=Path("lef"), help="folder of the LEF files that give each cell's area (default: lef)")

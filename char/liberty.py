@@ -108,6 +108,8 @@ def write(library, corner, settings, cells):
 
 def write_cell(cell, transitions, loads):
     view = cell.view
+    if not view.logic:
+        return write_no_logic_cell(cell)
     lines = [
         f"  cell ({view.name}) {{",
         f"    area : {view.area:.4f};",
@@ -152,6 +154,29 @@ def write_cell(cell, transitions, loads):
                 lines += table(kind, TEMPLATE, transitions, loads, arc[kind] * 1e9, 8)
             lines.append("      }")
         lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def write_no_logic_cell(cell):
+    """A cell with no logic, marked as the kit marks its decap and antenna cells so that no tool picks, sizes or removes it."""
+    view = cell.view
+    lines = [
+        f"  cell ({view.name}) {{",
+        f"    area : {view.area:.4f};",
+        "    dont_touch : true;",
+        "    dont_use : true;",
+        f"    cell_leakage_power : {number(cell.leakage_mean * 1e6)};",
+    ]
+    for pin in view.outputs:
+        current = view.currents.get(pin)
+        if current is None:
+            load = "with no load"
+        elif current < 0:
+            load = f"while it delivers {-current:.4g} mA"
+        else:
+            load = f"while it takes {current:.4g} mA"
+        lines += [f"    /* {pin} sits at {cell.levels[pin]:.4g} V {load}. */", f"    pin ({pin}) {{", "      direction : output;", "    }"]
     lines.append("  }")
     return lines
 

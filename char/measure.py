@@ -47,6 +47,33 @@ def read_waves(path, names):
     return {name: data[:, header.index(name)] for name in wanted}
 
 
+def read_point(path, names):
+    """Values of an operating point that ngspice printed as one "name = value" line each."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: ngspice wrote no operating point")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, text = (part.strip() for part in line.partition("="))
+        if not equals or not name:
+            raise MeasureError(f"{path}, line {number}: cannot read {line.strip()!r}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: cannot read a number in {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}, line {number}: {name} is not finite")
+        if name.lower() in values:
+            raise MeasureError(f"{path}, line {number}: {name} is given twice")
+        values[name.lower()] = value
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return {name: values[name.lower()] for name in names}
+
+
 def crossing(times, values, level, rising, after=-math.inf):
     """First time after `after` at which values pass level in the given direction, linearly interpolated."""
     above = values >= level if rising else values <= level

@@ -342,8 +342,10 @@ begins with a straight ramp of 16.7 ps from one level to the other, which
 spends 10 ps between 20 and 80 %, and holds the new level for the rest of
 the half period. Above 30 GHz two such ramps no longer fit in a period, so
 the ramp then takes the whole half period and the input becomes a triangle
-that still reaches both levels. Every rate found so far lies below 30 GHz,
-so only search steps above the rate see the triangle.
+that still reaches both levels. The rates at typ, cold_low and cold_high and
+the rate of the run without wiring capacitance described below lie above
+30 GHz, so they are found with triangles, while slow and hot_high see them
+only in search steps above their rates.
 
 Search
 ~~~~~~
@@ -383,6 +385,25 @@ one that passed.
 
 A run takes 14 to 24 s of one core at each corner, as timed for
 ``signoff sim signoff/rift.toml toggle --corner NAME`` at the five corners.
+At typ the run without wiring capacitance repeats the search and about
+doubles that time.
+
+Run without wiring capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At typ, and only there, the bench runs the same search a second time on a
+copy of the netlist without its wiring capacitance, which shows how much of
+the rate the wiring costs. The copy, ``unwired.spice`` in the run folder,
+leaves out every C element inside the extracted subcircuits together with
+its continuation lines, and keeps every other line, the devices, the
+resistors and the 1e15 ohm resistors of floating nets included. Before any
+simulation the bench reads the copy back and compares it with the netlist,
+so a netlist with no capacitor to remove, one that reads another file, or a
+copy that cannot be read or lost a line other than a capacitor stops the
+run. The second search writes its decks and results with the prefix
+``unwired_``, from ``unwired_low.sp`` to ``unwired_step12.raw``. Its log
+lines begin with ``unwired:``, and it prints no ``swing_low`` of its own, so
+that figure holds the first run alone.
 
 Figures
 ~~~~~~~
@@ -397,7 +418,15 @@ Figures
    * - ``rate``
      - GHz
      - highest frequency found at which both outputs pass, judged by the
-       ``toggle_rate`` row at typ and slow
+       ``toggle_rate`` row at slow and the ``toggle_rate_typ`` row at typ
+   * - ``rate_unwired``
+     - GHz
+     - the same rate of the copy without wiring capacitance, printed at typ
+       only and judged by no row
+   * - ``rate_kept``
+     - ratio
+     - ``rate`` over ``rate_unwired``, the share of the rate that the wiring
+       leaves, printed at typ only and judged by no row
    * - ``swing_low``
      - V
      - low-frequency swing, printed for Y and then for YN and judged by no
@@ -415,40 +444,42 @@ low-frequency swings and the verdict.
      - ``rate``
      - ``swing_low`` Y
      - ``swing_low`` YN
-     - YN at the rate
+     - Y and YN at the rate
    * - typ
-     - 19.91 GHz
+     - 34.00 GHz
      - 0.20472 V
      - 0.20471 V
-     - 90.0 %
+     - 90.0 and 91.1 %
    * - slow
-     - 15.97 GHz
+     - 25.61 GHz
      - 0.19763 V
      - 0.19761 V
-     - 90.0 %
+     - 90.1 and 90.7 %
    * - cold_low
-     - 19.03 GHz
+     - 34.46 GHz
+     - 0.19690 V
      - 0.19689 V
-     - 0.19689 V
-     - 90.1 %
+     - 90.1 and 91.3 %
    * - cold_high
-     - 23.94 GHz
-     - 0.20472 V
+     - 50.06 GHz
      - 0.20473 V
-     - 90.0 %
+     - 0.20473 V
+     - 90.1 and 91.6 %
    * - hot_high
-     - 20.27 GHz
+     - 29.84 GHz
      - 0.21216 V
      - 0.21215 V
-     - 90.0 %
+     - 90.2 and 90.9 %
 
-The values come from ``signoff sim signoff/rift.toml toggle --corner NAME``
-on the extracted netlists. YN sets the rate at every corner, with Y between
-93.6 and 94.3 % at the same frequency. The extracted YN carries 3.0 fF to AN,
-against 0.21 fF from Y to AN. In a scratch copy of the typ netlist without
-that capacitance, YN kept 92.4 % of its low-frequency swing at 19.91 GHz
-instead of 90.0 %. Neither typ nor slow reaches the row's 25 GHz, which as a
-stretch row is printed and gates nothing.
+The typ and slow values come from the toggle bench of a full
+``signoff run signoff/rift.toml`` on the extracted netlists of the current
+layout, and the other corners from
+``signoff sim signoff/rift.toml toggle --corner NAME`` on the same netlists.
+Y sets the rate at every corner, with YN 0.6 to 1.5 points higher at the
+same frequency. Slow meets the 25 GHz of the binding ``toggle_rate`` row,
+and typ misses the 40 GHz of the stretch row ``toggle_rate_typ``, which is
+printed and gates nothing. At typ the run without wiring capacitance reaches
+65.27 GHz, so the wiring keeps 0.521 of the rate.
 
 Errors
 ~~~~~~
@@ -477,6 +508,11 @@ cases.
    * - a missing or malformed ``* toggle:`` line, or a drive file that
        holds ``VA`` or ``VAN``
      - the drive file cannot be read
+   * - at typ, a netlist without a C element in its subcircuits
+     - the netlist holds no wiring capacitor
+   * - at typ, a netlist that reads another file, or a copy that cannot be
+       read or differs from the netlist in more than its capacitors
+     - the copy without wiring capacitors cannot be made or read
 
 Hand check
 ~~~~~~~~~~
@@ -484,9 +520,9 @@ Hand check
 An output with a single pole of time constant tau, driven by a square wave
 of period T, settles at tanh(T / (4 tau)) of its full swing, so it reaches
 90 % at T = 4 tau atanh(0.9). For a single pole the 20 to 80 % transition
-lasts tau ln 4. The transitions below are those that
-``signoff sim signoff/rift.toml toggle --corner typ`` prints for YN, the
-output that sets the rate, from its transient at 0.5 GHz.
+lasts tau ln 4. The transitions below are those that the toggle bench of the
+full sign-off run printed at typ for Y, the output that sets the rate, from
+its transient at 0.5 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -494,22 +530,22 @@ output that sets the rate, from its transient at 0.5 GHz.
 
    * - Quantity
      - Value
-   * - rise and fall of YN at 0.5 GHz, 20 to 80 %
-     - 12.46 and 6.97 ps
+   * - rise and fall of Y at 0.5 GHz, 20 to 80 %
+     - 9.29 and 4.52 ps
    * - mean transition
-     - 9.72 ps
+     - 6.91 ps
    * - tau, the mean transition over ln 4
-     - 7.01 ps
+     - 4.98 ps
    * - T = 4 tau atanh(0.9)
-     - 41.3 ps
+     - 29.3 ps
    * - hand estimate, 1 / T
-     - 24.2 GHz
+     - 34.1 GHz
    * - ``rate`` printed by the bench
-     - 19.91 GHz
+     - 34.00 GHz
 
-The hand estimate lies 22 % above the bench. The rise of YN takes almost
-twice as long as its fall, and a single pole is a poor model of such an
-output. Taking tau from the rise alone, 8.99 ps, gives 18.9 GHz, so the two
+The hand estimate lies 0.3 % above the bench. The rise of Y takes twice as
+long as its fall, and a single pole is a poor model of such an output.
+Taking tau from the rise alone, 6.70 ps, gives 25.3 GHz, so the two
 single-pole estimates bracket the bench's rate. ``tests/test_toggle.py``
 checks the bench's swing measurement on a synthetic single-pole output
 against tanh(T / (4 tau)).

@@ -1,12 +1,14 @@
 Characterisation
 ================
 
-Every logic cell of the library is characterised with ngspice on the netlist
-that ``signoff extract`` writes, which is the netlist that ``signoff``
-simulates again when it judges the Liberty files. ``char/characterise.py``
-writes one library per corner, ``rift_typ`` and ``rift_slow``, and
-``char/verilog.py`` writes each cell's Verilog model with specify delays
-read from those libraries.
+Every cell of the library is characterised with ngspice on the netlist that
+``signoff extract`` writes, which is the netlist that ``signoff`` simulates
+again when it judges the Liberty files. ``char/characterise.py`` writes one
+library per corner, ``rift_typ`` and ``rift_slow``, and ``char/verilog.py``
+writes each logic cell's Verilog model with specify delays read from those
+libraries. A logic cell gets its tables from transient runs, and a cell with
+no logic, such as the bias cell rift_bias, gets its leakage from a DC
+operating point.
 
 Commands
 --------
@@ -41,7 +43,9 @@ The characteriser reads its grid, thresholds and cell descriptions from
 fixed bias ports and the fixture around each cell come from the
 ``[[corner]]`` and ``[[cell]]`` entries of ``signoff/rift.toml``, so the
 characteriser and ``signoff`` drive, load and bias a cell in the same way.
-The cell's area is read from its LEF.
+The cell's area is read from its LEF. A cell with no logic also takes the
+pin currents and power ports of its declaration in rules/cells/CELL.toml,
+which the ``declarations`` setting names.
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +107,48 @@ least half of its stated swing, when an output still moves by more than 1 % of
 its swing in the last tenth of the window, or when a waveform is missing or
 cannot be read.
 
+Cells with no logic
+-------------------
+
+A cell whose entry in ``char/library.toml`` sets ``logic = false`` names only
+its outputs, and has no inputs, functions or arcs. It is simulated once at
+each corner, at a DC operating point of its extracted netlist, with its
+supplies at their levels and a current source at each pin for which its
+declaration states a current. Its leakage is the power that its supplies
+deliver there. Its Liberty cell holds its area from the LEF, that leakage,
+``dont_touch`` and ``dont_use`` as the kit gives its own decap and antenna
+cells, and each output with a direction and no function. A comment beside
+each output gives its voltage at the operating point.
+
+rift_bias is such a cell, and its leakage is VCC times its supply current.
+VB delivers the pin current of ``rules/cells/rift_bias.toml``, the base
+current of the sixteen tail sources that one bias cell feeds at most, so the
+leakage holds the bias current that the buffers leave out of theirs. That
+current is mostly taken from the reference transistor rather than added to
+the supply, so it raises the leakage by less than 0.2 % over an open VB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Corner
+     - Supply current
+     - VB
+     - Leakage
+   * - typ
+     - 1.665 mA
+     - 0.993 V
+     - 5.99 mW
+   * - slow
+     - 1.400 mA
+     - 0.912 V
+     - 4.79 mW
+
+The operating point fails the characterisation when the netlist is missing,
+when ngspice exits with an error or prints a message, when its printed values
+lack a vector or hold one that is not a finite number, or when a power port
+of the declaration draws no current or a negative one.
+
 Liberty conventions
 -------------------
 
@@ -113,13 +159,19 @@ negative, so that a tool adding the net switching power arrives at the
 measured figure. Y and YN always switch together, so the pair's energy is
 given once, on Y, with both outputs loaded equally.
 
-The bias cell that feeds VB in ``signoff/rift.toml`` sits on a supply of its
-own, and its current is not part of a cell's leakage. A block pays that
-current once for up to sixteen cells. It is 1.66 mA at typ, read from the
-operating point that the characterisation runs print.
+The fixture of rift_cmlbuf in ``signoff/rift.toml`` feeds VB from a rift_bias
+on a supply of its own, so the buffer's leakage leaves out the bias cell. A
+block pays the bias cell's current once for up to sixteen buffers, in the
+leakage of rift_bias.
 
 Each input pair is marked with ``complementary_pin``, and the comments beside
 every pin give its levels at that corner.
+
+The plan allows the input capacitances of a pair to differ by at most 10 %,
+taken as the larger over the smaller, less one. ``char/pins.py`` reads the
+pins' capacitances from a Liberty file and judges the pair, and
+``tests/test_pins.py`` applies it to A and AN of rift_cmlbuf in the committed
+lib/rift_typ.lib and lib/rift_slow.lib.
 
 Verilog models
 --------------
@@ -135,7 +187,8 @@ Run time
 
 rift_cmlbuf needs 18 events at each corner. On this 8-core machine the 36
 runs took 17.9 s with ``python -m char.characterise --workers 2`` and 5.0 s
-with ``--workers 8``, about 1.0 s of one core per run.
+with ``--workers 8``, about 1.0 s of one core per run. rift_bias adds one
+operating point at each corner.
 
 Limits
 ------

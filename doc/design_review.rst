@@ -103,8 +103,8 @@ and has a row in ``signoff/pending``.
      - medium
      - The rate is taken at 90 % of the cell's own low-frequency swing at
        that corner.
-     - toggle-rate bench ``benches/toggle.py`` at typ and slow (row
-       ``toggle_rate``)
+     - toggle-rate bench ``benches/toggle.py`` at typ and slow (rows
+       ``toggle_rate_typ`` and ``toggle_rate``)
 
 Second review
 -------------
@@ -391,3 +391,72 @@ power-up ramp at hot_high, and j_CK per area equal for Nx = 1, 2 and 4.
      - low
      - Comment corrected.
      - ``cells/rift_cmlbuf/rift_cmlbuf.spice``
+
+Row cells, the routed block and speed
+-------------------------------------
+
+Scratch runs on the first two cells showed them clean side by side but not in
+rows that share a rail, with pins that a router reaches only through Metal2
+exits, and a buffer that toggled at 19.9 GHz at typ because its input and
+output routes crossed the cell. The plan's sections on the cell template,
+rows and the routed block, and speed were amended: the site rift_cml, rows
+in R0 and MY with MX rows sharing rails, a landing keep-out from the top and
+bottom edges, a side margin that holds the halo of every paired device inside
+the cell, pin access from Metal3, a crossing rule, the rift_tx block, and a
+binding toggle row of 25 GHz at slow. The amendment was reviewed once from
+the requirements and the amended plan alone. The review read the kit's
+documents, ran the kit's DRC on a test layout and solved the rail and landing
+resistances numerically, and found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A cell under its own MX copy puts 1.90 um wide Metal4 and Metal5
+       landing pads 0.21 um apart over a 1.90 um run, against 0.24 um for
+       wide metal (Mn.e), and Metal1 meets at 0.18 um against M1.e's
+       0.22 um. A narrow neighbour wire at the same distance was also
+       flagged by the kit's deck.
+     - high
+     - Every shape on Metal1 to Metal5 other than the rails keeps 0.12 um
+       (Metal1 0.11 um) from the top and bottom edge, and TopMetal1 keeps
+       0.82 um. Vias keep half their large-array space.
+     - abutment check of ``signoff run signoff/rift.toml``, every pair of
+       row cells in every flip; ``tests/test_conformance.py``, a shape just
+       inside and just past each keep-out of each generator
+   * - C2
+     - Deck (b) feeds current in at the landings, which makes every landing
+       one node, so the 2 mV VEE rule cannot be read from it. Inside one row
+       a tail and the bias reference differ by 1.5 to 1.8 mV with typical
+       vias and 3.2 to 3.7 mV with the largest, before strap drop.
+     - high
+     - One operating point at the em corner on the block's supply network,
+       straps, TopVia2 and the largest via resistance included, with the
+       current fed in at the block's pins.
+     - pending with the block: row ``plan:block:rift_tx``
+   * - C3
+     - The PRBS7 loop with XOR feedback locks in the all-zero state, the
+       cells have no reset, and the serializer's latch needs the inverted
+       half-rate clock to keep 20 ps of margin at a 40 ps unit interval.
+     - medium
+     - An OR seed (rift_and2 with its pairs swapped) from a SEED input, the
+       latch on the inverted half-rate clock, and a start-up bench from all
+       zeros.
+     - pending with the block: row ``plan:block:rift_tx``
+   * - C4
+     - With the keep-out only two TopVia1 cuts fit a landing (2.8 mA), so
+       one landing per 20 um gives a 9 mA flip-flop under 60 um three
+       landings of 3.0 mA each.
+     - low
+     - At least ceil(I_em / 2.5 mA) landings of each supply, and at least
+       one per 20 um of width.
+     - ``layout/frame.py`` counts the landings from each generator's supply
+       current, ``tests/test_conformance.py`` tests the count on both sides
+       of each limit, and deck (b) judges every TopVia1 at the em corner
+       (``make check``)

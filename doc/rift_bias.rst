@@ -154,8 +154,11 @@ Layout
 ------
 
 The layout generator is ``cells/rift_bias/layout.py`` (``make`` runs it as
-``python -m cells.rift_bias.layout``). The cell is 14.40 um wide, 30 width
-pitches, and ``signoff run signoff/rift.toml`` reports an area of 653.2 um2.
+``python -m cells.rift_bias.layout``). The cell is 14.40 um wide, 30 sites
+of rift_cml, and ``signoff run signoff/rift.toml`` reports an area of
+653.2 um2. It is a row cell on the template of ``doc/template.rst``. Its
+supply current of 2.07 mA at the em corner, from ``make operating``, needs one
+strap landing of each supply.
 
 Two resistor columns run up the left side of the cell and one transistor
 column up the right side. The outer resistor column holds XR2 alone, from just

@@ -124,20 +124,21 @@ Layout
 ------
 
 The layout generator is ``cells/rift_cmlbuf/layout.py`` (``make`` runs it as
-``python -m cells.rift_cmlbuf.layout``). The cell is 38.88 um wide, 81 width
-pitches, and ``signoff run signoff/rift.toml`` reports an area of 1763.6 um2.
+``python -m cells.rift_cmlbuf.layout``). The cell is 40.80 um wide, 85 sites
+of rift_cml, and ``signoff run signoff/rift.toml`` reports an area of
+1850.7 um2. It is a row cell on the template of ``doc/template.rst``.
 
 The A half lies left of the vertical centre line and the B half is its mirror
-image, with every B device an M90 instance of its A partner and the wiring
-near each matched pair drawn once and mirrored. Each half holds three
-columns. The switch column next to the centre line carries the load under the
-VCC rail and below it the two collector diodes and the switch. The follower
-column holds the first follower, the second follower's diode and the second
-follower, whose emitter lies level with the switch base. The outer column
-holds the two pull-down resistors, whose lower ends drop into the VEE rail.
-The tail source and its degeneration sit on the centre line above the VEE
-rail, with the tail's base bar under the VB rail and reached from it by via
-stacks at both ends.
+image, with every B device an M90 instance of its A partner and all wiring of
+the halves drawn once and mirrored. Each half holds three columns. The switch
+column next to the centre line carries the load under the VCC rail and below
+it the two collector diodes and the switch. The follower column holds the
+first follower, the second follower's diode and the second follower, whose
+emitter lies level with the switch base. The outer column holds the two
+pull-down resistors, whose lower ends drop into the VEE rail, and their halo
+ends 1.00 um inside the cell's side. The tail source and its degeneration sit
+on the centre line above the VEE rail, with the tail's base bar under the VB
+rail and reached from it by via stacks at both ends.
 
 .. list-table::
    :header-rows: 1
@@ -148,18 +149,53 @@ stacks at both ends.
      - Place
    * - A, AN
      - Metal2
-     - x = 0.72 and 1.68 um, y = 28.77 um
-   * - Y, YN
+     - x = 19.92 and 20.88 um, y = 28.83 to 30.03 um
+   * - YN, Y
      - Metal2
-     - x = 37.20 and 38.16 um, y = 28.77 um
+     - x = 19.92 and 20.88 um, y = 35.87 to 37.07 um
    * - VCC, VEE
      - Metal2, TopMetal1
-     - rails over the full width, two strap landings each
+     - rails over the full width, three strap landings each
    * - VB
      - Metal5
      - rail over the full width
 
-AN, Y and YN cross the cell on Metal4 just under the VCC rail, outside the
-1.0 um halo of every matched device. No signal uses Metal5 or TopMetal1. The
-LEF view is written from the GDS by ``layout/lef.py`` and committed as
+Pin pairs
+~~~~~~~~~
+
+The true and complement pins of each pair straddle the centre line, one site
+to either side, so the route of each pin is the mirror image of its partner's
+and the two are equal by construction. The cell has an odd number of sites so
+that the centre line falls on a track. The output pins sit beside the foot of
+each load, and a Metal2 link of 1.7 um joins them. Each input leaves its first
+follower's base at the inner end, crosses the switch column on Metal3 in the
+gap between the rings of the two collector diodes, and drops to its pin
+through two Via2 beside it. Of the other arrangements, moving the followers
+next to the centre line shortens the inputs by as much as it lengthens the
+outputs, and halves mirrored about a horizontal axis would place matched HBTs
+in opposite orientations, which deck (a) refuses. The pair order
+is A left of AN and YN left of Y, because each half inverts, so a block that
+joins Y to the next A crosses the pair once on its own layers.
+
+No own Metal3 or Metal4 lies near a pin, so a router reaches each from Metal3
+or with a stacked via from Metal4. The second follower's collector diode
+reaches VCC on Metal2 in the lane between the columns, which leaves Metal3
+free for the input. No own Metal4 runs across the cell.
+
+The collector diodes switch off with the switch, and their small currents
+then charge the nodes between them and the output node. The Metal2 strips of
+the diode chain and the output are therefore 0.8 um wide, which carries the
+load current at the em corner, where the emitter metal of the kit's device is
+1.85 um. Their collector landings keep Metal1 over the whole collector bar, so
+that the current spreads before it enters the bar's narrow metal, while Via1
+and Metal2 keep the strip's width. With Metal2 over the whole bar as well,
+the toggle bench gave 25.27 GHz at slow and 32.80 GHz at typ, against
+25.61 GHz and 34.00 GHz with the narrow landing
+(``signoff sim signoff/rift.toml toggle`` on both layouts). The toggle bench at slow, run on the extracted netlist of this
+layout with 1.85 um chain strips (24.4 GHz), gave 11 % more rate with every
+wiring capacitor of the switch collectors removed, 10 % more for the nodes
+between the diodes and 13 % more for A, AN, Y and YN, while removing those of
+the follower nodes or the tail changed it by 1 % or less.
+
+The LEF view is written from the GDS by ``layout/lef.py`` and committed as
 ``lef/rift_cmlbuf.lef``.

@@ -65,40 +65,69 @@ def bias_rail(cell, width, template=None, label=True):
     return box
 
 
-def landing_centres(width, template=None):
-    """x centres of the VEE and VCC strap landings for a cell width.
+def landing_count(width, supply_current, template=None):
+    """Landings of each supply: one per max_spacing of width and one per current_per_landing of supply current (mA)."""
+    template = _template(template)
+    if isinstance(supply_current, bool) or not isinstance(supply_current, (int, float)) or not supply_current > 0:
+        raise ValueError(f"supply current {supply_current!r} mA is not a positive number")
+    by_width = math.ceil(width / template.nm("strap.max_spacing"))
+    by_current = math.ceil(supply_current / template.positive("strap.current_per_landing"))
+    return max(1, by_width, by_current)
 
-    Each supply gets one landing per max_spacing of width, evenly spread, and
-    the two supplies alternate, so that straps of both can run across the
-    cell at TopMetal1 spacing and no pad comes within half that spacing of
-    a cell edge.
+
+def landing_centres(width, supply_current, template=None):
+    """x centres of the VEE and VCC strap landings for a cell width and its supply current at the em corner.
+
+    The landings sit in evenly spaced slots, VEE and VCC in the order VEE,
+    VCC, VCC, VEE, and so on, so that with an even count the landings of a
+    mirrored cell are mirrored too and share its current evenly. Neighbouring
+    slots are a pad and the TopMetal1 space apart, so that a vertical strap
+    of one supply never meets a pad of the other.
     """
     template = _template(template)
     pad = template.nm("strap.pad_width")
-    count = max(1, math.ceil(width / template.nm("strap.max_spacing")))
-    share = width // count
-    needed = 2 * (pad + kit.TOPMETAL1_SPACE)
-    if share < needed:
-        raise ValueError(f"cell width {width} nm leaves {share} nm per landing pair, under the {needed} nm that two pads need")
+    count = landing_count(width, supply_current, template)
+    slot = width // (2 * count)
+    needed = pad + kit.TOPMETAL1_SPACE
+    if slot < needed:
+        raise ValueError(f"cell width {width} nm leaves {slot} nm per landing slot for {count} landings of each supply, under the {needed} nm that a pad and its space need")
     centres = {"VEE": [], "VCC": []}
-    for index in range(count):
-        start = index * width // count
-        centres["VEE"].append(kit.snap_down(start + share // 4))
-        centres["VCC"].append(kit.snap_down(start + 3 * share // 4))
+    for index in range(2 * count):
+        net = "VEE" if index % 4 in (0, 3) else "VCC"
+        centres[net].append(kit.snap_down((2 * index + 1) * width // (4 * count)))
     return centres
 
 
 def strap_landing(cell, net, x, template=None):
-    """A via stack from the top rail metal up to a strap pad centred at x nm on the rail; returns the pad."""
+    """A via stack from the top rail metal up to a strap pad centred at x nm on the rail; returns the pad.
+
+    Each metal of the stack keeps its keep-out from the cell's outer edge,
+    so that landings of cells that share the rail meet at any offset.
+    """
     template = _template(template)
     key = f"rail.{net.lower()}"
     half = template.nm("strap.pad_width") // 2
     if 2 * half < kit.TOPMETAL1_WIDTH:
         raise ValueError(f"strap pad width {2 * half} nm is under the TopMetal1 minimum width")
-    pad = db.Box(x - half, template.nm(f"{key}.y_bottom"), x + half, template.nm(f"{key}.y_top"))
-    top_rail = template.names(f"{key}.layers")[-1]
-    shapes.via_stack(cell, pad, template.name("strap.layer"), bottom=top_rail)
-    shapes.label(cell, template.name("strap.layer"), pad, net)
+    bottom, top = template.nm(f"{key}.y_bottom"), template.nm(f"{key}.y_top")
+    height = template.nm("cell.height")
+    keep_out = template.margins("keep_out")
+    metals = template.names(f"{key}.layers")
+    stack = kit.STACK[kit.STACK.index(metals[-1]) :]
+    if stack[-1] != template.name("strap.layer"):
+        raise ValueError(f"the strap layer {template.name('strap.layer')} is not the top of the stack {stack}")
+
+    def on(metal):
+        margin = keep_out.get(metal, 0)
+        return db.Box(x - half, max(bottom, margin), x + half, min(top, height - margin))
+
+    for lower, upper in zip(stack, stack[1:]):
+        cut = kit.cut_between(lower, upper)
+        shared = on(lower) & on(upper)
+        shapes.via_array(cell, cut.name, shared, metals=False)
+        shapes.rectangle(cell, layers.by_name(upper), on(upper))
+    pad = on(stack[-1])
+    shapes.label(cell, stack[-1], pad, net)
     return pad
 
 
@@ -179,8 +208,12 @@ def check_bias_isolation(cell, template=None):
         raise ValueError(f"{cell.name}: a shape on {metal.name} lies within {spacing} nm of the VB rail")
 
 
-def frame(cell, width, template=None):
-    """Rails, strap landings, edge ties, VB rail and PR boundary for a cell of width nm; returns the Frame."""
+def frame(cell, width, supply_current, template=None):
+    """Rails, strap landings, edge ties, VB rail and PR boundary for a cell of width nm; returns the Frame.
+
+    supply_current is the cell's supply current at the em corner in mA,
+    which sets the number of landings.
+    """
     template = _template(template)
     _check_width(width, template)
     result = Frame(width, template.nm("cell.height"), boundary(cell, width, template))
@@ -188,7 +221,7 @@ def frame(cell, width, template=None):
         result.rails[net] = rail(cell, net, width, template)
     result.edge_ties = edge_ties(cell, width, template)
     result.bias = bias_rail(cell, width, template)
-    for net, centres in landing_centres(width, template).items():
+    for net, centres in landing_centres(width, supply_current, template).items():
         result.landings[net] = [strap_landing(cell, net, x, template) for x in centres]
     check_bias_isolation(cell, template)
     return result

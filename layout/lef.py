@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from layout import layers
+from layout import template as template_module
 
 USES = {
     "inputs": ("INPUT", "SIGNAL"),
@@ -107,7 +108,29 @@ def rect_line(box, dbu):
     return "RECT " + " ".join(microns(value * dbu) for value in coordinates) + " ;"
 
 
-def write_lef(gds, cell_name, ports_file):
+HEADER = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+
+
+def site_lines(template):
+    """The row site of the template: one width pitch by the cell height."""
+    name = template.name("site.name")
+    width, height = (microns(template.nm(key) / 1000) for key in ("cell.width_pitch", "cell.height"))
+    return [
+        f"SITE {name}",
+        "  CLASS CORE ;",
+        f"  SYMMETRY {' '.join(template.names('site.symmetry'))} ;",
+        f"  SIZE {width} BY {height} ;",
+        f"END {name}",
+    ]
+
+
+def write_site(template=None):
+    template = template or template_module.load()
+    return "\n".join(HEADER + site_lines(template) + ["", "END LIBRARY", ""])
+
+
+def write_lef(gds, cell_name, ports_file, template=None):
+    template = template or template_module.load()
     kinds = read_ports(ports_file)
     layout, cell = read_layout(gds, cell_name)
     dbu = layout.dbu
@@ -119,19 +142,24 @@ def write_lef(gds, cell_name, ports_file):
     if outline.left != 0 or outline.bottom != 0:
         raise LefError(f"{cell_name}: the PR boundary must have its lower left corner at the origin")
 
+    pitch, site_height = template.nm("cell.width_pitch"), template.nm("cell.height")
+    if round(outline.width() * dbu * 1000) % pitch or round(outline.height() * dbu * 1000) != site_height:
+        raise LefError(
+            f"{cell_name}: the PR boundary {microns(outline.width() * dbu)} x {microns(outline.height() * dbu)} um "
+            f"is not a whole number of {template.name('site.name')} sites"
+        )
+
     pins = find_pins(layout, cell, kinds)
     width, height = outline.width() * dbu, outline.height() * dbu
 
-    lines = [
-        "VERSION 5.7 ;",
-        'BUSBITCHARS "[]" ;',
-        'DIVIDERCHAR "/" ;',
-        "",
+    lines = HEADER + [
         f"MACRO {cell_name}",
         "  CLASS BLOCK ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell_name} 0 0 ;",
         f"  SIZE {microns(width)} BY {microns(height)} ;",
+        f"  SYMMETRY {' '.join(template.names('site.symmetry'))} ;",
+        f"  SITE {template.name('site.name')} ;",
     ]
 
     for name in sorted(pins, key=lambda pin: (list(USES).index(kinds[pin]), pin)):
@@ -157,15 +185,20 @@ def write_lef(gds, cell_name, ports_file):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write a LEF abstract of a cell from its GDS")
-    parser.add_argument("gds")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--ports", required=True, help="rules/cells/CELL.toml with a [ports] table")
+    parser = argparse.ArgumentParser(description="write a LEF abstract of a cell from its GDS, or the row site")
+    parser.add_argument("gds", nargs="?")
+    parser.add_argument("--cell")
+    parser.add_argument("--ports", help="rules/cells/CELL.toml with a [ports] table")
+    parser.add_argument("--site", action="store_true", help="write the site of the cell template instead of a macro")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
+    if arguments.site and (arguments.gds or arguments.cell or arguments.ports):
+        parser.error("--site takes no GDS, --cell or --ports")
+    if not arguments.site and not (arguments.gds and arguments.cell and arguments.ports):
+        parser.error("a macro needs the GDS, --cell and --ports")
     try:
-        text = write_lef(arguments.gds, arguments.cell, arguments.ports)
-    except LefError as error:
+        text = write_site() if arguments.site else write_lef(arguments.gds, arguments.cell, arguments.ports)
+    except (LefError, template_module.TemplateError) as error:
         print(f"lef: error: {error}", file=sys.stderr)
         return 2
     output = Path(arguments.output)

@@ -22,6 +22,11 @@ LENGTHS = (
     "pin.width",
     "pin.height",
     "pin.pair_pitch",
+    "pin.access_space",
+    "crossing.Metal4.width",
+    "crossing.Metal4.space",
+    "crossing.TopMetal1.width",
+    "crossing.TopMetal1.space",
     "tap_ring.min_width",
     "tap_ring.max_distance",
     "tap_ring.max_contact_distance",
@@ -32,6 +37,11 @@ LENGTHS = (
 
 COUNTS = ("tail_source.nx",)
 
+NUMBERS = ("strap.current_per_landing", "crossing.longest_metal4")
+
+# tables of lengths per layer
+MARGINS = ("keep_out", "side_margin")
+
 NAMES = (
     "rail.vee.layers",
     "rail.vcc.layers",
@@ -40,6 +50,11 @@ NAMES = (
     "bias_rail.layer",
     "pin.layer",
     "edge_strip.layers",
+    "site.name",
+    "site.symmetry",
+    "site.side_by_side",
+    "site.shared_rail",
+    "pin.access_layers",
 )
 
 LAYERS = ("boundary.layer",)
@@ -77,6 +92,9 @@ class Template:
             self.layer(key)
         for key in COUNTS:
             self.count(key)
+        for key in NUMBERS:
+            self.positive(key)
+        self._margins = {section: self._table(section) for section in MARGINS}
 
     def _raw(self, key):
         node = self.data
@@ -105,6 +123,23 @@ class Template:
         if key not in self._nm:
             self._nm[key] = self._length(key)
         return self._nm[key]
+
+    def _table(self, section):
+        table = self._raw(section)
+        if not isinstance(table, dict) or not table:
+            raise TemplateError(f"{self.path}: {section} is not a table of layers and lengths")
+        return {layer: self._length(f"{section}.{layer}") for layer in table}
+
+    def margins(self, section):
+        """Layer name -> length in nm, for keep_out or side_margin."""
+        return dict(self._margins[section])
+
+    def positive(self, key):
+        """A number above zero, such as a current in mA."""
+        value = self._number(key)
+        if value <= 0:
+            raise TemplateError(f"{self.path}: {key} = {value!r} is not above zero")
+        return value
 
     def count(self, key):
         """A whole number of at least one, such as an emitter count."""

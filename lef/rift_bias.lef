@@ -7,6 +7,8 @@ MACRO rift_bias
   ORIGIN 0 0 ;
   FOREIGN rift_bias 0 0 ;
   SIZE 14.4 BY 45.36 ;
+  SYMMETRY X Y ;
+  SITE rift_cml ;
   PIN VCC
     DIRECTION INOUT ;
     USE POWER ;
@@ -14,7 +16,7 @@ MACRO rift_bias
       LAYER Metal2 ;
         RECT 0 42.36 14.4 45.36 ;
       LAYER TopMetal1 ;
-        RECT 9.9 42.36 11.7 45.36 ;
+        RECT 9.85 42.36 11.75 44.54 ;
     END
   END VCC
   PIN VEE
@@ -24,7 +26,7 @@ MACRO rift_bias
       LAYER Metal2 ;
         RECT 0 0 14.4 3 ;
       LAYER TopMetal1 ;
-        RECT 2.7 0 4.5 3 ;
+        RECT 2.65 0.82 4.55 3 ;
     END
   END VEE
   PIN VB
@@ -175,13 +177,13 @@ MACRO rift_bias
       RECT 12.76 30.165 13.36 37.5 ;
       RECT 0 42.36 14.4 45.36 ;
     LAYER Metal4 ;
-      RECT 2.7 0 4.5 3 ;
+      RECT 2.65 0.12 4.55 3 ;
       RECT 7.385 6.43 8.085 7.04 ;
       RECT 10.485 6.43 11.185 7.04 ;
-      RECT 9.9 42.36 11.7 45.36 ;
+      RECT 9.85 42.36 11.75 45.24 ;
     LAYER Metal5 ;
-      RECT 2.7 0 4.5 3 ;
-      RECT 9.9 42.36 11.7 45.36 ;
+      RECT 2.65 0.12 4.55 3 ;
+      RECT 9.85 42.36 11.75 45.24 ;
   END
 END rift_bias
 

@@ -6,13 +6,15 @@ MACRO rift_cmlbuf
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN rift_cmlbuf 0 0 ;
-  SIZE 38.88 BY 45.36 ;
+  SIZE 40.8 BY 45.36 ;
+  SYMMETRY X Y ;
+  SITE rift_cml ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.57 28.17 0.87 29.37 ;
+        RECT 19.77 28.83 20.07 30.03 ;
     END
   END A
   PIN AN
@@ -20,7 +22,7 @@ MACRO rift_cmlbuf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.53 28.17 1.83 29.37 ;
+        RECT 20.73 28.83 21.03 30.03 ;
     END
   END AN
   PIN Y
@@ -28,7 +30,7 @@ MACRO rift_cmlbuf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 37.05 28.17 37.35 29.37 ;
+        RECT 20.73 35.87 21.03 37.07 ;
     END
   END Y
   PIN YN
@@ -36,7 +38,7 @@ MACRO rift_cmlbuf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 38.01 28.17 38.31 29.37 ;
+        RECT 19.77 35.87 20.07 37.07 ;
     END
   END YN
   PIN VCC
@@ -44,10 +46,11 @@ MACRO rift_cmlbuf
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT 0 42.36 38.88 45.36 ;
+        RECT 0 42.36 40.8 45.36 ;
       LAYER TopMetal1 ;
-        RECT 13.68 42.36 15.48 45.36 ;
-        RECT 33.12 42.36 34.92 45.36 ;
+        RECT 9.25 42.36 11.15 44.54 ;
+        RECT 16.05 42.36 17.95 44.54 ;
+        RECT 36.45 42.36 38.35 44.54 ;
     END
   END VCC
   PIN VEE
@@ -55,10 +58,11 @@ MACRO rift_cmlbuf
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT 0 0 38.88 3 ;
+        RECT 0 0 40.8 3 ;
       LAYER TopMetal1 ;
-        RECT 3.96 0 5.76 3 ;
-        RECT 23.4 0 25.2 3 ;
+        RECT 2.45 0.82 4.35 3 ;
+        RECT 22.85 0.82 24.75 3 ;
+        RECT 29.65 0.82 31.55 3 ;
     END
   END VEE
   PIN VB
@@ -66,7 +70,7 @@ MACRO rift_cmlbuf
     USE ANALOG ;
     PORT
       LAYER Metal5 ;
-        RECT 0 6.3 38.88 7.14 ;
+        RECT 0 6.3 40.8 7.14 ;
     END
   END VB
   OBS
@@ -150,209 +154,219 @@ MACRO rift_cmlbuf
       RECT 37.05 1.25 37.35 1.75 ;
       RECT 37.53 1.25 37.83 1.75 ;
       RECT 38.01 1.25 38.31 1.75 ;
-      RECT 0.48 1.93 1.44 4.58 ;
-      RECT 2.3 1.93 4.26 4.58 ;
-      RECT 4.99 1.93 5.79 14.87 ;
-      RECT 15.365 1.93 16.165 4.93 ;
-      RECT 18.46 1.93 20.42 2.79 ;
-      RECT 22.715 1.93 23.515 5.43 ;
-      RECT 33.09 1.93 33.89 14.87 ;
-      RECT 34.62 1.93 36.58 4.58 ;
-      RECT 37.44 1.93 38.4 4.58 ;
-      RECT 18.46 3.94 20.42 4.745 ;
-      RECT 15.365 4.93 22.715 5.43 ;
-      RECT 15.365 5.43 15.865 11.14 ;
-      RECT 23.015 5.43 23.515 11.14 ;
-      RECT 17.54 6.43 18.24 6.8 ;
-      RECT 20.64 6.43 21.34 7.04 ;
-      RECT 17.54 6.8 20.64 7.04 ;
-      RECT 18.165 7.275 18.865 8.83 ;
-      RECT 20.015 7.275 20.715 8.83 ;
-      RECT 17.59 9.08 21.29 9.79 ;
-      RECT 15.365 11.14 22.915 11.64 ;
-      RECT 22.915 11.14 23.515 16.01 ;
-      RECT 15.365 11.64 15.965 16.01 ;
-      RECT 4.99 14.87 12.64 15.37 ;
-      RECT 12.64 14.87 13.14 16.01 ;
-      RECT 25.74 14.87 33.39 15.37 ;
-      RECT 33.39 14.87 33.89 21.08 ;
-      RECT 4.99 15.37 5.49 21.08 ;
-      RECT 25.74 15.37 26.24 21.08 ;
-      RECT 12.64 16.01 25.24 16.51 ;
-      RECT 25.24 16.01 25.74 21.08 ;
-      RECT 7.165 16.25 7.765 16.98 ;
-      RECT 31.115 16.25 31.715 16.98 ;
-      RECT 12.64 16.51 13.64 22.22 ;
-      RECT 18.94 16.51 19.94 22.22 ;
-      RECT 7.765 16.74 10.965 16.98 ;
-      RECT 27.915 16.74 31.115 16.98 ;
-      RECT 7.79 17.215 8.49 18.77 ;
-      RECT 9.64 17.215 10.34 18.77 ;
-      RECT 28.54 17.215 29.24 18.77 ;
-      RECT 30.39 17.215 31.09 18.77 ;
-      RECT 15.315 17.39 15.915 18.12 ;
-      RECT 22.965 17.39 23.565 18.12 ;
-      RECT 15.915 17.88 17.265 18.12 ;
-      RECT 21.615 17.88 22.965 18.12 ;
-      RECT 15.94 18.355 16.64 19.91 ;
-      RECT 22.24 18.355 22.94 19.91 ;
-      RECT 2.3 18.44 4.26 19.46 ;
-      RECT 34.62 18.44 36.58 19.46 ;
-      RECT 7.215 19.02 10.915 19.73 ;
-      RECT 27.965 19.02 31.665 19.73 ;
-      RECT 15.365 20.15 17.215 20.86 ;
-      RECT 21.665 20.15 23.515 20.86 ;
-      RECT 4.99 21.08 12.64 21.58 ;
-      RECT 25.24 21.08 32.04 22.08 ;
-      RECT 32.04 21.08 33.89 21.58 ;
-      RECT 6.84 21.58 12.64 22.08 ;
-      RECT 6.84 22.08 7.34 27.79 ;
-      RECT 25.24 22.08 26.24 27.79 ;
-      RECT 31.54 22.08 32.04 34.5 ;
-      RECT 12.64 22.22 25.24 23.22 ;
-      RECT 12.64 23.22 13.64 28.93 ;
-      RECT 18.94 23.22 19.94 28.93 ;
-      RECT 9.015 23.45 10.965 23.69 ;
-      RECT 27.915 23.45 29.865 23.69 ;
-      RECT 9.015 23.69 9.315 25.96 ;
-      RECT 29.565 23.69 29.865 25.96 ;
-      RECT 9.64 23.925 10.34 25.48 ;
-      RECT 28.54 23.925 29.24 25.48 ;
-      RECT 15.315 24.59 17.265 24.83 ;
-      RECT 21.615 24.59 23.565 24.83 ;
-      RECT 15.315 24.83 15.615 27.1 ;
-      RECT 23.265 24.83 23.565 27.1 ;
-      RECT 0.48 24.84 1.44 25.86 ;
-      RECT 37.44 24.84 38.4 25.86 ;
-      RECT 15.94 25.065 16.64 26.62 ;
-      RECT 22.24 25.065 22.94 26.62 ;
-      RECT 9.315 25.72 10.915 26.43 ;
-      RECT 27.965 25.72 29.565 26.43 ;
-      RECT 9.065 25.96 9.315 26.43 ;
-      RECT 29.565 25.96 29.815 26.43 ;
-      RECT 15.615 26.86 17.215 27.57 ;
-      RECT 21.665 26.86 23.265 27.57 ;
-      RECT 15.365 27.1 15.615 27.57 ;
-      RECT 23.265 27.1 23.515 27.57 ;
-      RECT 6.84 27.79 12.64 28.79 ;
-      RECT 25.24 27.79 31.54 28.79 ;
-      RECT 6.84 28.79 7.34 34.5 ;
-      RECT 25.24 28.79 26.24 34.5 ;
-      RECT 12.64 28.93 25.24 29.93 ;
-      RECT 9.015 29.67 9.615 30.4 ;
-      RECT 29.265 29.67 29.865 30.4 ;
-      RECT 12.64 29.93 13.64 34.5 ;
-      RECT 18.94 29.93 19.94 35.64 ;
-      RECT 9.615 30.16 10.965 30.4 ;
-      RECT 27.915 30.16 29.265 30.4 ;
-      RECT 9.64 30.635 10.34 32.19 ;
-      RECT 28.54 30.635 29.24 32.19 ;
-      RECT 15.315 31.3 17.265 31.54 ;
-      RECT 21.615 31.3 23.565 31.54 ;
-      RECT 15.315 31.54 15.615 33.81 ;
-      RECT 23.265 31.54 23.565 33.81 ;
-      RECT 15.94 31.775 16.64 33.33 ;
-      RECT 22.24 31.775 22.94 33.33 ;
-      RECT 9.065 32.43 10.915 33.14 ;
-      RECT 27.965 32.43 29.815 33.14 ;
-      RECT 15.615 33.57 17.215 34.28 ;
-      RECT 21.665 33.57 23.265 34.28 ;
-      RECT 15.365 33.81 15.615 34.28 ;
-      RECT 23.265 33.81 23.515 34.28 ;
-      RECT 6.84 34.5 13.14 35 ;
-      RECT 13.14 34.5 13.64 35.64 ;
-      RECT 25.24 34.5 25.74 35.64 ;
-      RECT 25.74 34.5 32.04 35 ;
-      RECT 13.14 35.64 25.74 36.14 ;
-      RECT 15.31 36.32 17.27 37.13 ;
-      RECT 21.61 36.32 23.57 37.13 ;
-      RECT 15.31 38.67 17.27 39.69 ;
-      RECT 21.61 38.67 23.57 39.69 ;
+      RECT 38.49 1.25 38.79 1.75 ;
+      RECT 38.97 1.25 39.27 1.75 ;
+      RECT 39.45 1.25 39.75 1.75 ;
+      RECT 39.93 1.25 40.23 1.75 ;
+      RECT 1.44 1.93 2.4 4.58 ;
+      RECT 3.26 1.93 5.22 4.58 ;
+      RECT 5.95 1.93 6.75 14.87 ;
+      RECT 16.325 1.93 17.125 4.93 ;
+      RECT 19.42 1.93 21.38 2.79 ;
+      RECT 23.675 1.93 24.475 5.43 ;
+      RECT 34.05 1.93 34.85 14.87 ;
+      RECT 35.58 1.93 37.54 4.58 ;
+      RECT 38.4 1.93 39.36 4.58 ;
+      RECT 19.42 3.94 21.38 4.745 ;
+      RECT 16.325 4.93 23.675 5.43 ;
+      RECT 16.325 5.43 16.825 11.14 ;
+      RECT 23.975 5.43 24.475 11.14 ;
+      RECT 18.5 6.43 19.2 6.8 ;
+      RECT 21.6 6.43 22.3 7.04 ;
+      RECT 18.5 6.8 21.6 7.04 ;
+      RECT 19.125 7.275 19.825 8.83 ;
+      RECT 20.975 7.275 21.675 8.83 ;
+      RECT 18.55 9.08 22.25 9.79 ;
+      RECT 16.325 11.14 23.875 11.64 ;
+      RECT 23.875 11.14 24.475 16.01 ;
+      RECT 16.325 11.64 16.925 16.01 ;
+      RECT 5.95 14.87 13.6 15.37 ;
+      RECT 13.6 14.87 14.1 16.01 ;
+      RECT 26.7 14.87 34.35 15.37 ;
+      RECT 34.35 14.87 34.85 21.08 ;
+      RECT 5.95 15.37 6.45 21.08 ;
+      RECT 26.7 15.37 27.2 21.08 ;
+      RECT 13.6 16.01 26.2 16.51 ;
+      RECT 26.2 16.01 26.7 21.08 ;
+      RECT 8.125 16.25 8.725 16.98 ;
+      RECT 32.075 16.25 32.675 16.98 ;
+      RECT 13.6 16.51 14.6 22.22 ;
+      RECT 19.9 16.51 20.9 22.22 ;
+      RECT 8.725 16.74 11.925 16.98 ;
+      RECT 28.875 16.74 32.075 16.98 ;
+      RECT 8.75 17.215 9.45 18.77 ;
+      RECT 10.6 17.215 11.3 18.77 ;
+      RECT 29.5 17.215 30.2 18.77 ;
+      RECT 31.35 17.215 32.05 18.77 ;
+      RECT 16.275 17.39 16.875 18.12 ;
+      RECT 23.925 17.39 24.525 18.12 ;
+      RECT 16.875 17.88 18.225 18.12 ;
+      RECT 22.575 17.88 23.925 18.12 ;
+      RECT 16.9 18.355 17.6 19.91 ;
+      RECT 23.2 18.355 23.9 19.91 ;
+      RECT 3.26 18.44 5.22 19.46 ;
+      RECT 35.58 18.44 37.54 19.46 ;
+      RECT 8.175 19.02 11.875 19.73 ;
+      RECT 28.925 19.02 32.625 19.73 ;
+      RECT 16.325 20.15 18.175 20.86 ;
+      RECT 22.625 20.15 24.475 20.86 ;
+      RECT 5.95 21.08 13.6 21.58 ;
+      RECT 26.2 21.08 33 22.08 ;
+      RECT 33 21.08 34.85 21.58 ;
+      RECT 7.8 21.58 13.6 22.08 ;
+      RECT 7.8 22.08 8.3 27.79 ;
+      RECT 26.2 22.08 27.2 27.79 ;
+      RECT 32.5 22.08 33 34.5 ;
+      RECT 13.6 22.22 26.2 23.22 ;
+      RECT 13.6 23.22 14.6 28.93 ;
+      RECT 19.9 23.22 20.9 28.93 ;
+      RECT 9.975 23.45 11.925 23.69 ;
+      RECT 28.875 23.45 30.825 23.69 ;
+      RECT 9.975 23.69 10.275 25.96 ;
+      RECT 30.525 23.69 30.825 25.96 ;
+      RECT 10.6 23.925 11.3 25.48 ;
+      RECT 29.5 23.925 30.2 25.48 ;
+      RECT 16.275 24.59 18.225 24.83 ;
+      RECT 22.575 24.59 24.525 24.83 ;
+      RECT 16.275 24.83 16.575 27.1 ;
+      RECT 24.225 24.83 24.525 27.1 ;
+      RECT 1.44 24.84 2.4 25.86 ;
+      RECT 38.4 24.84 39.36 25.86 ;
+      RECT 16.9 25.065 17.6 26.62 ;
+      RECT 23.2 25.065 23.9 26.62 ;
+      RECT 10.275 25.72 11.875 26.43 ;
+      RECT 28.925 25.72 30.525 26.43 ;
+      RECT 10.025 25.96 10.275 26.43 ;
+      RECT 30.525 25.96 30.775 26.43 ;
+      RECT 16.575 26.86 18.175 27.57 ;
+      RECT 22.625 26.86 24.225 27.57 ;
+      RECT 16.325 27.1 16.575 27.57 ;
+      RECT 24.225 27.1 24.475 27.57 ;
+      RECT 7.8 27.79 13.6 28.79 ;
+      RECT 26.2 27.79 32.5 28.79 ;
+      RECT 7.8 28.79 8.3 34.5 ;
+      RECT 26.2 28.79 27.2 34.5 ;
+      RECT 13.6 28.93 26.2 29.93 ;
+      RECT 11.325 29.67 11.925 30.4 ;
+      RECT 28.875 29.67 29.475 30.4 ;
+      RECT 13.6 29.93 14.6 34.5 ;
+      RECT 19.9 29.93 20.9 35.64 ;
+      RECT 9.975 30.16 11.325 30.4 ;
+      RECT 29.475 30.16 30.825 30.4 ;
+      RECT 10.6 30.635 11.3 32.19 ;
+      RECT 29.5 30.635 30.2 32.19 ;
+      RECT 16.275 31.3 18.225 31.54 ;
+      RECT 22.575 31.3 24.525 31.54 ;
+      RECT 16.275 31.54 16.575 33.81 ;
+      RECT 24.225 31.54 24.525 33.81 ;
+      RECT 16.9 31.775 17.6 33.33 ;
+      RECT 23.2 31.775 23.9 33.33 ;
+      RECT 10.025 32.43 11.875 33.14 ;
+      RECT 28.925 32.43 30.775 33.14 ;
+      RECT 16.575 33.57 18.175 34.28 ;
+      RECT 22.625 33.57 24.225 34.28 ;
+      RECT 16.325 33.81 16.575 34.28 ;
+      RECT 24.225 33.81 24.475 34.28 ;
+      RECT 7.8 34.5 14.1 35 ;
+      RECT 14.1 34.5 14.6 35.64 ;
+      RECT 26.2 34.5 26.7 35.64 ;
+      RECT 26.7 34.5 33 35 ;
+      RECT 14.1 35.64 26.7 36.14 ;
+      RECT 16.27 36.32 18.23 37.13 ;
+      RECT 22.57 36.32 24.53 37.13 ;
+      RECT 16.27 38.67 18.23 39.69 ;
+      RECT 22.57 38.67 24.53 39.69 ;
     LAYER Metal2 ;
-      RECT 18.46 4.24 20.42 7.275 ;
-      RECT 17.54 6.43 18.24 7.04 ;
-      RECT 20.64 6.43 21.34 7.04 ;
-      RECT 17.59 7.275 21.29 8.83 ;
-      RECT 17.59 9.08 21.29 9.79 ;
-      RECT 7.165 16.25 7.765 16.98 ;
-      RECT 31.115 16.25 31.715 16.98 ;
-      RECT 7.215 17.215 10.915 18.44 ;
-      RECT 27.965 17.215 31.665 18.44 ;
-      RECT 10.915 17.39 15.915 18.12 ;
-      RECT 22.965 17.39 27.965 18.12 ;
-      RECT 4.48 17.57 7.215 18.44 ;
-      RECT 31.665 17.57 34.4 18.44 ;
-      RECT 15.365 18.355 17.215 19.91 ;
-      RECT 21.665 18.355 23.515 19.91 ;
-      RECT 2.3 18.44 10.915 18.77 ;
-      RECT 27.965 18.44 36.58 18.77 ;
-      RECT 2.3 18.77 5.68 19.46 ;
-      RECT 33.2 18.77 36.58 19.46 ;
-      RECT 7.215 19.02 10.915 19.73 ;
-      RECT 27.965 19.02 31.665 19.73 ;
-      RECT 9.065 19.73 10.915 25.48 ;
-      RECT 27.965 19.73 29.815 25.48 ;
-      RECT 15.365 20.15 17.215 26.62 ;
-      RECT 21.665 20.15 23.515 26.62 ;
-      RECT 0.48 25.14 1.44 25.86 ;
-      RECT 37.44 25.14 38.4 25.86 ;
-      RECT 9.065 25.72 13.79 26.92 ;
-      RECT 25.09 25.72 29.815 26.92 ;
-      RECT 15.365 26.86 17.215 33.33 ;
-      RECT 21.665 26.86 23.515 33.33 ;
-      RECT 0.57 29.37 0.87 30.4 ;
-      RECT 0.87 29.67 9.615 30.4 ;
-      RECT 29.265 29.67 33.94 30.4 ;
-      RECT 9.065 30.635 10.915 32.19 ;
-      RECT 27.965 30.635 29.815 32.19 ;
-      RECT 6.89 30.82 9.065 32.02 ;
-      RECT 29.815 30.82 31.99 32.02 ;
-      RECT 9.065 32.43 10.915 42.36 ;
-      RECT 27.965 32.43 29.815 42.36 ;
-      RECT 15.365 33.57 17.215 36.32 ;
-      RECT 21.665 33.57 23.515 36.32 ;
-      RECT 15.31 36.32 17.27 36.83 ;
-      RECT 21.61 36.32 23.57 36.83 ;
-      RECT 15.31 38.97 17.27 42.36 ;
-      RECT 21.61 38.97 23.57 42.36 ;
+      RECT 19.42 4.24 21.38 7.275 ;
+      RECT 18.5 6.43 19.2 7.04 ;
+      RECT 21.6 6.43 22.3 7.04 ;
+      RECT 18.55 7.275 22.25 8.83 ;
+      RECT 18.55 9.08 22.25 9.79 ;
+      RECT 8.125 16.25 8.725 16.98 ;
+      RECT 32.075 16.25 32.675 16.98 ;
+      RECT 8.175 17.215 11.875 18.44 ;
+      RECT 28.925 17.215 32.625 18.44 ;
+      RECT 11.875 17.39 16.875 18.12 ;
+      RECT 23.925 17.39 28.925 18.12 ;
+      RECT 5.44 17.57 8.175 18.44 ;
+      RECT 32.625 17.57 35.36 18.44 ;
+      RECT 16.325 18.355 18.175 19.91 ;
+      RECT 22.625 18.355 24.475 19.91 ;
+      RECT 3.26 18.44 11.875 18.77 ;
+      RECT 28.925 18.44 37.54 18.77 ;
+      RECT 3.26 18.77 6.64 19.46 ;
+      RECT 34.16 18.77 37.54 19.46 ;
+      RECT 8.175 19.02 11.875 19.73 ;
+      RECT 28.925 19.02 32.625 19.73 ;
+      RECT 10.025 19.73 11.875 25.48 ;
+      RECT 28.925 19.73 30.775 25.48 ;
+      RECT 16.85 20.15 17.65 25.065 ;
+      RECT 23.15 20.15 23.95 25.065 ;
+      RECT 16.325 25.065 18.175 26.62 ;
+      RECT 22.625 25.065 24.475 26.62 ;
+      RECT 1.44 25.14 2.4 25.86 ;
+      RECT 38.4 25.14 39.36 25.86 ;
+      RECT 10.025 25.72 14.75 26.92 ;
+      RECT 26.05 25.72 30.775 26.92 ;
+      RECT 16.85 26.86 17.65 31.775 ;
+      RECT 23.15 26.86 23.95 31.775 ;
+      RECT 13.45 26.92 14.75 42.36 ;
+      RECT 26.05 26.92 27.35 42.36 ;
+      RECT 18.86 29.28 19.77 29.58 ;
+      RECT 21.03 29.28 21.94 29.58 ;
+      RECT 11.325 29.67 11.925 30.4 ;
+      RECT 28.875 29.67 29.475 30.4 ;
+      RECT 10.025 30.635 11.875 32.19 ;
+      RECT 28.925 30.635 30.775 32.19 ;
+      RECT 7.85 30.82 10.025 32.02 ;
+      RECT 30.775 30.82 32.95 32.02 ;
+      RECT 16.325 31.775 18.175 33.33 ;
+      RECT 22.625 31.775 24.475 33.33 ;
+      RECT 10.025 32.43 11.875 42.36 ;
+      RECT 28.925 32.43 30.775 42.36 ;
+      RECT 16.85 33.57 17.65 36.32 ;
+      RECT 23.15 33.57 23.95 36.32 ;
+      RECT 16.27 36.32 18.23 36.83 ;
+      RECT 18.23 36.32 19.77 36.62 ;
+      RECT 21.03 36.32 22.57 36.62 ;
+      RECT 22.57 36.32 24.53 36.83 ;
+      RECT 16.27 38.97 18.23 42.36 ;
+      RECT 22.57 38.97 24.53 42.36 ;
     LAYER Metal3 ;
-      RECT 0 0 38.88 3 ;
-      RECT 17.54 6.43 18.24 7.04 ;
-      RECT 20.64 6.43 21.34 7.04 ;
-      RECT 15.365 9.08 23.515 10.28 ;
-      RECT 15.365 10.28 17.215 19.91 ;
-      RECT 21.665 10.28 23.515 19.91 ;
-      RECT 6.89 16.25 7.49 32.02 ;
-      RECT 31.39 16.25 31.99 25.26 ;
-      RECT 0.48 25.14 1.44 25.26 ;
-      RECT 37.44 25.14 38.4 25.86 ;
-      RECT 0.48 25.26 6.89 25.86 ;
-      RECT 31.39 25.26 37.44 25.86 ;
-      RECT 12.49 25.72 13.79 42.36 ;
-      RECT 25.09 25.72 26.39 42.36 ;
-      RECT 31.39 25.86 31.99 32.02 ;
-      RECT 1.53 28.17 1.83 40.55 ;
-      RECT 37.05 28.17 37.35 41.75 ;
-      RECT 38.01 28.17 38.31 41.15 ;
-      RECT 33.34 29.67 33.94 40.55 ;
-      RECT 15.99 34.5 16.59 41.15 ;
-      RECT 22.29 34.5 22.89 41.75 ;
-      RECT 0 42.36 38.88 45.36 ;
+      RECT 0 0 40.8 3 ;
+      RECT 18.5 6.43 19.2 7.04 ;
+      RECT 21.6 6.43 22.3 7.04 ;
+      RECT 16.325 9.08 24.475 10.28 ;
+      RECT 16.325 10.28 18.175 19.91 ;
+      RECT 22.625 10.28 24.475 19.91 ;
+      RECT 7.85 16.25 8.45 32.02 ;
+      RECT 32.35 16.25 32.95 25.26 ;
+      RECT 1.44 25.14 2.4 25.26 ;
+      RECT 38.4 25.14 39.36 25.86 ;
+      RECT 1.44 25.26 7.85 25.86 ;
+      RECT 32.35 25.26 38.4 25.86 ;
+      RECT 32.35 25.86 32.95 32.02 ;
+      RECT 11.325 29.28 11.925 30.4 ;
+      RECT 11.925 29.28 19.56 29.58 ;
+      RECT 21.24 29.28 28.875 29.58 ;
+      RECT 28.875 29.28 29.475 30.4 ;
+      RECT 0 42.36 40.8 45.36 ;
     LAYER Metal4 ;
-      RECT 3.96 0 5.76 3 ;
-      RECT 23.4 0 25.2 3 ;
-      RECT 17.54 6.43 18.24 7.04 ;
-      RECT 20.64 6.43 21.34 7.04 ;
-      RECT 1.53 40.25 33.94 40.55 ;
-      RECT 15.99 40.85 38.31 41.15 ;
-      RECT 22.29 41.45 37.35 41.75 ;
-      RECT 13.68 42.36 15.48 45.36 ;
-      RECT 33.12 42.36 34.92 45.36 ;
+      RECT 2.45 0.12 4.35 3 ;
+      RECT 22.85 0.12 24.75 3 ;
+      RECT 29.65 0.12 31.55 3 ;
+      RECT 18.5 6.43 19.2 7.04 ;
+      RECT 21.6 6.43 22.3 7.04 ;
+      RECT 9.25 42.36 11.15 45.24 ;
+      RECT 16.05 42.36 17.95 45.24 ;
+      RECT 36.45 42.36 38.35 45.24 ;
     LAYER Metal5 ;
-      RECT 3.96 0 5.76 3 ;
-      RECT 23.4 0 25.2 3 ;
-      RECT 13.68 42.36 15.48 45.36 ;
-      RECT 33.12 42.36 34.92 45.36 ;
+      RECT 2.45 0.12 4.35 3 ;
+      RECT 22.85 0.12 24.75 3 ;
+      RECT 29.65 0.12 31.55 3 ;
+      RECT 9.25 42.36 11.15 45.24 ;
+      RECT 16.05 42.36 17.95 45.24 ;
+      RECT 36.45 42.36 38.35 45.24 ;
   END
 END rift_cmlbuf
 

@@ -45,7 +45,7 @@ library (rift_slow) {
     index_2 ("0.002, 0.01, 0.03");
   }
   cell (rift_cmlbuf) {
-    area : 1763.5968;
+    area : 1850.6880;
     cell_leakage_power : 12327.8;
     leakage_power () {
       when : "!A&AN";
@@ -59,12 +59,12 @@ library (rift_slow) {
     pin (A) {
       direction : input;
       complementary_pin : "AN";
-      capacitance : 0.0037361;
+      capacitance : 0.00403066;
     }
     /* AN is driven from 3.22 V to 3.42 V. */
     pin (AN) {
       direction : input;
-      capacitance : 0.00704158;
+      capacitance : 0.00403066;
     }
     /* Y reads 0 up to 3.24 V and 1 from 3.4 V. */
     pin (Y) {
@@ -76,16 +76,16 @@ library (rift_slow) {
         rise_power (energy_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("-0.0224891, -0.116063, -0.349995", \
-          "-0.0226807, -0.116253, -0.350183", \
-          "-0.0227541, -0.116326, -0.350256");
+          values ("-0.023329, -0.116904, -0.350837", \
+          "-0.0235293, -0.117102, -0.351033", \
+          "-0.023605, -0.117177, -0.351107");
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("-0.024202, -0.117776, -0.351707", \
-          "-0.0243948, -0.117967, -0.351898", \
-          "-0.0244679, -0.11804, -0.35197");
+          values ("-0.0233309, -0.116906, -0.350839", \
+          "-0.0235312, -0.117104, -0.351035", \
+          "-0.0236069, -0.117179, -0.351109");
         }
       }
       timing () {
@@ -95,30 +95,30 @@ library (rift_slow) {
         cell_rise (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00969721, 0.010759, 0.013488", \
-          "0.0106218, 0.0118074, 0.0146153", \
-          "0.0114423, 0.0130012, 0.0166299");
+          values ("0.00815447, 0.00933221, 0.0120815", \
+          "0.00895245, 0.0102892, 0.0132657", \
+          "0.00931394, 0.0109661, 0.0148229");
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.0107146, 0.0124215, 0.0175873", \
-          "0.0157738, 0.0168556, 0.0206346", \
-          "0.0294837, 0.0303106, 0.0329193");
+          values ("0.00814344, 0.00970703, 0.0147137", \
+          "0.0139887, 0.014832, 0.0182544", \
+          "0.0285321, 0.0291259, 0.0313416");
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00962671, 0.0107134, 0.0134643", \
-          "0.0105394, 0.0117442, 0.0145756", \
-          "0.0113902, 0.0129524, 0.016593");
+          values ("0.00815422, 0.00933206, 0.0120814", \
+          "0.00895201, 0.0102889, 0.0132655", \
+          "0.00931365, 0.0109659, 0.0148227");
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00591832, 0.00804046, 0.0146034", \
-          "0.00866065, 0.009831, 0.0145935", \
-          "0.0228267, 0.0236033, 0.0260723");
+          values ("0.00471776, 0.00598842, 0.0117917", \
+          "0.00796868, 0.0088132, 0.0123271", \
+          "0.0221918, 0.0228016, 0.0250095");
         }
       }
     }
@@ -134,32 +134,42 @@ library (rift_slow) {
         cell_rise (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00962671, 0.0107134, 0.0134643", \
-          "0.0105394, 0.0117442, 0.0145756", \
-          "0.0113902, 0.0129524, 0.016593");
+          values ("0.00815422, 0.00933206, 0.0120814", \
+          "0.00895201, 0.0102889, 0.0132655", \
+          "0.00931365, 0.0109659, 0.0148227");
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.0122621, 0.0139023, 0.0187819", \
-          "0.0168634, 0.0179759, 0.0217464", \
-          "0.0297305, 0.0305904, 0.033194");
+          values ("0.00814591, 0.00971033, 0.0147179", \
+          "0.0139901, 0.014834, 0.0182575", \
+          "0.028533, 0.0291272, 0.0313435");
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00969721, 0.010759, 0.013488", \
-          "0.0106218, 0.0118074, 0.0146153", \
-          "0.0114423, 0.0130012, 0.0166299");
+          values ("0.00815447, 0.00933221, 0.0120815", \
+          "0.00895245, 0.0102892, 0.0132657", \
+          "0.00931394, 0.0109661, 0.0148229");
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00663907, 0.00898824, 0.0154713", \
-          "0.00925377, 0.0105163, 0.0154739", \
-          "0.0229399, 0.023776, 0.0263081");
+          values ("0.00471939, 0.00599156, 0.0117967", \
+          "0.0079701, 0.00881506, 0.0123308", \
+          "0.0221927, 0.022803, 0.0250114");
         }
       }
+    }
+  }
+  cell (rift_bias) {
+    area : 653.1840;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 4788.32;
+    /* VB sits at 0.9119 V while it delivers 0.06 mA. */
+    pin (VB) {
+      direction : output;
     }
   }
 }

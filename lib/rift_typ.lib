@@ -45,7 +45,7 @@ library (rift_typ) {
     index_2 ("0.002, 0.01, 0.03");
   }
   cell (rift_cmlbuf) {
-    area : 1763.5968;
+    area : 1850.6880;
     cell_leakage_power : 14640;
     leakage_power () {
       when : "!A&AN";
@@ -59,12 +59,12 @@ library (rift_typ) {
     pin (A) {
       direction : input;
       complementary_pin : "AN";
-      capacitance : 0.00342871;
+      capacitance : 0.00373151;
     }
     /* AN is driven from 3.4 V to 3.6 V. */
     pin (AN) {
       direction : input;
-      capacitance : 0.00664006;
+      capacitance : 0.00373151;
     }
     /* Y reads 0 up to 3.42 V and 1 from 3.58 V. */
     pin (Y) {
@@ -76,16 +76,16 @@ library (rift_typ) {
         rise_power (energy_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("-0.025258, -0.128943, -0.38815", \
-          "-0.0253806, -0.129062, -0.388265", \
-          "-0.0254249, -0.129106, -0.388308");
+          values ("-0.0260691, -0.129756, -0.388963", \
+          "-0.0261983, -0.129879, -0.389082", \
+          "-0.0262443, -0.129925, -0.389127");
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("-0.0269184, -0.130604, -0.389811", \
-          "-0.0270425, -0.130724, -0.389927", \
-          "-0.0270867, -0.130768, -0.38997");
+          values ("-0.0260712, -0.129758, -0.388965", \
+          "-0.0262004, -0.129881, -0.389084", \
+          "-0.0262463, -0.129927, -0.389129");
         }
       }
       timing () {
@@ -95,30 +95,30 @@ library (rift_typ) {
         cell_rise (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00736961, 0.00825728, 0.010719", \
-          "0.00846463, 0.00951488, 0.0120042", \
-          "0.0092879, 0.0107199, 0.0140067");
+          values ("0.00613273, 0.00708986, 0.00943725", \
+          "0.00694545, 0.00812823, 0.0107903", \
+          "0.00727913, 0.00881733, 0.0123459");
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00895715, 0.0105298, 0.0154341", \
-          "0.0132168, 0.0142919, 0.0178734", \
-          "0.0236125, 0.0244901, 0.0272533");
+          values ("0.00664236, 0.0080847, 0.0127561", \
+          "0.0113755, 0.0122676, 0.0156059", \
+          "0.0226632, 0.0233011, 0.0256794");
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00730205, 0.00821135, 0.0106959", \
-          "0.00838687, 0.00945706, 0.0119686", \
-          "0.00923943, 0.0106745, 0.0139733");
+          values ("0.00613251, 0.00708972, 0.00943712", \
+          "0.00694501, 0.00812793, 0.0107901", \
+          "0.00727886, 0.00881706, 0.0123457");
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00424987, 0.00680427, 0.0128678", \
-          "0.00697991, 0.00809947, 0.0124774", \
-          "0.0184906, 0.0193068, 0.0218596");
+          values ("0.00314929, 0.00436746, 0.0103796", \
+          "0.00610142, 0.00706195, 0.0103168", \
+          "0.0177803, 0.0184389, 0.0207453");
         }
       }
     }
@@ -134,32 +134,42 @@ library (rift_typ) {
         cell_rise (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00730205, 0.00821135, 0.0106959", \
-          "0.00838687, 0.00945706, 0.0119686", \
-          "0.00923943, 0.0106745, 0.0139733");
+          values ("0.00613251, 0.00708972, 0.00943712", \
+          "0.00694501, 0.00812793, 0.0107901", \
+          "0.00727886, 0.00881706, 0.0123457");
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.0102283, 0.0118236, 0.016587", \
-          "0.0140362, 0.0151428, 0.0187308", \
-          "0.0238381, 0.024763, 0.0275346");
+          values ("0.00664466, 0.00808787, 0.0127599", \
+          "0.011377, 0.0122696, 0.0156088", \
+          "0.0226641, 0.0233025, 0.0256815");
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00736961, 0.00825728, 0.010719", \
-          "0.00846463, 0.00951488, 0.0120042", \
-          "0.0092879, 0.0107199, 0.0140067");
+          values ("0.00613273, 0.00708986, 0.00943725", \
+          "0.00694545, 0.00812823, 0.0107903", \
+          "0.00727913, 0.00881733, 0.0123459");
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00503352, 0.00776486, 0.0136132", \
-          "0.00721604, 0.0085034, 0.0131384", \
-          "0.018588, 0.0194697, 0.0220887");
+          values ("0.00315098, 0.00437125, 0.010384", \
+          "0.00610311, 0.00706385, 0.0103203", \
+          "0.0177813, 0.0184403, 0.0207472");
         }
       }
+    }
+  }
+  cell (rift_bias) {
+    area : 653.1840;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 5993.65;
+    /* VB sits at 0.9926 V while it delivers 0.06 mA. */
+    pin (VB) {
+      direction : output;
     }
   }
 }

@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -621,3 +622,186 @@ def test_deck_without_a_kit_model_file_fails(tmp_path):
 def test_stepping_ended_but_never_started_fails():
     with pytest.raises(NgspiceError, match="did not start"):
         ngspice.check_messages("Note: Dynamic gmin stepping completed\n", "deck")
+
+
+# cells with no logic
+
+BIAS_SETTINGS = SETTINGS.replace('netlists = "build/extracted/{cell}.spice"\n', 'netlists = "build/extracted/{cell}.spice"\ndeclarations = "rules/{cell}.toml"\n') + """
+[[cell]]
+name = "bias"
+logic = false
+outputs = ["VB"]
+"""
+
+BIAS_SIGNOFF = SIGNOFF + """
+[[cell]]
+name = "bias"
+ports = "VCC VEE VB"
+"""
+
+BIAS_DECLARATION = """
+logic = false
+
+[ports]
+power = ["VCC"]
+ground = ["VEE"]
+bias_outputs = ["VB"]
+
+[[pin_current]]
+pin = "VB"
+current = -0.06
+driver = "sixteen tail sources"
+"""
+
+POINT = "i(vvcc) = -1.665e-03\ni(vvee) = 1.605e-03\nv(vb) = 9.9e-01\n"
+
+
+def bias_project(tmp_path, settings=BIAS_SETTINGS, declaration=BIAS_DECLARATION):
+    (tmp_path / "rules").mkdir(exist_ok=True)
+    (tmp_path / "rules" / "bias.toml").write_text(declaration)
+    (tmp_path / "bias.lef").write_text("MACRO bias\n  SIZE 14.40 BY 45.36 ;\nEND bias\n")
+    settings, corners, cells = project(tmp_path, settings, BIAS_SIGNOFF)
+    return settings, corners, cells[1]
+
+
+def fake_kit(tmp_path):
+    models = tmp_path / "kit" / "models"
+    models.mkdir(parents=True)
+    for name in ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib", "cornerDIO.lib"):
+        (models / name).write_text("")
+    (models.parent / ".spiceinit").write_text("")
+    return models
+
+
+def fake_ngspice(tmp_path, monkeypatch, point, stderr="", code=0):
+    """An ngspice on the PATH that prints the given operating point, message and exit code."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\nprintf '%s' '{point}' > point.txt\nprintf '%s' '{stderr}' >&2\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder), prepend=os.pathsep)
+
+
+def run_point(tmp_path, monkeypatch, point, stderr="", code=0):
+    settings, corners, cell = bias_project(tmp_path)
+    fake_ngspice(tmp_path, monkeypatch, point, stderr, code)
+    return characterise.operating_point(cell, corners[0], settings, fake_kit(tmp_path), [tmp_path / "bias.spice"], tmp_path / "run")
+
+
+def test_no_logic_cell_takes_its_declaration(tmp_path):
+    _settings, _corners, cell = bias_project(tmp_path)
+    assert not cell.logic and cell.inputs == [] and cell.outputs == ["VB"]
+    assert cell.currents == {"VB": -0.06} and cell.power == ["VCC"]
+    assert cell.area == pytest.approx(14.40 * 45.36)
+
+
+def test_no_logic_deck_draws_the_declared_current(tmp_path):
+    settings, corners, cell = bias_project(tmp_path)
+    text, names, held = characterise.point_deck(cell, corners[0], settings, fake_kit(tmp_path), [tmp_path / "bias.spice"])
+    lines = text.splitlines()
+    assert "XDUT VCC VEE VB bias" in lines
+    assert "VVCC VCC 0 3.6" in lines and "VVEE VEE 0 0" in lines
+    assert "IVB 0 VB -6e-05" in lines and not any(line.startswith("VVB ") for line in lines)
+    assert "op" in lines and "print i(vvcc) i(vvee) v(vb) > point.txt" in lines
+    assert names == ["i(vvcc)", "i(vvee)", "v(vb)"] and held == {"VCC": 3.6, "VEE": 0.0}
+
+
+def test_no_logic_liberty_has_area_leakage_and_a_bare_output(tmp_path, monkeypatch):
+    settings, corners, _cell = bias_project(tmp_path)
+    result = run_point(tmp_path, monkeypatch, POINT)
+    text = liberty.write("rift", corners[0], settings, [result])
+    cell = liberty.read(text).one("cell", "bias")
+    assert float(cell.attributes["area"]) == pytest.approx(653.184)
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(3.6 * 1.665e-3 * 1e6)
+    assert cell.attributes["dont_use"] == "true" and cell.attributes["dont_touch"] == "true"
+    assert cell.find("leakage_power") == []
+    pin = cell.one("pin", "VB")
+    assert pin.attributes == {"direction": "output"} and pin.groups == []
+    assert "/* VB sits at 0.99 V while it delivers 0.06 mA. */" in text
+
+
+def test_no_logic_cell_without_its_netlist_fails(tmp_path):
+    settings, _corners, cell = bias_project(tmp_path)
+    with pytest.raises(CharacterisationError, match="bias.spice does not exist"):
+        characterise.netlist_paths(settings, cell, tmp_path, ["buffer", "bias"])
+
+
+def test_failed_operating_point_fails(tmp_path, monkeypatch):
+    with pytest.raises(CharacterisationError, match="ngspice exited with 1"):
+        run_point(tmp_path, monkeypatch, "", code=1)
+
+
+def test_operating_point_with_an_error_message_fails(tmp_path, monkeypatch):
+    with pytest.raises(CharacterisationError, match="op simulation\\(s\\) aborted"):
+        run_point(tmp_path, monkeypatch, "", stderr="Error: op simulation(s) aborted\n")
+
+
+def test_operating_point_file_that_was_never_written_fails(tmp_path):
+    with pytest.raises(MeasureError, match="wrote no operating point"):
+        measure.read_point(tmp_path / "point.txt", ["v(vb)"])
+
+
+def test_empty_operating_point_fails(tmp_path, monkeypatch):
+    with pytest.raises(CharacterisationError, match="no value for i\\(vvcc\\), i\\(vvee\\), v\\(vb\\)"):
+        run_point(tmp_path, monkeypatch, "")
+
+
+@pytest.mark.parametrize(
+    "point, message",
+    [
+        (POINT.replace("-1.665e-03", "-1.665e-0x"), "cannot read a number"),
+        (POINT.replace("v(vb) = ", "v(vb) "), "cannot read 'v\\(vb\\) 9.9e-01'"),
+        (POINT.replace("9.9e-01", "nan"), "v\\(vb\\) is not finite"),
+        (POINT.replace("v(vb) = 9.9e-01\n", ""), "no value for v\\(vb\\)"),
+        (POINT + "v(vb) = 9.8e-01\n", "v\\(vb\\) is given twice"),
+    ],
+)
+def test_garbled_operating_point_fails(tmp_path, monkeypatch, point, message):
+    with pytest.raises(CharacterisationError, match=message):
+        run_point(tmp_path, monkeypatch, point)
+
+
+# ngspice gives the current into the source's positive node, so a cell that
+# draws from VCC shows a negative i(vvcc)
+@pytest.mark.parametrize("current", [0.0, 1e-12])
+def test_supply_current_of_zero_or_less_fails(tmp_path, current):
+    _settings, corners, cell = bias_project(tmp_path)
+    with pytest.raises(CharacterisationError, match="positive supply current"):
+        characterise.standing(cell, corners[0], {"i(vvcc)": current, "i(vvee)": 0.0, "v(vb)": 0.99}, {"VCC": 3.6, "VEE": 0.0})
+
+
+def test_supply_current_just_above_zero_passes(tmp_path):
+    _settings, corners, cell = bias_project(tmp_path)
+    result = characterise.standing(cell, corners[0], {"i(vvcc)": -1e-12, "i(vvee)": 0.0, "v(vb)": 0.99}, {"VCC": 3.6, "VEE": 0.0})
+    assert result.leakage_mean == pytest.approx(3.6e-12)
+
+
+def test_no_logic_cell_declared_with_logic_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="declares it with logic"):
+        bias_project(tmp_path, declaration="logic = true\n\n[ports]\npower = [\"VCC\"]\n")
+
+
+def test_no_logic_cell_without_a_declaration_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="bias.toml does not exist"):
+        bias_project(tmp_path, settings=BIAS_SETTINGS.replace("rules/{cell}.toml", "rules/none/{cell}.toml"))
+
+
+def test_no_logic_cell_without_declarations_setting_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="name no declarations"):
+        bias_project(tmp_path, settings=BIAS_SETTINGS.replace('declarations = "rules/{cell}.toml"\n', ""))
+
+
+def test_no_logic_cell_without_a_power_port_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="declares no power port"):
+        bias_project(tmp_path, declaration=BIAS_DECLARATION.replace('power = ["VCC"]\n', ""))
+
+
+def test_no_logic_cell_with_inputs_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="takes no inputs"):
+        bias_project(tmp_path, settings=BIAS_SETTINGS.replace('outputs = ["VB"]\n', 'outputs = ["VB"]\ninputs = ["VCC"]\n'))
+
+
+def test_logic_that_is_no_boolean_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="logic must be true or false"):
+        bias_project(tmp_path, settings=BIAS_SETTINGS.replace("logic = false", 'logic = "no"'))

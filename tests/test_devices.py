@@ -150,18 +150,18 @@ def test_frame_is_deterministic(tmp_path):
     for index in range(2):
         layout = shapes.new_layout()
         cell = layout.create_cell("probe")
-        frame.frame(cell, 7200)
+        frame.frame(cell, 7200, 1.0)
         paths.append(shapes.write_gds(layout, tmp_path / f"probe{index}.gds"))
     assert paths[0].read_bytes() == paths[1].read_bytes()
 
 
 def test_frame_width_limits():
     layout = shapes.new_layout()
-    frame.frame(layout.create_cell("narrowest"), 7200)
+    frame.frame(layout.create_cell("narrowest"), 7200, 1.0)
     with pytest.raises(ValueError, match="under the"):
-        frame.frame(layout.create_cell("too_narrow"), 6720)
+        frame.frame(layout.create_cell("too_narrow"), 6720, 1.0)
     with pytest.raises(ValueError, match="not a positive multiple"):
-        frame.frame(layout.create_cell("off_pitch"), 7205)
+        frame.frame(layout.create_cell("off_pitch"), 7205, 1.0)
 
 
 @pytest.mark.parametrize("nx", [0, 11])

@@ -124,3 +124,28 @@ def test_command_exit_status(tmp_path, ports, capsys):
     assert status == 2
     assert "GDS file not found" in capsys.readouterr().err
     assert not (tmp_path / "x.lef").exists()
+
+
+def test_macro_names_its_site(tmp_path, ports):
+    draw(tmp_path / "probe.gds")
+    text = write_lef(tmp_path / "probe.gds", "probe", ports)
+    assert "  SYMMETRY X Y ;\n  SITE rift_cml ;\n" in text
+
+
+@pytest.mark.parametrize("boundary", [(0, 0, 4805, 45360), (0, 0, 4800, 45355)])
+def test_boundary_off_the_site(tmp_path, ports, boundary):
+    draw(tmp_path / "probe.gds", boundary=boundary)
+    with pytest.raises(LefError, match="not a whole number of rift_cml sites"):
+        write_lef(tmp_path / "probe.gds", "probe", ports)
+
+
+def test_site(tmp_path):
+    output = tmp_path / "site.lef"
+    assert main(["--site", "--output", str(output)]) == 0
+    text = output.read_text()
+    assert "SITE rift_cml\n  CLASS CORE ;\n  SYMMETRY X Y ;\n  SIZE 0.48 BY 45.36 ;\nEND rift_cml\n" in text
+
+
+def test_site_takes_no_cell(tmp_path):
+    with pytest.raises(SystemExit):
+        main(["--site", "--cell", "probe", "--output", str(tmp_path / "site.lef")])

@@ -27,7 +27,7 @@ def test_missing_file(tmp_path):
 
 
 def test_missing_key(tmp_path):
-    path = variant(tmp_path, "pad_width = 1.80\n", "")
+    path = variant(tmp_path, "pad_width = 1.90\n", "")
     with pytest.raises(TemplateError, match="missing key strap.pad_width"):
         Template(path)
 
@@ -99,3 +99,23 @@ def test_tail_source_count_garbled(tmp_path, garbled):
 def test_tail_degeneration_off_grid(tmp_path):
     with pytest.raises(TemplateError, match="tail_source.degeneration_l = 0.891 um is off the 5 nm grid"):
         Template(variant(tmp_path, "degeneration_l = 0.89", "degeneration_l = 0.891"))
+
+
+def test_margin_table_off_grid(tmp_path):
+    path = variant(tmp_path, "TopMetal1 = 0.82", "TopMetal1 = 0.821")
+    with pytest.raises(TemplateError, match=r"keep_out.TopMetal1 = 0.821 um is off the 5 nm grid"):
+        Template(path)
+
+
+def test_margin_table_not_a_table(tmp_path):
+    path = variant(tmp_path, "[side_margin]\n", "[spare]\n")
+    path.write_text("side_margin = 0.1\n" + path.read_text())
+    with pytest.raises(TemplateError, match="side_margin is not a table"):
+        Template(path)
+
+
+@pytest.mark.parametrize("value", ["0", "-2.5", '"2.5 mA"'])
+def test_landing_current_garbled(tmp_path, value):
+    path = variant(tmp_path, "current_per_landing = 2.5", f"current_per_landing = {value}")
+    with pytest.raises(TemplateError, match="current_per_landing"):
+        Template(path)

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -216,3 +217,88 @@ def test_ngspice_that_stops_midway_fails(tmp_path, monkeypatch):
     deck = fake_ngspice(tmp_path, monkeypatch, "echo 'Reference value :  1.2e-10'\nexit 1\n")
     with pytest.raises(toggle.FAILURES, match="ngspice exited with 1"):
         toggle.run_ngspice(tmp_path, deck)
+
+
+WIRED = """* two cells, extracted
+.subckt rift_cmlbuf A AN Y YN VCC VEE VB
+X0 VCC Y VEE rppd
++ l=1.28u w=2u
+Cw0 A AN 2.1532e-16
+Cw1 AN YN
+* the value stands on the next line
++ 3.04542e-15
+XQT t VB e4 VEE npn13g2 nx=2
+cw2 Y VEE 2.37699e-15
+.ends rift_cmlbuf
+
+CTOP A 0 1f
+.subckt rift_bias VCC VEE VB
+XQREF VB VB eref VEE npn13g2 nx=2
+Cw0 VB VEE 3.18025e-15
+.ends rift_bias
+"""
+
+
+def test_unwired_copy_keeps_all_but_the_wiring_capacitors():
+    copy, removed = toggle.remove_wiring(WIRED)
+    assert removed == 4
+    lines = copy.splitlines()
+    assert [line for line in lines if line.lower().startswith("c")] == ["CTOP A 0 1f"]
+    assert "+ 3.04542e-15" not in lines
+    assert lines[2:4] == ["X0 VCC Y VEE rppd", "+ l=1.28u w=2u"]
+    assert "XQT t VB e4 VEE npn13g2 nx=2" in lines and "XQREF VB VB eref VEE npn13g2 nx=2" in lines
+    assert toggle.unwired_netlist(WIRED, "cells.spice") == copy
+
+
+def test_netlist_without_capacitors_fails():
+    bare = "\n".join(line for line in WIRED.splitlines() if not line.lower().startswith(("cw", "+ 3.0")))
+    with pytest.raises(toggle.ToggleError, match="holds no wiring capacitor"):
+        toggle.unwired_netlist(bare, "cells.spice")
+
+
+@pytest.mark.parametrize(
+    "text, says",
+    [
+        (WIRED.replace(".ends rift_bias\n", ""), "cannot be read: subcircuit rift_bias has no '.ends'"),
+        ("+ l=1u\n" + WIRED, "cannot be read: continuation without a line before it"),
+    ],
+)
+def test_netlist_that_the_copy_cannot_read_fails(text, says):
+    with pytest.raises(toggle.ToggleError, match=says):
+        toggle.unwired_netlist(text, "cells.spice")
+
+
+def test_netlist_that_includes_another_file_fails():
+    with pytest.raises(toggle.ToggleError, match="reads '.include parasitics.spice'"):
+        toggle.unwired_netlist(WIRED.replace(".ends rift_bias", ".include parasitics.spice\n.ends rift_bias"), "cells.spice")
+
+
+def result(rate, swing=0.2):
+    low = {"y": (swing, 11e-12, 5e-12), "yn": (swing, 12e-12, 7e-12)}
+    records = [(2e9, {"y": swing, "yn": swing}, True), (200e9, {"y": 0.01, "yn": 0.02}, False)]
+    return toggle.Rate(low, rate, records)
+
+
+def figures(lines):
+    found = {}
+    for line in lines:
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)", line)
+        if match:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+def test_other_corners_print_the_rate_alone():
+    assert figures(toggle.report(result(19.91e9))) == {"swing_low": [0.2, 0.2], "rate": [pytest.approx(19.91)]}
+
+
+def test_typ_prints_the_unwired_rate_and_the_share_kept():
+    lines = toggle.report(result(19.91e9), result(24.5e9, swing=0.21))
+    assert figures(lines) == {
+        "swing_low": [0.2, 0.2],
+        "rate": [pytest.approx(19.91)],
+        "rate_unwired": [pytest.approx(24.5)],
+        "rate_kept": [pytest.approx(19.91 / 24.5)],
+    }
+    assert "unwired: YN: swing 0.21000 V at 0.5 GHz, 20 to 80 % rise 12.00 ps, fall 7.00 ps" in lines
+    assert "unwired: 200.000 GHz: Y 0.01000 V (4.8 %), YN 0.02000 V (9.5 %), fails" in lines

@@ -17,10 +17,14 @@ from cells.rift_cmlbuf.layout import (
     tail_heights,
     tail_source,
 )
-from layout import devices, frame, kit, layers, shapes
+from layout import conformance, devices, frame, kit, layers, shapes
 from layout import template as template_module
 
 CELL = "rift_bias"
+
+# supply current at the em corner in mA, which sets the landing count; make
+# operating gave 2.068 mA into VCC
+SUPPLY_CURRENT = 2.1
 
 # resistor sizes of the schematic, w and l in um
 RESISTORS = {
@@ -210,7 +214,7 @@ def build(template=None):
     cell = layout.create_cell(CELL)
     plan = Plan(layout, template)
     width = width_for(plan, template)
-    result = frame.frame(cell, width, template)
+    result = frame.frame(cell, width, SUPPLY_CURRENT, template)
     tie_bottom = max(tie.top for tie in result.edge_ties) + kit.METAL1_SPACE
     half = Half(cell, 0, False)
     lanes = plan.lanes
@@ -303,6 +307,7 @@ def build(template=None):
     lane(half, lanes["C2"], [span(head), span(landing), span(base)])
 
     frame.check_bias_isolation(cell, template)
+    conformance.check(cell, template)
     return layout, cell, result
 
 

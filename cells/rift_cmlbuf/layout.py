@@ -4,14 +4,16 @@ import sys
 
 import klayout.db as db
 
-from layout import devices, frame, kit, layers, shapes
+from layout import conformance, devices, frame, kit, layers, shapes
 from layout import template as template_module
 
 CELL = "rift_cmlbuf"
 
-# the symmetry deck compares every layer within this halo of a paired device,
-# so wiring that differs between the halves keeps this far away plus a margin
-HALO = 1000
+# supply current at the em corner in mA, which sets the landing count; make
+# operating gave 4.996 mA into VCC
+SUPPLY_CURRENT = 5.0
+
+# pull-downs keep the halo of the symmetry deck clear of the VEE rail
 HALO_MARGIN = 100
 
 # rule values of the floor plan (SG13G2 Layout Rules), nm
@@ -28,12 +30,14 @@ RIM = 100  # a stack landing inside the VB rail
 LANE = 600
 STRIP = 1200  # strips that carry a follower or tail current
 TRANS_CLEARANCE = 50  # lanes beside a column stay off TRANS
-RISER_GAP = 220  # output riser foot above the diode's collector landing
 TIE_WIDTH = 800
-TRACK = 300
-TRACK_SPACE = 300
-TRACK_CLEARANCE = 610  # top track below the VCC rail and its landings
-PIN_TRACK = 1  # the true input pin sits on this width track from the left edge
+LINK = 300  # pin links, as narrow as one row of cuts allows
+# The collector diodes switch off with the switch, so their small currents
+# charge the nodes of the chain and the output; its strips are kept to the
+# width that the load current needs at the em corner.
+CHAIN = 800
+DROP = 700  # two Via2 from the input run down to its pin link
+LOAD_CLEARANCE = 3210  # load outline below the VCC rail
 
 
 class Half:
@@ -42,6 +46,7 @@ class Half:
     def __init__(self, cell, centre, mirrored):
         self.cell = cell
         self.trans = db.Trans(2, True, 2 * centre, 0) if mirrored else db.Trans()
+        self.placed = []
 
     def rectangle(self, info, box):
         return shapes.rectangle(self.cell, info, db.Box(box).transformed(self.trans))
@@ -67,7 +72,9 @@ class Half:
 
     def device(self, child, x, y):
         placed = self.trans * db.Trans(x, y)
-        return devices.place(self.cell, child, placed.disp.x, placed.disp.y, placed.angle, placed.is_mirror())
+        instance = devices.place(self.cell, child, placed.disp.x, placed.disp.y, placed.angle, placed.is_mirror())
+        self.placed.append(instance)
+        return instance
 
     def npn(self, nx, x, y, diode=False):
         instance = self.device(devices.npn13G2(self.cell.layout(), nx), x, y)
@@ -104,10 +111,12 @@ class Npn:
         bar = self.collector
         return db.Box(bar.left, bar.bottom, bar.right, bar.bottom + LANDING_HEIGHT)
 
-    def base_landing(self):
+    def base_landing(self, inner=False):
+        """Via1 landing at the outer end of the base bar, or at its inner end, towards the centre line."""
         bar = self.base
         width, height = BASE_LANDING
-        return db.Box(bar.left, bar.top - height, bar.left + width, bar.top)
+        left = bar.right - width if inner else bar.left
+        return db.Box(left, bar.top - height, left + width, bar.top)
 
 
 class Resistor:
@@ -177,7 +186,7 @@ def tail_heights(layout, template):
 class Plan:
     """Positions of the A half, as offsets from the centre line and heights, in nm."""
 
-    def __init__(self, template, outlines):
+    def __init__(self, template, outlines, halo):
         self.row = outlines["activ1"].height()
 
         # columns, rings abutting at the centre line and between columns
@@ -186,19 +195,10 @@ class Plan:
         self.second = self.follower + outlines["activ1"].right - outlines["activ2"].right
         self.second_resistor = self.second + outlines["psd2"].left - EXTBLOCK_PSD_SPACE - outlines["second"].right
         self.follower_resistor = self.second_resistor + outlines["second"].left - SALBLOCK_SPACE - outlines["follower"].right
-        self.half_width = -(self.follower_resistor + outlines["follower"].left) + EDGE_SPACE
-
-        # channel of asymmetric runs under the VCC rail
-        vcc_bottom = template.nm("rail.vcc.y_bottom")
-        top = vcc_bottom - TRACK_CLEARANCE
-        self.tracks = {}
-        for net in ("Y", "YN", "AN"):
-            self.tracks[net] = (top - TRACK, top)
-            top -= TRACK + TRACK_SPACE
-        channel = min(low for low, _ in self.tracks.values())
+        self.half_width = -(self.follower_resistor + outlines["follower"].left) + halo
 
         # switch column from the load down
-        self.load = channel - HALO - HALO_MARGIN - outlines["load"].top
+        self.load = template.nm("rail.vcc.y_bottom") - LOAD_CLEARANCE - outlines["load"].top
         self.diode1 = self.load + outlines["load"].bottom - EXTBLOCK_PSD_SPACE - outlines["psd1"].top
         self.diode2 = self.diode1 - self.row
         self.switch_y = self.diode2 - self.row
@@ -210,12 +210,14 @@ class Plan:
 
         # pull-downs above the VEE rail, their halo clear of it
         vee_top = template.nm("rail.vee.y_top")
-        self.pull = vee_top + HALO + HALO_MARGIN - outlines["follower"].bottom
+        self.pull = vee_top + halo + HALO_MARGIN - outlines["follower"].bottom
 
 
 def width_for(plan, template):
+    """An odd number of sites, so that the centre line falls on a track and the pin pairs straddle it."""
     pitch = template.nm("cell.width_pitch")
-    return math.ceil(2 * plan.half_width / pitch) * pitch
+    sites = math.ceil(2 * plan.half_width / pitch)
+    return (sites + 1 - sites % 2) * pitch
 
 
 def nm(microns):
@@ -239,9 +241,15 @@ def draw_half(half, plan, centre, template, tie_bottom):
     r2 = half.rppd(2, 13.6, centre + plan.second_resistor, plan.pull)
     r1 = half.rppd(1, 20, centre + plan.follower_resistor, plan.pull)
 
-    # collector landings
-    for device in (d31, d32, q3, q1, d2, q2):
+    # collector landings; in the diode chain Metal1 covers the whole bar, so
+    # that the current spreads before it enters the bar, while Via1 and
+    # Metal2 stay as narrow as the chain's strips
+    for device in (q1, d2, q2):
         half.cuts("Via1", device.collector_landing())
+    for device in (d31, d32, q3):
+        landing = device.collector_landing()
+        half.rectangle(layers.METAL1, landing)
+        half.cuts("Via1", box(device.x - CHAIN // 2, landing.bottom, device.x + CHAIN // 2, landing.top))
 
     # load to VCC and to the first switch diode
     high = load.above()
@@ -249,16 +257,11 @@ def draw_half(half, plan, centre, template, tie_bottom):
     half.rectangle(layers.METAL2, box(high.left, high.bottom, high.right, vcc_bottom))
     low = load.below(d31.activ.top + kit.METAL1_SPACE)
     half.cuts("Via1", low)
-    half.rectangle(layers.METAL2, box(d31.emitter.left, d31.collector.bottom, d31.emitter.right, low.top))
-
-    # foot of the output riser, which the channel takes up to its track
-    foot = d31.collector_landing().top + RISER_GAP
-    riser = box(d31.x - LANE // 2, foot, d31.x + LANE // 2, foot + STRIP)
-    half.cuts("Via2", riser)
+    half.rectangle(layers.METAL2, box(d31.x - CHAIN // 2, d31.collector.bottom, d31.x + CHAIN // 2, low.top))
 
     # diode chain down to the switch collector
     for upper, lower in ((d31, d32), (d32, q3)):
-        half.rectangle(layers.METAL2, box(upper.emitter.left, lower.collector.bottom, upper.emitter.right, upper.emitter.bottom))
+        half.rectangle(layers.METAL2, box(upper.x - CHAIN // 2, lower.collector.bottom, upper.x + CHAIN // 2, upper.emitter.bottom))
 
     # switch emitter up to Metal3 for the tail
     half.cuts("Via2", q3.emitter)
@@ -273,13 +276,12 @@ def draw_half(half, plan, centre, template, tie_bottom):
     half.rectangle(layers.METAL2, box(clear, q2.emitter.top - STRIP, q2.emitter.left + LANE, q2.emitter.top))
     half.rectangle(layers.METAL2, box(head.left, r2.high.bottom, clear + STRIP, head.top))
 
-    # follower collector diode to VCC in a lane between the columns
+    # follower collector diode to VCC in a lane between the columns, on
+    # Metal2 so that the input run crosses it on Metal3
     landing = d2.collector_landing()
     lane = box(d2.trans.right + TRANS_CLEARANCE, landing.bottom, q3.trans.left - TRANS_CLEARANCE, vcc_bottom)
-    strap = box(landing.left, landing.bottom, lane.right, landing.bottom + STRIP)
-    half.rectangle(layers.METAL2, strap)
-    half.cuts("Via2", box(lane.left, strap.bottom, lane.right, strap.top))
-    half.rectangle(layers.METAL3, lane)
+    half.rectangle(layers.METAL2, box(landing.left, landing.bottom, lane.right, landing.bottom + STRIP))
+    half.rectangle(layers.METAL2, lane)
 
     # follower collector diode emitter to the second follower collector
     half.rectangle(layers.METAL2, box(d2.emitter.left, q2.collector.bottom, d2.emitter.right, d2.emitter.bottom))
@@ -303,11 +305,26 @@ def draw_half(half, plan, centre, template, tie_bottom):
     half.stack(head, "Metal1", "Metal3")
     half.rectangle(layers.METAL3, box(head.left, head.top - LANE, lane_right, head.top))
 
-    # input stub, out of the halo
-    base = q1.base_landing()
+    # input: inner end of the first follower's base on Metal3 across the
+    # switch column, between the rings of its diodes, to its pin
+    pin_x = centre - template.nm("pin.pair_pitch") // 2
+    pin_edge = pin_x - template.nm("pin.width") // 2
+    base = q1.base_landing(inner=True)
     half.cuts("Via1", base)
-    stub = box(q1.psd.left - HALO - HALO_MARGIN - LANE, base.bottom, base.right, base.top)
-    half.rectangle(layers.METAL2, stub)
+    half.cuts("Via2", base)
+    middle = kit.snap_down((d32.trans.top + d31.trans.bottom) // 2)
+    run = box(base.left, middle - LINK // 2, pin_edge - template.nm("pin.access_space"), middle + LINK // 2)
+    if run.bottom < d32.trans.top + TRANS_CLEARANCE or run.top > d31.trans.bottom - TRANS_CLEARANCE:
+        raise ValueError("the input run does not fit between the diodes of the switch column")
+    half.rectangle(layers.METAL3, box(base.left, run.bottom, base.right, base.top))
+    half.rectangle(layers.METAL3, run)
+    drop = box(run.right - DROP, run.bottom, run.right, run.top)
+    half.cuts("Via2", drop)
+    half.rectangle(layers.METAL2, box(drop.left, run.bottom, pin_x, run.top))
+
+    # output: the foot of the load on Metal2 to its pin, level with the
+    # foot's cuts and so clear of the diode's ring
+    link = half.rectangle(layers.METAL2, box(low.right, low.bottom, pin_x, low.bottom + LINK))
 
     # pull-downs to VEE
     for resistor in (r1, r2):
@@ -319,7 +336,7 @@ def draw_half(half, plan, centre, template, tie_bottom):
     half.rectangle(layers.METAL1, tie)
     half.cuts("Via1", box(tie.left, tie_bottom, tie.right, vee_top))
 
-    return {"riser": riser, "stub": stub, "switch": q3, "pull_down": r1}
+    return {"switch": q3, "input": db.Point(pin_x, run.center().y), "output": db.Point(pin_x, link.center().y)}
 
 
 def draw_tail_source(cell, centre, template, tie_bottom, diode=False):
@@ -378,75 +395,38 @@ def draw_tail(cell, centre, template, tie_bottom, switch):
         half.rectangle(layers.METAL1, box(outer.left, outer.top, outer.left + LANE, switch.activ.bottom))
 
 
-def draw_channel(cell, plan, centre, width, template, parts):
-    """Runs from the far half to the pins under the VCC rail, outside every halo."""
-    pitch = template.nm("cell.width_pitch")
-    pair = template.nm("pin.pair_pitch")
+def draw_pins(cell, centre, template, parts):
+    """Pins of both halves beside the centre line, the true and complement pins of a pair mirror images."""
     mirror = Half(cell, centre, True).trans
-
-    # pins below the input stub and above the halo of the pull-downs
-    a_stub = parts["A"]["stub"]
-    row = a_stub.bottom - TRACK_SPACE - template.nm("pin.height") // 2
-    if row - template.nm("pin.height") // 2 < parts["A"]["pull_down"].outline.top + HALO:
-        raise ValueError("the pin row reaches into the halo of the first follower pull-down")
-    pin_x = PIN_TRACK * pitch + pitch // 2
-    a_pin, an_pin = frame.pin_pair(cell, "A", "AN", pin_x, row, template)
-    y_pin, yn_pin = frame.pin_pair(cell, "Y", "YN", width - pin_x - pair, row, template)
-
-    # A, along its stub to the pin
-    shapes.rectangle(cell, layers.METAL2, box(a_pin.left, a_stub.bottom, a_stub.left, a_stub.top))
-    shapes.rectangle(cell, layers.METAL2, box(a_pin.left, a_pin.top, a_pin.right, a_stub.top))
-
-    def run(net, start, end):
-        low, high = plan.tracks[net]
-        shapes.rectangle(cell, layers.METAL4, box(min(start, end), low, max(start, end), high))
-
-    def rise(column, bottom, net):
-        """Metal3 from bottom up to the track of net, with Via3 under the track."""
-        top = plan.tracks[net][1]
-        shapes.rectangle(cell, layers.METAL3, box(column.left, bottom, column.right, top))
-        shapes.via_array(cell, "Via3", box(column.left, top - TRACK, column.right, top))
-
-    def drop(pin, net):
-        shapes.via_array(cell, "Via2", box(pin.left, pin.bottom, pin.right, pin.bottom + TRACK))
-        rise(pin, pin.bottom, net)
-
-    # AN, from the mirrored stub up into the channel and across to its pin
-    stub = parts["B"]["stub"].transformed(mirror)
-    column = box(stub.right - LANE, stub.bottom, stub.right, stub.top)
-    shapes.via_array(cell, "Via2", column)
-    rise(column, stub.bottom, "AN")
-    run("AN", an_pin.left, column.right)
-    drop(an_pin, "AN")
-
-    # outputs, from the load risers across to their pins
-    for net, side, pin in (("YN", "A", yn_pin), ("Y", "B", y_pin)):
-        riser = parts[side]["riser"]
-        if side == "B":
-            riser = riser.transformed(mirror)
-        rise(riser, riser.bottom, net)
-        run(net, riser.left, pin.right)
-        drop(pin, net)
+    for side, nets in (("A", ("A", "YN")), ("B", ("AN", "Y"))):
+        for key, net in zip(("input", "output"), nets):
+            point = parts[side][key]
+            if side == "B":
+                point = mirror * point
+            frame.signal_pin(cell, net, point.x, point.y, template)
 
 
 def build(template=None):
     template = template or template_module.load()
     layout = shapes.new_layout()
     cell = layout.create_cell(CELL)
-    plan = Plan(template, geometry(layout, template))
+    plan = Plan(template, geometry(layout, template), conformance.halo())
     width = width_for(plan, template)
     centre = width // 2
-    result = frame.frame(cell, width, template)
+    result = frame.frame(cell, width, SUPPLY_CURRENT, template)
 
     # Metal1 ties down to the VEE rail keep clear of the edge ties
     tie_bottom = max(tie.top for tie in result.edge_ties) + kit.METAL1_SPACE
 
-    parts = {}
+    parts, paired = {}, []
     for side, mirrored in (("A", False), ("B", True)):
-        parts[side] = draw_half(Half(cell, centre, mirrored), plan, centre, template, tie_bottom)
+        half = Half(cell, centre, mirrored)
+        parts[side] = draw_half(half, plan, centre, template, tie_bottom)
+        paired += [conformance.device_outline(instance) for instance in half.placed]
     draw_tail(cell, centre, template, tie_bottom, parts["A"]["switch"])
-    draw_channel(cell, plan, centre, width, template, parts)
+    draw_pins(cell, centre, template, parts)
     frame.check_bias_isolation(cell, template)
+    conformance.check(cell, template, paired)
     return layout, cell, result
 
 

@@ -39,28 +39,38 @@ Performance
      - 3.60 mA
      - leakage in lib/
    * - delay A to Y, rise and fall
-     - 9.51 and 9.46 ps
-     - 11.81 and 11.74 ps
+     - 8.13 and 8.13 ps
+     - 10.29 and 10.29 ps
      - lib/
    * - output transition, rise and fall
-     - 14.29 and 8.10 ps
-     - 16.86 and 9.83 ps
+     - 12.27 and 7.06 ps
+     - 14.83 and 8.81 ps
      - lib/
    * - maximum toggle rate, one fan-out, 10 ps input edges
-     - 19.91 GHz
-     - 15.97 GHz
-     - ``toggle_rate`` row
+     - 34.00 GHz
+     - 25.61 GHz
+     - ``toggle_rate_typ`` and ``toggle_rate`` rows
+   * - maximum toggle rate without wiring capacitance
+     - 65.27 GHz
+     -
+     - ``rate_unwired`` of the toggle bench
+   * - share of that rate that the wiring keeps
+     - 0.521
+     -
+     - ``rate_kept`` of the toggle bench
    * - input capacitance, A and AN
-     - 3.43 and 6.64 fF
-     - 3.74 and 7.04 fF
+     - 3.73 and 3.73 fF
+     - 4.03 and 4.03 fF
      - lib/
    * - area
-     - 1763.60 um2
-     - 1763.60 um2
+     - 1850.69 um2
+     - 1850.69 um2
      - lef/rift_cmlbuf.lef
 
-The rows come from the run of ``signoff run signoff/rift.toml`` that ended
-SIGNOFF PASS on this library, read from its spec/values.csv. The figures
+The rows come from a run of ``signoff run signoff/rift.toml`` on this layout
+that ended SIGNOFF OPEN, with the routed check open until the block rift_tx
+exists, read from its spec/values.csv. The toggle rate without wiring and its
+share come from the same run's toggle bench log at typ. The figures
 marked lib/ are read from lib/rift_typ.lib and lib/rift_slow.lib, which
 ``make lib`` writes and ``signoff`` simulates again. Delays and transitions
 are those of the tables at an input transition of 15 ps and a load of 10 fF
@@ -75,10 +85,10 @@ segment in ngspice gives 200.4 ohm, so the swing would be 206.6 mV, 0.8 %
 above the 205.0 mV of the ``swing`` row. The supply current was checked
 against the design currents of doc/rift_cmlbuf.rst, 0.5 mA in each first
 follower, 1.0 mA in each second follower and 1.0 mA in the tail, 4.0 mA in
-all, which lies 1.7 % under the characterised 4.07 mA at typ. The toggle rate was checked against a
-single-pole estimate from the measured output transitions in
-doc/benches.rst, which gives 18.9 to 24.2 GHz at typ against the bench's
-19.91 GHz.
+all, which lies 1.7 % under the characterised 4.07 mA at typ. The toggle rate
+was checked against a single-pole estimate from the measured output
+transitions in doc/benches.rst, which gives 25.3 to 34.1 GHz at typ against
+the bench's 34.00 GHz.
 
 rift_bias adds 1.66 mA at typ for up to sixteen cells, which the supply
 current above leaves out.
@@ -102,37 +112,35 @@ libraries sg13g2_stdcell_typ_1p20V_25C and sg13g2_stdcell_slow_1p08V_125C.
      - rift_cmlbuf slow
      - sg13g2_buf_1 slow
    * - area
-     - 1763.60 um2
+     - 1850.69 um2
      - 7.26 um2
-     - 1763.60 um2
+     - 1850.69 um2
      - 7.26 um2
    * - delay, rise
-     - 9.69 ps
+     - 8.23 ps
      - 76.06 ps
-     - 11.98 ps
+     - 10.39 ps
      - 115.52 ps
    * - delay, fall
-     - 9.63 ps
+     - 8.23 ps
      - 74.87 ps
-     - 11.92 ps
+     - 10.39 ps
      - 114.39 ps
 
-rift_cmlbuf is eight to ten times faster at 243 times the area, and it draws
-its 4 mA whether or not it switches.
+rift_cmlbuf is nine to eleven times faster at 255 times the area, and it
+draws its 4 mA whether or not it switches.
 
 Limits
 ------
 
-The toggle rate misses the stretch row's 25 GHz, the square wave of the
-reference paper's 50 Gb/s, at both corners. YN sets the rate at every corner.
-The AN input runs on Metal4 beside YN across the cell, and the extracted
-netlist holds 3.0 fF between them, while A has no wiring capacitance to
-either output. That route also gives AN 8.0 fF of wiring capacitance against
-1.9 fF on A, and so nearly twice the input capacitance. A scratch copy of the typ
-netlist without the AN to YN capacitance kept 92.4 % of YN's swing at
-19.91 GHz instead of 90.0 %, so a route that keeps AN away from YN would
-raise the rate. The collector diodes of the switch, which the plan names as
-the main risk to speed, are the other part of the limit.
+The toggle rate meets the binding 25 GHz at slow, the square wave of the
+reference paper's 50 Gb/s, by 2.4 %, and misses the stretch row's 40 GHz at
+typ. Y sets the rate at typ, with YN at 91.1 % of its swing at the same
+frequency. The wiring keeps 52 % of the rate that the devices alone reach at
+typ. Most of the rest is spent on the output node and on the nodes of the
+collector diodes, which charge through diodes that the switch has turned off
+(doc/rift_cmlbuf.rst, Pin pairs). A and AN have equal routes and equal input
+capacitance.
 
 The Liberty tables assume that Y and YN carry equal loads, and the energy of
 the pair stands once, on Y (doc/characterisation.rst).

@@ -16,10 +16,11 @@ once characterised, Liberty.
 
 | Part | State |
 |---|---|
-| Cell template (rules/template.toml) | built |
+| Row template (rules/template.toml, site rift_cml in lef/rift_site.lef, template check) | built |
 | Device generators (layout/) | built |
-| rift_cmlbuf (schematic, layout, LEF, Verilog, Liberty at typ and slow, datasheet) | built |
-| rift_bias (schematic, layout, LEF) | built |
+| rift_cmlbuf (schematic, layout, LEF, Verilog, Liberty at typ and slow, datasheet), a row cell | built |
+| rift_bias (schematic, layout, LEF), a row cell | built |
+| Routed block rift_tx | not built |
 | rift_latch and the release 2 cells | not built |
 | `rift-check` command, deck (a) symmetry, deck (b) current and deck (d) tap ring | built |
 | Deck (c) bias isolation | not built |
@@ -94,7 +95,7 @@ kit's own KLayout PCell at Nx = 1 to 4.
 | rift_check/ | the rift-check command: device recognition, schematic mapping, decks and report |
 | bin/ | `rift-check`, which runs the command in the project's environment |
 | rules/ | template numbers, deck limits and per-cell declarations |
-| layout/ | device generators, template frame and the LEF writer |
+| layout/ | device generators, template frame, the template check and the LEF writer |
 | cells/CELL/ | layout generator, schematic and functional Verilog of each cell |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, compared with the rebuilt ones by `signoff` |
 | benches/ | ngspice testbenches and the stress bench, run by `signoff` at every corner |
