@@ -38,12 +38,16 @@ LIBRARY_CELLS := rift_cmlbuf
 LIBERTY := build/lib/rift_typ.lib build/lib/rift_slow.lib
 MODELS := $(LIBRARY_CELLS:%=build/verilog/%.v)
 RUN := PYTHONPATH=$(CURDIR) $(PY)
+CELL_LEF := $(CELLS:%=build/lef/%.lef)
+BLOCK_DEF := build/block/rift_tx.def
+BLOCK_GDS := build/block/rift_tx.gds
+BLOCK_VIEWS := block/views.py block/supply.py
 
 .DEFAULT_GOAL := all
 .SECONDEXPANSION:
-.PHONY: all gds lef extract operating lib verilog check views test signoff bench clean
+.PHONY: all gds lef extract operating lib verilog check block supply drop picture views test signoff bench clean
 
-all: gds lef extract operating lib verilog check
+all: gds lef extract operating lib verilog check block supply drop
 
 gds: $(GDS)
 lef: $(LEF)
@@ -52,6 +56,9 @@ operating: $(OPERATING)
 check: $(CHECKS)
 lib: $(LIBERTY)
 verilog: $(MODELS)
+block: $(BLOCK_GDS)
+supply: build/block/supply.json
+drop: build/block/drop.txt
 
 build/gds/%.gds: cells/%/layout.py $(LAYOUT_SOURCES) | $(VENV)/done
 	@mkdir -p $(@D)
@@ -87,6 +94,31 @@ build/operating/%/done: $(EXTRACTED) rules/cells/%.toml rules/current.toml char/
 # JSON, so that the next make runs it again
 build/rift-check/%.json: build/gds/%.gds build/operating/%/done rules/cells/%.toml cells/$$*/$$*.spice $(CHECK_SOURCES) | $(VENV)/done
 	$(RUN) -m rift_check $< --cell $* --rules rules --report $(@D) --op $(sort $(wildcard build/operating/$*/*.raw))
+
+# the routed block: OpenROAD places, straps and routes it, and KLayout
+# writes its GDS from the DEF and the cells' GDS
+build/block/rift_tx.odb $(BLOCK_DEF) &: block/flow.tcl block/placement.tcl block/rift_tx.v $(LEF)
+	@mkdir -p $(@D)
+	BLOCK_OUTPUT=$(@D) BLOCK_LEF="build/lef/rift_site.lef $(CELL_LEF)" openroad -no_init -exit block/flow.tcl > $(@D)/flow.log 2>&1 \
+		|| { tail -n 20 $(@D)/flow.log; exit 1; }
+	grep "^block flow:" $(@D)/flow.log
+
+$(BLOCK_GDS): $(BLOCK_DEF) $(GDS) block/stream.py | $(VENV)/done
+	$(RUN) -m block.stream $< --top rift_tx --lef $(LEF) --cells $(GDS) --output $@
+
+# a failing supply check leaves no report, so that the next make runs it again
+build/block/supply.json: $(BLOCK_GDS) $(BLOCK_VIEWS) | $(VENV)/done
+	$(RUN) -m block.supply --def $(BLOCK_DEF) --gds $(BLOCK_GDS) --lef $(CELL_LEF) --report $@.part
+	mv $@.part $@
+
+build/block/drop.txt: $(BLOCK_GDS) $(OPERATING) $(BLOCK_VIEWS) block/drop.py rules/block.toml rules/current.toml | $(VENV)/done
+	$(RUN) -m block.drop --def $(BLOCK_DEF) --gds $(BLOCK_GDS) --lef $(CELL_LEF) --operating build/operating > $@.part
+	mv $@.part $@
+	cat $@
+
+# the picture of doc/block.rst, committed with this rule as its generator
+picture: $(BLOCK_GDS) | $(VENV)/done
+	$(RUN) -m block.picture $(BLOCK_GDS) --output doc/images/rift_tx.png
 
 # copy rebuilt views over the committed ones after a deliberate change
 views: $(LEF) $(LIBERTY) $(MODELS)

@@ -439,7 +439,12 @@ resistances numerically, and found the faults below.
      - One operating point at the em corner on the block's supply network,
        straps, TopVia2 and the largest via resistance included, with the
        current fed in at the block's pins.
-     - pending with the block: row ``plan:block:rift_tx``
+     - ``block/drop.py``, judged by the spec row ``block_vee_drop`` at
+       every corner through ``benches/vee_drop.py``, and at the em corner
+       by ``make drop``; a hand calculation of one strap and one landing
+       in ``tests/test_block.py``. The network stops at the landings, so
+       the cells' own paths from landing to tail are not in the figure
+       (doc/block.rst).
    * - C3
      - The PRBS7 loop with XOR feedback locks in the all-zero state, the
        cells have no reset, and the serializer's latch needs the inverted

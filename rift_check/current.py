@@ -471,6 +471,13 @@ def extract_network(geometry, ports, table, dbu, where):
 
 def solve(nodes, elements, injections, points, table, where):
     """Element currents (mA) at every point, and the current that enters at the external node."""
+    voltage, first, second, conductance, entering = potentials(nodes, elements, injections, points, table, where)
+    currents = (voltage[first] - voltage[second]) * conductance[:, None]
+    return currents, entering
+
+
+def potentials(nodes, elements, injections, points, table, where):
+    """Node potentials (mV for mA and ohm) against the external node, with the elements' ends and conductances."""
     count = len(nodes)
     external = [index for index, (_layer, _box_, tag, _port) in enumerate(nodes) if tag is not None and tag[0][0] == "external"]
     merged = list(range(count))
@@ -523,9 +530,8 @@ def solve(nodes, elements, injections, points, table, where):
     if keep:
         factor = splu(matrix[keep][:, keep].tocsc())
         voltage[keep] = factor.solve(source[keep])
-    currents = (voltage[first] - voltage[second]) * conductance[:, None]
     entering = -source.sum(axis=0) if external else np.zeros(len(points))
-    return currents, entering
+    return voltage, first, second, conductance, entering
 
 
 # strip widths

@@ -20,7 +20,7 @@ once characterised, Liberty.
 | Device generators (layout/) | built |
 | rift_cmlbuf (schematic, layout, LEF, Verilog, Liberty at typ and slow, datasheet), a row cell | built |
 | rift_bias (schematic, layout, LEF), a row cell | built |
-| Routed block rift_tx | not built |
+| Routed block rift_tx with rift_cmlbuf and rift_bias, its supply check and VEE drop | built; the cells still to come are pending |
 | rift_latch and the release 2 cells | not built |
 | `rift-check` command, deck (a) symmetry, deck (b) current and deck (d) tap ring | built |
 | Deck (c) bias isolation | not built |
@@ -39,7 +39,10 @@ Python environment.
 
 | Command | Does |
 |---|---|
-| `make` | builds every cell's GDS and LEF, extracts its netlist with `signoff extract`, runs its operating points for deck (b), characterises the logic cells into Liberty and Verilog, and runs rift-check on every cell |
+| `make` | builds every cell's GDS and LEF, extracts its netlist with `signoff extract`, runs its operating points for deck (b), characterises the logic cells into Liberty and Verilog, runs rift-check on every cell, and places, routes and checks the block rift_tx |
+| `make block` | places and routes rift_tx with OpenROAD and writes its GDS (doc/block.rst) |
+| `make supply`, `make drop` | the block's metal-only supply check and its VEE drop at the em corner |
+| `make picture` | renders doc/images/rift_tx.png from the block's GDS |
 | `make test` | runs the unit tests and the deck cases |
 | `make signoff` | builds, then runs `signoff run signoff/rift.toml` |
 | `make bench` | times deck (b) against the kit's DRC on every cell, both in the same run |
@@ -56,6 +59,7 @@ decks in doc/.
 ## Tools
 
 The project needs these tools on the machine: KLayout, ngspice, Magic, Netgen,
+OpenROAD with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME`,
 Python 3.12 (found through pyenv or as `python3.12`), uv (installed with pip
 when missing) and `signoff`. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
@@ -100,6 +104,7 @@ kit's own KLayout PCell at Nx = 1 to 4.
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, compared with the rebuilt ones by `signoff` |
 | benches/ | ngspice testbenches and the stress bench, run by `signoff` at every corner |
 | char/ | the characteriser, the Liberty and Verilog writers (doc/characterisation.rst), the operating points of deck (b) (`python -m char.operating`) and the sizing study (`python -m char.jck`) |
+| block/ | the block rift_tx: its Verilog netlist, placement and OpenROAD flow, the GDS writer, the supply check and the VEE drop |
 | signoff/ | sign-off configuration and the pending list |
 | doc/ | design manual, cell pages and datasheets, bench, deck and characterisation manuals, sizing study and the design review table |
 | tests/ | unit tests; own cases in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
