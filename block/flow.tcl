@@ -85,6 +85,8 @@ foreach row $rows {
         set orient $row_orient
         if {$flip eq "flipped"} {
             set orient [dict get {R0 MY MX R180} $row_orient]
+        } elseif {$flip ne ""} {
+            fail "placement gives $name the flip '$flip', which is not 'flipped'"
         }
         $inst setOrient $orient
         $inst setLocation $x $y
@@ -103,9 +105,8 @@ foreach inst [$block getInsts] {
 }
 
 # supply and bias nets
-foreach {name type} {VCC POWER VEE GROUND} {
-    add_global_connection -net $name -pin_pattern "^${name}\$" -[string tolower [dict get {POWER power GROUND ground} $type]]
-}
+add_global_connection -net VCC -pin_pattern {^VCC$} -power
+add_global_connection -net VEE -pin_pattern {^VEE$} -ground
 add_global_connection -net VB -pin_pattern {^VB$}
 global_connect
 foreach {name type} {VCC POWER VEE GROUND VB ANALOG} {

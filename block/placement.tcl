@@ -1,9 +1,9 @@
 # rows from the bottom: the row's orientation, then its cells from the left,
-# each R0 or flipped about its vertical axis. The second row is mirrored
-# about x, so the two rows share the VCC rail.
+# each named alone or with "flipped" when it is mirrored about its vertical
+# axis. The second row is mirrored about x, so the two rows share the VCC rail.
 set rows {
-    {R0 {clock_input R0} {bias R0} {stage_0 R0} {stage_1 flipped}}
-    {MX {output_buffer MX} {stage_3 flipped} {stage_2 MX}}
+    {R0 clock_input bias stage_0 {stage_1 flipped}}
+    {MX output_buffer {stage_3 flipped} stage_2}
 }
 set core_left_um 4.80
 set die_width_um 146.40

@@ -22,8 +22,8 @@ layout view) from the GDS of ``make block``.
 Netlist and ports
 -----------------
 
-``block/rift_tx.v`` is written by hand. The clock buffer's outputs have no
-load until rift_div2 exists.
+``block/rift_tx.v`` is structural Verilog that no tool generates. The clock
+buffer's outputs have no load until rift_div2 exists.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,10 @@ own message. ``tests/test_block.py`` runs the rules on a small block of
 The planted fault ``tests/faults/missing_vee_strap.patch`` leaves the top
 VEE strap and its pins out of the flow. A scratch run of that block passed
 the routed check's LVS with 135 devices matched, and the supply check
-failed it with SUP.a and SUP.b on every cell of row 1.
+failed it with SUP.a and SUP.b on every cell of row 1. The kit's DRC also
+failed it, on the 1.90 um TopMetal2 pads of the TopVia2 cuts left without a
+strap (TM2.a), but a strap left out together with its cuts would give the
+DRC nothing to find.
 
 VEE drop
 ~~~~~~~~

@@ -51,7 +51,8 @@ def write_block(path, definition_path, straps, skip_via=None, short=None):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(definition.design)
-    cells = {name: draw_cell(layout, macro) for name, macro in macros.items()}
+    used = {component.master for component in definition.components}
+    cells = {name: draw_cell(layout, macro) for name, macro in macros.items() if name in used}
     topmetal2 = layout.layer(layers.TOPMETAL2)
     for _net, bottom, top_edge in straps:
         top.shapes(topmetal2).insert(db.Box(definition.die.left, bottom, definition.die.right, top_edge))
@@ -90,6 +91,7 @@ def test_clean_toy_block_passes(tmp_path):
     assert findings == []
     assert summary["instances"] == 4
     assert summary["landings"] == 8
+    assert sorted(read_macros([LEF])) == ["toy_bias", "toy_buffer", "toy_wide"]
 
 
 def test_missing_vee_strap_fails(tmp_path):
@@ -196,6 +198,7 @@ def drop_rules(tmp_path):
     (folder / "cells").mkdir()
     (folder / "cells" / "toy_bias.toml").write_text('[ports]\nbias_outputs = ["VB"]\n')
     (folder / "cells" / "toy_buffer.toml").write_text('[ports]\nbias = ["VB"]\n')
+    (folder / "cells" / "toy_wide.toml").write_text('[ports]\nbias = ["VB"]\n')
     return folder
 
 
@@ -231,6 +234,21 @@ def test_drop_names_the_worst_tail_in_both_orders(tmp_path):
         tails, _summary = run_drop(folder, definition, currents, [("VEE", 0, 8000)])
         assert max(tails, key=lambda found: found.drop).instance == worst
         assert len({round(found.drop, 6) for found in tails}) == 2
+
+
+def test_drop_names_the_worst_landing_of_a_tail_in_both_orders(tmp_path):
+    # With the bias cell beside the pin, the tail's landing farther along the
+    # strap lies higher; with the bias cell at the far end, the landing
+    # nearer the pin lies lower. Either way that landing is the worst.
+    text = DROP_DEF.read_text().replace("tail toy_buffer + FIXED ( 102000 0 )", "tail toy_wide + FIXED ( 52000 0 )")
+    currents = {"toy_wide": 2.0, "toy_bias": 1.0}
+    for bias_x, worst in (("2000", (77.0, 1.5)), ("102000", (57.0, 1.5))):
+        folder = tmp_path / bias_x
+        folder.mkdir()
+        definition = folder / "block.def"
+        definition.write_text(text.replace("bias toy_bias + FIXED ( 2000 0 )", f"bias toy_bias + FIXED ( {bias_x} 0 )"))
+        tails, _summary = run_drop(folder, definition, currents, [("VEE", 0, 8000)])
+        assert [tail.landing for tail in tails] == [worst]
 
 
 def test_drop_fails_on_a_landing_without_strap(tmp_path):
