@@ -11,7 +11,7 @@ import numpy as np
 from spicelib import RawRead
 from spicelib.raw.raw_classes import SpiceReadException
 
-from block.supply import STRAP_STACK, Connectivity, SupplyError, placed_instances, read_block
+from block.supply import STRAP_STACK, Connectivity, SupplyError, centre_microns, placed_instances, read_block
 from block.views import ViewError, block_arguments, read_definition, read_macros
 from rift_check import current
 from rift_check.errors import CheckError
@@ -122,11 +122,6 @@ def drop_table(settings, table, temperature):
     return replace(table, resistance=resistance)
 
 
-def _box_microns(box, dbu):
-    centre = box.center()
-    return (round(centre.x * dbu, 3), round(centre.y * dbu, 3))
-
-
 def em_corner(rules_folder):
     """Temperature of deck (b)'s em corner, whose operating points make drop use."""
     try:
@@ -169,7 +164,7 @@ def solve_drop(definition_path, gds_path, lef_paths, cell_current, temperature, 
             raise DropError(f"{definition.path}: the {net_name} pin lies on {layer}, not on a strap layer")
         cluster = straps.net(layer, box)
         if cluster is None:
-            raise DropError(f"{definition.path}: the {net_name} pin at {_box_microns(box, dbu)} um lies on no {layer} shape")
+            raise DropError(f"{definition.path}: the {net_name} pin at {centre_microns(box, dbu)} um lies on no {layer} shape")
         clusters.add(cluster)
         external.append(current.Port(layer, [db.Polygon(box)], ("external",)))
     geometry = {name: db.Region() for name in current.CONDUCTORS + tuple(current.CUT_LAYERS)}
@@ -190,9 +185,9 @@ def solve_drop(definition_path, gds_path, lef_paths, cell_current, temperature, 
         if not landings:
             raise DropError(f"{component.master} has no {net_name} landing on {LANDING_LAYER} in its LEF")
         for number, micron_box in enumerate(landings):
-            box = transform * db.Box(round(micron_box.left / dbu), round(micron_box.bottom / dbu), round(micron_box.right / dbu), round(micron_box.top / dbu))
+            box = transform * micron_box.to_itype(dbu)
             if straps.net(LANDING_LAYER, box) not in clusters:
-                raise DropError(f"the {net_name} landing of {component.name} at {_box_microns(box, dbu)} um has no strap to a {net_name} pin")
+                raise DropError(f"the {net_name} landing of {component.name} at {centre_microns(box, dbu)} um has no strap to a {net_name} pin")
             tag = ("device", component.name, f"landing {number}")
             ports.append(current.Port(LANDING_LAYER, [db.Polygon(box)], tag))
             flows[tag] = [currents[component.master] / len(landings)]
@@ -219,7 +214,7 @@ def solve_drop(definition_path, gds_path, lef_paths, cell_current, temperature, 
         reference = sum(reference) / len(reference)
         for instance in fed:
             worst = max((tag for tag in potential if tag[1] == instance), key=lambda tag: abs(potential[tag] - reference))
-            tails.append(Tail(bias, instance, abs(potential[worst] - reference), _box_microns(landing_of[worst], dbu)))
+            tails.append(Tail(bias, instance, abs(potential[worst] - reference), centre_microns(landing_of[worst], dbu)))
     summary = {
         "design": definition.design,
         "net": net_name,

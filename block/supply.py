@@ -129,7 +129,7 @@ def placed_instances(layout, definition, macros):
     return placed
 
 
-def _microns(box, dbu):
+def centre_microns(box, dbu):
     centre = box.center()
     return (round(centre.x * dbu, 3), round(centre.y * dbu, 3))
 
@@ -159,8 +159,8 @@ def check(definition_path, gds_path, lef_paths, supplies=SUPPLIES):
                 if layer in connectivity.regions:
                     net = connectivity.net(layer, box)
                     if net is None:
-                        raise SupplyError(f"{definition.path}: the {name} pin at {_microns(box, dbu)} um lies on no {layer} shape of the GDS")
-                    pins.setdefault((id(connectivity), name), set()).add(net)
+                        raise SupplyError(f"{definition.path}: the {name} pin at {centre_microns(box, dbu)} um lies on no {layer} shape of the GDS")
+                    pins.setdefault((connectivity, name), set()).add(net)
 
     findings, shapes_checked, landings = [], 0, 0
     for component, macro, transform in placed:
@@ -169,19 +169,19 @@ def check(definition_path, gds_path, lef_paths, supplies=SUPPLIES):
             if not pin_shapes:
                 raise SupplyError(f"{component.master} has no {name} pin in its LEF")
             for layer, micron_box in pin_shapes:
-                box = transform * db.Box(round(micron_box.left / dbu), round(micron_box.bottom / dbu), round(micron_box.right / dbu), round(micron_box.top / dbu))
-                at = _microns(box, dbu)
+                box = transform * micron_box.to_itype(dbu)
+                at = centre_microns(box, dbu)
                 net = full.net(layer, box)
                 shapes_checked += 1
-                others = [other for other in supplies if other != name and net in pins[(id(full), other)]]
+                others = [other for other in supplies if other != name and net in pins[(full, other)]]
                 if others:
                     findings.append(Finding("SUP.c", component.name, name, layer, at, f"{name} of {component.name} on {layer} at {at} um reaches the {others[0]} pin"))
-                elif net is None or net not in pins[(id(full), name)]:
+                elif net is None or net not in pins[(full, name)]:
                     findings.append(Finding("SUP.a", component.name, name, layer, at, f"{name} of {component.name} on {layer} at {at} um reaches no {name} pin through metal and vias"))
                 if layer == LANDING_LAYER:
                     landings += 1
                     strap_net = straps.net(layer, box)
-                    if strap_net is None or strap_net not in pins[(id(straps), name)]:
+                    if strap_net is None or strap_net not in pins[(straps, name)]:
                         findings.append(Finding("SUP.b", component.name, name, layer, at, f"the {name} landing of {component.name} at {at} um has no strap to the {name} pin"))
     summary = {
         "design": definition.design,
