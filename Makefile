@@ -2,7 +2,8 @@ SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
 
-PYTHON_BASE ?= $(shell PYENV_VERSION=3.12.1 pyenv which python 2>/dev/null || command -v python3.12)
+# searched only when the environment is built, where no 3.12 stops make
+PYTHON_BASE ?= $(or $(shell bin/python312 2>/dev/null),$(error no Python 3.12 found (looked for python3.12 on PATH and under pyenv); install Python 3.12))
 VENV := .venv
 PY := $(VENV)/bin/python
 export PDK := ihp-sg13g2
@@ -15,11 +16,13 @@ REQUIREMENTS := "gdsfactory~=9.51.0" "gplugins[sax]~=2.1.0" pdk-schema scikit-rf
 # uv reads the system's certificate store only when asked to
 export UV_SYSTEM_CERTS := 1
 
+# the bytecode is compiled at install, because with PYTHONDONTWRITEBYTECODE set
+# every process would compile gdsfactory and its dependencies again on import
 $(VENV)/done:
 	command -v uv >/dev/null || python3 -m pip install -q uv
 	uv venv -q --allow-existing -p "$(PYTHON_BASE)" $(VENV)
-	VIRTUAL_ENV=$(VENV) uv pip install -q $(REQUIREMENTS)
-	VIRTUAL_ENV=$(VENV) uv pip install -q --no-deps ihp-gdsfactory==2.0.1
+	VIRTUAL_ENV=$(VENV) uv pip install -q --compile-bytecode $(REQUIREMENTS)
+	VIRTUAL_ENV=$(VENV) uv pip install -q --compile-bytecode --no-deps ihp-gdsfactory==2.0.1
 	$(PY) -c "import gdsfactory, ihp, klayout.db, numpy, scipy, spicelib, pytest"
 	touch $@
 
@@ -32,7 +35,9 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/rift_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 OPERATING := $(CELLS:%=build/operating/%/done)
 CHECKS := $(CELLS:%=build/rift-check/%.json)
-LAYOUT_SOURCES := $(wildcard layout/*.py) rules/template.toml
+# the row builder lays rows out of built cells and generates none, so an
+# edit to it rebuilds no cell
+LAYOUT_SOURCES := $(filter-out layout/row.py,$(wildcard layout/*.py)) rules/template.toml
 CHECK_SOURCES := $(wildcard rift_check/*.py) layout/template.py rules/template.toml rules/decks.toml rules/current.toml
 LIBRARY_CELLS := rift_cmlbuf
 LIBERTY := build/lib/rift_typ.lib build/lib/rift_slow.lib
@@ -42,6 +47,13 @@ CELL_LEF := $(CELLS:%=build/lef/%.lef)
 BLOCK_DEF := build/block/rift_tx.def
 BLOCK_GDS := build/block/rift_tx.gds
 BLOCK_VIEWS := block/views.py block/supply.py
+BLOCK_SCHEMATIC := build/block/rift_tx.spice
+BLOCK_OPERATING := build/operating/rift_tx/done
+BLOCK_CHECK := build/rift-check/rift_tx.json
+
+# ngspice runs at a time in each operating target, by default the core count
+WORKERS ?=
+WORKERS_OPTION := $(if $(WORKERS),--workers $(WORKERS))
 
 .DEFAULT_GOAL := all
 .SECONDEXPANSION:
@@ -53,7 +65,7 @@ gds: $(GDS)
 lef: $(LEF)
 extract: $(EXTRACTED)
 operating: $(OPERATING)
-check: $(CHECKS)
+check: $(CHECKS) $(BLOCK_CHECK)
 lib: $(LIBERTY)
 verilog: $(MODELS)
 block: $(BLOCK_GDS)
@@ -87,13 +99,22 @@ build/verilog/%.v: cells/$$*/$$*.v $(LIBERTY) char/verilog.py char/liberty.py | 
 # instantiate any other cell, so every extracted netlist is a prerequisite
 build/operating/%/done: $(EXTRACTED) rules/cells/%.toml rules/current.toml char/operating.py char/characterise.py char/library.toml signoff/rift.toml signoff/rift.limits.toml | $(VENV)/done
 	@rm -f $@
-	$(RUN) -m char.operating --cell $* --output $(@D)
+	$(RUN) -m char.operating --cell $* --output $(@D) $(WORKERS_OPTION)
+	touch $@
+
+# the block runs on the renamed netlists that its cells' own targets write
+$(BLOCK_OPERATING): $(BLOCK_SCHEMATIC) $(OPERATING) rules/blocks/rift_tx.toml rules/current.toml char/operating.py char/characterise.py char/library.toml signoff/rift.toml signoff/rift.limits.toml | $(VENV)/done
+	@rm -f $@
+	$(RUN) -m char.operating --block rift_tx --output $(@D) $(WORKERS_OPTION)
 	touch $@
 
 # a failing check leaves its report for the marker browser and loses its
 # JSON, so that the next make runs it again
 build/rift-check/%.json: build/gds/%.gds build/operating/%/done rules/cells/%.toml cells/$$*/$$*.spice $(CHECK_SOURCES) | $(VENV)/done
 	$(RUN) -m rift_check $< --cell $* --rules rules --report $(@D) --op $(sort $(wildcard build/operating/$*/*.raw))
+
+$(BLOCK_CHECK): $(BLOCK_GDS) $(BLOCK_OPERATING) rules/blocks/rift_tx.toml $(BLOCK_SCHEMATIC) $(CHECK_SOURCES) | $(VENV)/done
+	$(RUN) -m rift_check $(BLOCK_GDS) --cell rift_tx --rules rules --report $(@D) --op $(sort $(wildcard build/operating/rift_tx/*.raw))
 
 # the routed block: OpenROAD places, straps and routes it, and KLayout
 # writes its GDS from the DEF and the cells' GDS
@@ -105,6 +126,11 @@ build/block/rift_tx.odb $(BLOCK_DEF) &: block/flow.tcl block/placement.tcl block
 
 $(BLOCK_GDS): $(BLOCK_DEF) $(GDS) block/stream.py | $(VENV)/done
 	$(RUN) -m block.stream $< --top rift_tx --lef $(LEF) --cells $(GDS) --output $@
+
+# the block's schematic, from its Verilog and the cells' schematics
+$(BLOCK_SCHEMATIC): block/rift_tx.v block/schematic.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) | $(VENV)/done
+	@mkdir -p $(@D)
+	$(RUN) -m block.schematic block/rift_tx.v --cells cells --output $@
 
 # a failing supply check leaves no report, so that the next make runs it again
 build/block/supply.json: $(BLOCK_GDS) $(BLOCK_VIEWS) | $(VENV)/done
@@ -127,10 +153,12 @@ views: $(LEF) $(LIBERTY) $(MODELS)
 	cp $(LIBERTY) lib/
 	cp $(MODELS) verilog/
 
-# a benchmark, not a test: deck (b) against the kit's DRC on each cell,
-# both timed in the same run
+# a benchmark, not a test: deck (b) against the kit's DRC on each cell, then
+# decks (a) and (d) against it on rows of 1 to 64 rift_cmlbuf, each pair
+# timed in the same run
 bench: $(GDS) $(OPERATING)
 	$(RUN) benches/speed.py $(CELLS)
+	$(RUN) benches/rows.py
 
 test: $(VENV)/done
 	$(RUN) -m pytest -q tests

@@ -102,6 +102,8 @@ class Settings:
     options: str
     root: Path = Path(".")
     cells: list = field(default_factory=list)
+    blocks: list = field(default_factory=list)
+    path: Path = Path(".")
 
 
 def evaluate(expression, vdd):
@@ -147,11 +149,20 @@ def read_settings(path, root):
         raise CharacterisationError(f"{path}: {error}") from None
 
     keys = ("library", "signoff", "corners", "netlists", "transitions", "loads", "delay_threshold", "slew_lower", "slew_upper", "simulation", "cell")
-    optional = ("declarations",)
+    optional = ("declarations", "block")
     missing = [key for key in keys if key not in data]
     unknown = [key for key in data if key not in keys + optional]
     if missing or unknown:
         raise CharacterisationError(f"{path}: missing keys {missing}, unknown keys {unknown}")
+
+    # blocks are read here and driven by char/operating.py alone
+    blocks = data.get("block", [])
+    if not isinstance(blocks, list) or not all(isinstance(entry, dict) for entry in blocks):
+        raise CharacterisationError(f"{path}: block must be an array of tables ([[block]])")
+    names = [entry.get("name") for entry in blocks]
+    twice = sorted({str(name) for name in names if names.count(name) > 1})
+    if twice:
+        raise CharacterisationError(f"{path}: [[block]] {', '.join(twice)} is given twice")
     simulation = data["simulation"]
     for key in ("settle_ns", "window_ns", "step_ps", "options"):
         if key not in simulation:
@@ -180,6 +191,8 @@ def read_settings(path, root):
         options=simulation["options"],
         root=Path(root),
         cells=data["cell"],
+        blocks=blocks,
+        path=path,
     )
 
 

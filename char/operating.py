@@ -35,13 +35,15 @@ from char.characterise import (
 )
 from char.ngspice import STEPPING_DONE, NgspiceError, check_messages
 from rift_check import declarations, devices
-from rift_check.current import HBT_CURRENT, INSTANCE, RESISTOR_CURRENT, RESISTOR_ENDS
+from rift_check.current import HBT_CURRENT, INSTANCE, RESISTOR_CURRENT, RESISTOR_ENDS, spice_path
 from rift_check.errors import CheckError
-from rift_check.mapping import SchematicReader, compare, read_schematic
+from rift_check.mapping import SchematicReader, compare, read_design, read_schematic
 from rift_check.rules import read_toml
 
 CORNER_KEYS = ("name", "process", "hbt", "res", "cap", "temp", "vdd")
 OPERATING_POINT = "Operating Point"
+BLOCK_KEYS = ("name", "inputs", "outputs", "pairs", "levels")
+DEFAULT_OPERATING = Path("build", "operating")
 
 
 # At the em corner's 105 C the npn13G2 self-heating gives a NaN temperature
@@ -50,7 +52,7 @@ OPERATING_POINT = "Operating Point"
 # cell lands on its metastable point. Starting the thermal node t of each
 # HBT of the cell at zero rise lets Newton converge with the nodesets held.
 # A point that loses its state all the same is refused after the run.
-THERMAL_NODE = "v(" + INSTANCE + ".{name}.t)"
+THERMAL_NODE = "v({path}.t)"
 
 NOT_CONVERGED = re.compile(
     r"could not be (found|simulated)|simulation\(s\) aborted|transient op failed|dc solution failed|iteration limit|no convergence",
@@ -72,6 +74,29 @@ class Point:
     name: str
     inputs: dict
     state: dict
+
+
+@dataclass(frozen=True)
+class Call:
+    """One cell instance in a block's subcircuit, as its X line gives it."""
+
+    name: str
+    nets: tuple
+    cell: str
+
+
+def read_pairs(name, pairs):
+    """Each pin of the pairs with its complement."""
+    if not isinstance(pairs, list):
+        raise OperatingError(f"{name}: pairs must be a list of pin pairs, not {pairs!r}")
+    complements = {}
+    for pair in pairs:
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise OperatingError(f"{name}: pairs must hold two pins each, not {pair!r}")
+        first, second = pair
+        complements[first] = second
+        complements[second] = first
+    return complements
 
 
 def read_corner(rules):
@@ -99,13 +124,7 @@ def cell_drive(settings, name):
     described = [item for item in settings.cells if item.get("name") == name]
     description = described[0] if described else {}
 
-    complements = {}
-    for pair in description.get("pairs", []):
-        if not isinstance(pair, list) or len(pair) != 2:
-            raise OperatingError(f"{name}: pairs must hold two pins each, not {pair!r}")
-        first, second = pair
-        complements[first] = second
-        complements[second] = first
+    complements = read_pairs(name, description.get("pairs", []))
     cell = Cell(
         name=name,
         ports=entry["ports"].split(),
@@ -202,7 +221,7 @@ def deck(cell, point, corner, models, netlists, pin_currents, hbts=()):
 
     if point.state:
         held = [f"v({pin})={level(cell, pin, value, vdd):.6g}" for pin, value in point.state.items()]
-        held += [f"{THERMAL_NODE.format(name=name.lower())}=0" for name in hbts]
+        held += [f"{THERMAL_NODE.format(path=spice_path(name))}=0" for name in hbts]
         lines.append(".nodeset " + " ".join(held))
     lines += [
         ".options savecurrents",
@@ -322,14 +341,179 @@ def renamed_netlist(text, cell_name, names, source):
     return "\n".join(lines) + "\n"
 
 
+def statements(text):
+    """The lines of a SPICE text with each + continuation joined to the line before, comments left out."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            found.append(line)
+    return found
+
+
+def subcircuit_ports(words):
+    ports = []
+    for word in words[2:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word)
+    return ports
+
+
+def read_calls(path, block_name):
+    """The ports of a block's subcircuit and its cell instances, from the block schematic."""
+    try:
+        text = Path(path).read_text()
+    except UnicodeDecodeError:
+        raise OperatingError(f"{path}: not a text file, so not a block schematic") from None
+    ports, calls, inside = None, [], False
+    for statement in statements(text):
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == block_name.lower():
+            ports, inside = subcircuit_ports(words), True
+        elif inside and keyword == ".ends":
+            inside = False
+        elif inside:
+            if not keyword.startswith("x") or len(words) < 3:
+                raise OperatingError(f"{path}: {block_name} holds {words[0]}, which is no cell instance")
+            if any("=" in word for word in words):
+                raise OperatingError(f"{path}: {words[0]} of {block_name} has parameters, which a cell instance does not take")
+            calls.append(Call(words[0], tuple(words[1:-1]), words[-1]))
+    if ports is None:
+        raise OperatingError(f"{path} has no subcircuit {block_name}")
+    if not calls:
+        raise OperatingError(f"{path}: {block_name} holds no cell instance")
+    return ports, calls
+
+
+def read_cell_ports(path, cell_name):
+    """The port order of a cell in its renamed extracted netlist."""
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise OperatingError(f"{path}: not a text file, so not a netlist") from None
+    for statement in statements(text):
+        words = statement.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell_name.lower():
+            return subcircuit_ports(words)
+    raise OperatingError(f"{path} has no subcircuit {cell_name}")
+
+
+def top_instances(instances):
+    return {instance.path.upper(): instance for instance in instances if "." not in instance.path}
+
+
+def block_drive(settings, name, ports, instances, declaration):
+    """The block's inputs, outputs and pairs from its [[block]] entry, each input at the levels of the cell pin that it drives."""
+    described = [entry for entry in settings.blocks if entry.get("name") == name]
+    if not described:
+        raise OperatingError(f"{settings.path} has no [[block]] {name}")
+    description = described[0]
+    if "states" in description:
+        raise OperatingError(
+            f"{settings.path}: [[block]] {name} gives states, which a block cannot take yet; "
+            "a storing cell's state would be set at its own outputs inside the block"
+        )
+    unknown = sorted(set(description) - set(BLOCK_KEYS))
+    if unknown:
+        raise OperatingError(f"{settings.path}: [[block]] {name} has unknown keys {', '.join(unknown)}")
+    pins = {}
+    for key in ("inputs", "outputs"):
+        value = description.get(key, [])
+        if not isinstance(value, list) or not all(isinstance(pin, str) for pin in value):
+            raise OperatingError(f"{settings.path}: [[block]] {name}: {key} must be a list of pins")
+        pins[key] = list(value)
+        declared = sorted(declaration.ports.get(key, ()))
+        if sorted(pin.upper() for pin in value) != declared:
+            raise OperatingError(f"{name}: the {key} {', '.join(value) or 'none'} of {settings.path} differ from {', '.join(declared) or 'none'} of {declaration.path}")
+    for pin in pins["inputs"] + pins["outputs"]:
+        if pin not in ports:
+            raise OperatingError(f"{name}: pin {pin} is not among the ports {' '.join(ports)} of the block schematic")
+    complements = read_pairs(name, description.get("pairs", []))
+    stray = sorted(set(complements) - set(pins["inputs"] + pins["outputs"]))
+    if stray:
+        raise OperatingError(f"{name}: the pairs of {settings.path} name {', '.join(stray)}, which is no input or output")
+
+    # each input takes the levels of a cell pin that it drives
+    stated = description.get("levels", {})
+    if not isinstance(stated, dict):
+        raise OperatingError(f"{settings.path}: [[block]] {name}: levels must be a table of CELL.PIN names")
+    extra = sorted(set(stated) - set(pins["inputs"]))
+    if extra:
+        raise OperatingError(f"{name}: {settings.path} states levels for {', '.join(extra)}, which is no input")
+    _corners, defaults, entries = read_signoff(settings)
+    calls = top_instances(instances).values()
+    levels = {}
+    for pin in pins["inputs"]:
+        reference = stated.get(pin)
+        if reference is None:
+            raise OperatingError(f"{name}: {settings.path} states no levels for {pin}")
+        cell_name, _dot, cell_pin = reference.partition(".") if isinstance(reference, str) else ("", "", "")
+        if not cell_name or not cell_pin:
+            raise OperatingError(f"{name}: the levels of {pin} must name a cell pin as CELL.PIN, not {reference!r}")
+        if cell_name not in entries:
+            raise OperatingError(f"{name}: the levels of {pin} name {cell_name}, for which {settings.signoff} has no [[cell]]")
+        pair = {**defaults, **entries[cell_name]}.get("levels", {}).get(cell_pin)
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise OperatingError(f"{name}: {settings.signoff} states no low and high level for {cell_pin} of {cell_name}")
+        driven = {(call.cell.upper(), port) for call in calls for port, net in call.pins.items() if net == pin.upper()}
+        if (cell_name.upper(), cell_pin.upper()) not in driven:
+            raise OperatingError(f"{name}: {pin} takes the levels of {reference}, but drives no pin {cell_pin} of a {cell_name}")
+        levels[pin] = pair
+
+    return Cell(
+        name=name,
+        ports=list(ports),
+        inputs=pins["inputs"],
+        outputs=pins["outputs"],
+        complements=complements,
+        functions={},
+        energy=[],
+        levels=levels,
+        bias={},
+        fixture="",
+    )
+
+
+def instance_nets(calls, instances, source):
+    """Each cell instance's nets by the ports of its cell's schematic."""
+    found = top_instances(instances)
+    nets = []
+    for call in calls:
+        instance = found.get(call.name[1:].upper())
+        if instance is None or instance.cell.upper() != call.cell.upper():
+            raise OperatingError(f"{source}: {call.name} calls {call.cell}, which is no cell of the block; a device of the block's own has no extracted netlist")
+        if len(instance.pins) != len(call.nets):
+            raise OperatingError(f"{source}: {call.name} gives {len(call.nets)} nets to the {len(instance.pins)} ports of {call.cell}")
+        nets.append(dict(zip(instance.pins, call.nets)))
+    return nets
+
+
+def block_netlist(name, ports, calls, nets, cell_ports, source):
+    """The block's subcircuit with each instance's nets in the port order of its cell's renamed extracted netlist."""
+    lines = [f"* generated by char/operating.py from the block schematic {source}; do not edit", " ".join([".subckt", name, *ports])]
+    for call, by_port in zip(calls, nets):
+        order = cell_ports[call.cell]
+        if sorted(port.upper() for port in order) != sorted(by_port):
+            raise OperatingError(
+                f"the renamed extracted netlist of {call.cell} has the ports {' '.join(order)}, "
+                f"and its schematic {' '.join(by_port)}"
+            )
+        lines.append(" ".join([call.name, *(by_port[port.upper()] for port in order), call.cell]))
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
 def required_vectors(kinds):
     """The current vectors that deck (b) reads for each device of the cell."""
     names = []
     for name, kind in kinds.items():
         if kind == devices.HBT:
-            names += [HBT_CURRENT.format(instance=INSTANCE, name=name.lower(), terminal=terminal) for terminal in "cbe"]
+            names += [HBT_CURRENT.format(path=spice_path(name), terminal=terminal) for terminal in "cbe"]
         else:
-            names += [RESISTOR_CURRENT.format(instance=INSTANCE, name=name.lower(), end=end) for end in RESISTOR_ENDS.values()]
+            names += [RESISTOR_CURRENT.format(path=spice_path(name), end=end) for end in RESISTOR_ENDS.values()]
     return names
 
 
@@ -422,6 +606,28 @@ def simulate(point, text, folder, models, required):
     return raw, check_raw(point, raw, required)
 
 
+def run_points(jobs, models, required, workers):
+    """Runs every point's deck and refuses them all when one fails."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(simulate, point.name, text, folder, models, required) for point, text, folder in jobs]
+    failures = [future.exception() for future in futures if future.exception() is not None]
+    if failures and not isinstance(failures[0], OperatingError):
+        raise failures[0]
+    if failures:
+        others = f" (and {len(failures) - 1} more points failed)" if len(failures) > 1 else ""
+        raise OperatingError(f"{failures[0]}{others}")
+    return [future.result() for future in futures]
+
+
+def keep(jobs, results, output):
+    written = []
+    for (point, _text, _folder), (raw, _values) in zip(jobs, results):
+        path = output / f"{point.name}.raw"
+        os.replace(raw, path)
+        written.append(path)
+    return written
+
+
 def operate(cell_name, settings_path, rules, output, run_folder, workers, root):
     """Runs every operating point of the cell and leaves one raw file per point in output."""
     for stale in [*output.glob("*.raw"), output / f"{cell_name}.spice"]:
@@ -456,38 +662,84 @@ def operate(cell_name, settings_path, rules, output, run_folder, workers, root):
     for point in points(cell, states):
         text = deck(cell, point, corner, models, [netlist, *fixtures], declaration.pin_currents, hbts)
         jobs.append((point, text, Path(run_folder, point.name)))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(simulate, point.name, text, folder, models, required) for point, text, folder in jobs]
-    failures = [future.exception() for future in futures if future.exception() is not None]
-    if failures and not isinstance(failures[0], OperatingError):
-        raise failures[0]
-    if failures:
-        others = f" (and {len(failures) - 1} more points failed)" if len(failures) > 1 else ""
-        raise OperatingError(f"{failures[0]}{others}")
+    results = run_points(jobs, models, required, workers)
+    for (point, _text, _folder), (_raw, values) in zip(jobs, results):
+        kept_state(cell, point, corner.vdd, values)
+    return keep(jobs, results, output)
 
-    for (point, _text, _folder), future in zip(jobs, futures):
-        kept_state(cell, point, corner.vdd, future.result()[1])
 
-    written = []
-    for (point, _text, _folder), future in zip(jobs, futures):
-        path = output / f"{point.name}.raw"
-        os.replace(future.result()[0], path)
-        written.append(path)
-    return written
+def operate_block(block_name, settings_path, rules, output, run_folder, workers, root, operating=DEFAULT_OPERATING):
+    """Runs every operating point of the block on its cells' renamed extracted netlists and leaves one raw file per point in output."""
+    for stale in [*output.glob("*.raw"), output / f"{block_name}.spice"]:
+        stale.unlink(missing_ok=True)
+
+    settings = read_settings(settings_path, root)
+    corner = read_corner(Path(root, rules))
+    declaration = declarations.read(Path(root, rules, "blocks", f"{block_name}.toml"))
+    if declaration.schematic is None:
+        raise OperatingError(f"{declaration.path} names no schematic")
+    schematic = declaration.schematic
+    shown = os.path.relpath(schematic, root)
+    if not schematic.is_file():
+        raise OperatingError(f"the block schematic {schematic} does not exist; make {shown} writes it")
+    ports, calls = read_calls(schematic, block_name)
+    _netlist, circuit, instances = read_design(schematic, block_name)
+    nets = instance_nets(calls, instances, shown)
+    block = block_drive(settings, block_name, ports, instances, declaration)
+    for current in declaration.pin_currents:
+        if current.pin not in block.ports:
+            raise OperatingError(f"{declaration.path}: the pin current at {current.pin} names no port of {block_name}")
+
+    # each cell from the renamed extracted netlist of its own operating run
+    netlists, cell_ports = {}, {}
+    for call in calls:
+        if call.cell in netlists:
+            continue
+        path = Path(root, operating, call.cell, f"{call.cell}.spice").resolve()
+        if not path.is_file():
+            raise OperatingError(f"{path} does not exist; make {os.path.relpath(path.parent / 'done', root)} writes it")
+        netlists[call.cell] = path
+        cell_ports[call.cell] = read_cell_ports(path, call.cell)
+    text = block_netlist(block_name, ports, calls, nets, cell_ports, shown)
+    output.mkdir(parents=True, exist_ok=True)
+    netlist = (output / f"{block_name}.spice").resolve()
+    netlist.write_text(text)
+    kinds = {device.name.upper(): device.device_class().name for device in circuit.each_device()}
+    required = required_vectors(kinds)
+
+    models = find_models()
+    jobs = []
+    for point in points(block, []):
+        text = deck(block, point, corner, models, [*netlists.values(), netlist], declaration.pin_currents)
+        jobs.append((point, text, Path(run_folder, point.name)))
+    return keep(jobs, run_points(jobs, models, required, workers), output)
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(prog="python -m char.operating", description="ngspice operating points of a cell's extracted netlist for deck (b)")
-    parser.add_argument("--cell", required=True, help="cell to simulate")
-    parser.add_argument("--settings", default=DEFAULT_SETTINGS, help=f"library settings that give the cell's inputs (default: {DEFAULT_SETTINGS})")
-    parser.add_argument("--rules", type=Path, default=Path("rules"), help="rules folder with current.toml and cells/ (default: rules)")
-    parser.add_argument("--output", type=Path, help="folder for CELL.spice and one POINT.raw per point (default: build/operating/CELL)")
+    parser = argparse.ArgumentParser(
+        prog="python -m char.operating",
+        description="ngspice operating points for deck (b) of a cell's extracted netlist, or of a block on its cells' netlists",
+    )
+    target = parser.add_mutually_exclusive_group(required=True)
+    target.add_argument("--cell", help="cell to simulate")
+    target.add_argument("--block", help="block to simulate, from rules/blocks/BLOCK.toml and the block schematic that it names")
+    parser.add_argument("--settings", default=DEFAULT_SETTINGS, help=f"library settings that give the inputs (default: {DEFAULT_SETTINGS})")
+    parser.add_argument("--rules", type=Path, default=Path("rules"), help="rules folder with current.toml, cells/ and blocks/ (default: rules)")
+    parser.add_argument("--output", type=Path, help="folder for NAME.spice and one POINT.raw per point (default: build/operating/NAME)")
     parser.add_argument("--run-folder", type=Path, help="folder for decks and logs (default: OUTPUT/runs)")
+    parser.add_argument(
+        "--operating",
+        type=Path,
+        help=f"with --block, the folder of the cells' operating runs, one CELL/CELL.spice each (default: {DEFAULT_OPERATING})",
+    )
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs at a time (default: the core count)")
     options = parser.parse_args(argv)
     if options.workers < 1:
         parser.error("--workers must be at least 1")
-    options.output = options.output or Path("build", "operating", options.cell)
+    if options.operating is not None and options.block is None:
+        parser.error("--operating is read only with --block")
+    name = options.block or options.cell
+    options.output = options.output or Path("build", "operating", name)
     options.run_folder = options.run_folder or options.output / "runs"
     return options
 
@@ -496,7 +748,11 @@ def main(argv=None):
     options = arguments(argv)
     start = time.monotonic()
     try:
-        written = operate(options.cell, options.settings, options.rules, options.output, options.run_folder, options.workers, Path.cwd())
+        if options.block:
+            operating = options.operating or DEFAULT_OPERATING
+            written = operate_block(options.block, options.settings, options.rules, options.output, options.run_folder, options.workers, Path.cwd(), operating)
+        else:
+            written = operate(options.cell, options.settings, options.rules, options.output, options.run_folder, options.workers, Path.cwd())
     except (OperatingError, CharacterisationError, CheckError) as error:
         print(f"char.operating: error: {error}", file=sys.stderr)
         return 2

@@ -562,3 +562,20 @@ named after it, and reads each cell's supply current. It then solves the
 block's straps, TopVia2 and landings with ``block/drop.py`` at the corner's
 temperature and prints the largest drop as ``largest``. doc/block.rst
 describes the network, the figures and a hand check of the solver.
+
+Row benchmark
+-------------
+
+``make bench`` times rift-check on rows as well as on single cells. After
+``benches/speed.py`` has timed deck (b) against the kit's DRC on each cell,
+``benches/rows.py`` lays rows of 1, 4, 16 and 64 abutted rift_cmlbuf,
+alternating R0 and MY, with ``python -m layout.row`` into ``build/rows/``.
+On each row it times the whole rift-check command with decks (a) and (d),
+and the kit's DRC deck in deep mode on one thread, both in the same run. It
+prints a table of the cells, the HBTs, both times, their ratio and
+rift-check's time per HBT, and under it two targets and whether each is met.
+rift-check's time per HBT on the 64-cell row should be at most twice that on
+one cell, and rift-check should take at most a tenth of the kit's DRC time on
+the 64-cell row. The benchmark gates nothing. It exits with 0 when every run
+finished, which means rift-check exited with 0 or 1 and the DRC wrote its
+report, and with 2 when a row cannot be laid or a command fails.

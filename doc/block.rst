@@ -44,6 +44,39 @@ buffer's outputs have no load until rift_div2 exists.
      - supply
      - TopMetal2 pins at both ends of every strap
 
+Schematic
+---------
+
+The block's SPICE schematic is written from ``block/rift_tx.v`` by
+``block/schematic.py`` and never from the layout::
+
+   python -m block.schematic block/rift_tx.v --cells cells --output build/block/rift_tx.spice
+
+It holds the subcircuit ``rift_tx`` with the module's ports in their Verilog
+order and one call of each instance's cell, in the port order of the cell's
+own schematic ``cells/CELL/CELL.spice``. The cell schematics are included by
+paths relative to the written file, which is how klayout.db and ngspice
+resolve them, so the file reads from any folder. A cell pin that an instance
+leaves out is joined to the global net of the same name, as the global
+connections of ``block/flow.tcl`` join it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Global net
+     - In the schematic
+   * - VCC, VEE
+     - ports of ``rift_tx``
+   * - VB
+     - internal net from ``bias`` to the tail source of every rift_cmlbuf
+
+The reader takes one module with ANSI ports, single wires and cell instances
+with named connections. Any other form, a pin that is no port of its cell, a
+pin connected twice and a cell port that is neither connected nor a global
+net stop it with the file and line. The file is read back with klayout.db
+before it replaces the previous one, and rift-check reads it as the block's
+schematic.
+
 Rows and placement
 ------------------
 

@@ -1,19 +1,26 @@
 rift-check decks
 ================
 
-rift-check reads a cell's GDS, its hand-written schematic and its declaration,
-recognises the kit's devices in the layout, names each of them after the
-schematic, and runs the decks on the named devices. Decks (a) symmetry,
+rift-check reads a layout's GDS, its hand-written schematic and its
+declaration, recognises the kit's devices in the layout, names each of them
+after the schematic, and runs the decks on the named devices. The layout is a
+cell, a row of cells or a routed block such as rift_tx. Decks (a) symmetry,
 (b) current and (d) tap ring are built. Deck (c) bias isolation is not built
 yet, and asking for it is an error.
 
 Running a check
 ---------------
 
-``make`` runs every deck on every built cell. A single cell is checked with::
+``make`` runs every deck on every built cell and on the block rift_tx. A single
+cell is checked with::
 
    bin/rift-check build/gds/rift_cmlbuf.gds --cell rift_cmlbuf \
        --op build/operating/rift_cmlbuf/A0.raw build/operating/rift_cmlbuf/A1.raw
+
+and the block with::
+
+   bin/rift-check build/block/rift_tx.gds --cell rift_tx \
+       --op build/operating/rift_tx/*.raw
 
 .. list-table::
    :header-rows: 1
@@ -22,14 +29,15 @@ Running a check
    * - Option
      - Meaning
    * - ``GDS``
-     - layout to check; the cell is flattened before recognition
+     - layout to check, read with its hierarchy
    * - ``--cell CELL``
-     - cell to check, also the name of the schematic's subcircuit
+     - cell or block to check, also the name of the schematic's subcircuit
    * - ``--rules DIR``
      - rules folder holding ``template.toml``, ``decks.toml`` and ``cells/``
        (default ``rules``)
    * - ``--declaration FILE``
-     - the cell's declaration (default ``DIR/cells/CELL.toml``)
+     - the declaration (default ``DIR/cells/CELL.toml``, or
+       ``DIR/blocks/CELL.toml`` where the former does not exist)
    * - ``--schematic FILE``
      - schematic netlist (default the declaration's ``schematic``)
    * - ``--deck a,b,d``
@@ -64,7 +72,12 @@ Device recognition
 Layers are taken by their kit names from the kit's layer properties, and a
 layer of the cell that the kit does not name stops the check. The devices are
 recognised with klayout.db's LayoutToNetlist and extractors of the project's
-own.
+own. The extraction follows the layout's hierarchy, so a cell placed many
+times is extracted once, and the netlist is then flattened into the top
+circuit. Only labels of the top cell name its nets. A label inside a placed
+cell names that cell's own net, which in a block is joined to a net of the
+block only through the block's own labels. A placed cell that touches nothing
+of its parent keeps its devices.
 
 .. list-table::
    :header-rows: 1
@@ -101,6 +114,15 @@ that no label names, are named by an arbitrary choice of the comparison. The
 report then notes the nets where the choice was made. A pair named that way
 may be judged against the wrong partner, so every net of a matched pair
 should carry a label or reach one through a device.
+
+A declared supply (``ports.power`` and ``ports.ground``) may lie in pieces
+that meet only outside the layout. rift_tx is such a block: its two rows share
+the VCC rail, and its two VEE rails meet only through the substrate and at
+the block's two VEE pins. The pieces of such a net that carry its name in the
+top cell are one net, provided that every label of the name marks a pin (a
+pin shape under the label on the same metal). A label that marks no pin stops
+the check, because only pins are joined by the level above. The report notes
+every net joined this way.
 
 Declarations
 ------------
@@ -157,6 +179,35 @@ pairs::
 An unknown key, a pair that names a device the schematic does not hold, and
 a port that the layout does not label are errors.
 
+A block's declaration, ``rules/blocks/BLOCK.toml``, names its schematic and
+its own ports, and a ``[cells]`` table that gives the declaration that every
+instance of each cell takes::
+
+   schematic = "../../build/block/rift_tx.spice"
+
+   [ports]
+   power = ["VCC"]
+   ground = ["VEE"]
+
+   [cells]
+   rift_cmlbuf = "../cells/rift_cmlbuf.toml"
+   rift_bias = "../cells/rift_bias.toml"
+
+The schematic's top subcircuit calls the cells' subcircuits, defined in the
+same file or by ``.include``. It is flattened, and each device is named by its
+instance path, the instance's name without its X and a dot before the device
+(``STAGE_0.XQ1A``), as is each net inside an instance (``STAGE_0.T``). A
+subcircuit that is called but not given, one that holds no device and calls
+nothing, and a loop of calls are errors with their own messages.
+
+Each instance of a declared cell takes the cell's pairs and unpaired devices
+under its path, and its ground nets join the block's. The pair's axis is
+carried into the block by the transformation of the placed cell that holds
+the instance's devices, so a quarter turn makes a vertical axis horizontal.
+An instance whose devices no placed cell of its name holds is an error, and
+so is a cell declaration with a ``[cells]`` table of its own. A block may
+declare pairs of its own in block coordinates.
+
 Deck (a), symmetry
 ------------------
 
@@ -178,12 +229,19 @@ Deck (a), symmetry
    * - SYM.c
      - merged shapes on every mask layer within the halo of the first device,
        carried over by the declared symmetry, equal the shapes within the
-       halo of the second
+       halo of the second; on a block, the block's own wiring above Metal1
+       and Via1 is left to SYM.e
      - halo 1.00 um, exact on the 5 nm grid (``rules/decks.toml``)
    * - SYM.d
-     - devices of the same kind and size that share an emitter net (HBTs) or
-       a terminal net (resistors) are declared, as a pair or as unpaired
+     - devices of the same kind and size in one instance that share an
+       emitter net (HBTs) or a terminal net (resistors) are declared, as a
+       pair or as unpaired
      - declarations
+   * - SYM.e
+     - on a block, the block's own wiring on Metal2 to TopMetal2 and Via2 to
+       TopVia2 within a pair's halo, where it is uneven under the pair's
+       symmetry; reported with its layers and area, never a violation
+     - none; row ``plan:block:wiring_coupling`` of ``signoff/pending``
 
 An HBT's orientation is the direction from its base bar to its collector bar.
 The pre-defined npn13G2 is symmetric only about the axis along that direction,
@@ -205,7 +263,27 @@ lies in its window.
 
 SYM.d catches a pair that was never declared. It looks only at devices that
 are in no declaration, so a cell with several identical pull-downs on VEE
-declares its real pairs and lists the rest as unpaired.
+declares its real pairs and lists the rest as unpaired. Devices of different
+instances are never grouped, so the tail resistors of two rift_cmlbuf on the
+shared VEE are not taken for an undeclared pair.
+
+On a block, the placed layout of a pair is the shapes of the cells that the
+block's ``[cells]`` table names, with their subcells. Every other shape is
+the block's own: the top cell's wires, pins and straps, and the cells that
+its router and flow place for vias. SYM.c compares the placed layout on every
+mask layer and the block's own shapes on the layers up to Metal1 and Via1,
+so a neighbour's shape in a halo fails, which is what the template's side
+margin guards against, and so does block wiring on Metal1. The block's own
+wiring above Metal1 that lies unevenly in a halo is reported as SYM.e and
+does not fail the block. The cells are packed so that the halos of their
+pairs cover the cell from y = 1.3 um to 40.2 um nearly everywhere, and the
+pins A, AN, Y and YN sit at the centre line inside the halos of the collector
+diode pairs, so every crossing that the template allows passes through a
+halo and a router reaches each pin from one side. In rift_tx 20 pairs carry
+such wiring (``make``, ``build/rift-check/rift_tx.txt``). Wiring above Metal1
+couples capacitively to one half of a pair, a dynamic effect that no deck
+judges. Its limit, the difference in extracted capacitance between the two
+halves of each reported pair, is not built and stands in ``signoff/pending``.
 
 Deck (b), current
 -----------------
@@ -233,7 +311,7 @@ and the full tail current in the next.
    :header-rows: 1
    :widths: 25 75
 
-   * - Cell
+   * - Design
      - Points
    * - logic cell
      - every combination of the free inputs of its ``[[cell]]`` in
@@ -245,6 +323,10 @@ and the full tail current in the next.
    * - cell with no logic
      - one point, ``dc``, with a current source at every pin that carries a
        declared ``pin_current``
+   * - block
+     - every combination of the free inputs of its ``[[block]]`` in
+       ``char/library.toml``, complements set opposite, so ``CK0_D0`` to
+       ``CK1_D1`` for rift_tx. A block takes no states yet.
 
 The runner names each extracted device after the schematic and puts each
 resistor's nodes in the schematic's order, in ``build/operating/CELL/CELL.spice``,
@@ -253,6 +335,21 @@ so that the raw files carry schematic names. The cell is the instance
 resistor's ``flow(b_re1)`` and ``flow(b_re2)``, the currents into its first
 and second node, with spicelib. A run that fails, that does not converge or
 that loses its stored state leaves no raw file.
+
+A block is run with ``python -m char.operating --block BLOCK``, at the same
+corner and with the same checks as a cell. ``make check`` runs it for rift_tx
+after the cells' own runs. The runner takes the block's ports and the X line
+of each instance from the block schematic that ``rules/blocks/BLOCK.toml``
+names, and each cell from the renamed netlist of the cell's own run,
+``build/operating/CELL/CELL.spice``. A missing netlist
+stops the run with the make target that writes it. The block is the instance
+``XDUT``, with VCC at the corner's vdd, VEE at 0 and the outputs open. VB
+stays an internal net driven by the block's rift_bias, so no pin current is
+applied. Each input of the ``[[block]]`` entry takes the levels of a cell pin
+that it drives, named as ``CELL.PIN`` (``rift_cmlbuf.A``) from
+``signoff/rift.toml``, and the runner refuses an input that does not drive
+the pin named. A device inside an instance is read under its instance path,
+for example ``i(@q.xdut.xstage_0.xq1a.qnpn13g2[ic])``.
 
 Network and solution
 ~~~~~~~~~~~~~~~~~~~~
@@ -268,10 +365,13 @@ npn13G2, the head contacts of a resistor), shared among them by area. Each
 contact and pin is cut into pieces of at most 0.25 um, so that the current of
 a contact bar or an emitter window enters all along it and reaches the cuts
 beneath it without running along the pad. Current leaves the net through the
-cell's own pins. On a supply net it leaves only
+cell's own pins. On a supply net of a cell it leaves only
 through the strap landings on TopMetal1, joined as one node, because a block
 straps every landing and no current passes along the rails from cell to
-cell. The networks are solved with scipy for all points at once, and every
+cell. On a supply net of a block it leaves through the block's own pins,
+which are the ends of its straps, so the straps, TopVia2 and every cell's
+landings, rails and strips carry their share of the block's current. The
+networks are solved with scipy for all points at once, and every
 element keeps its largest current and the point that set it.
 
 The width of a strip element is the narrowest cross-section of its conductor
@@ -400,9 +500,12 @@ Deck (d), tap ring
      - Limit and source
    * - RING.a
      - every HBT's TRANS lies inside a hole of a closed band of Activ, pSD
-       and Metal1; the kit's uncontacted tie alone does not count; of
-       several rings around an HBT the one with the smallest hole is judged
-     - template
+       and Metal1, and the hole grown by 1.00 um (the minimum width and the
+       contact distance below) lies within the search reach of TRANS; the
+       kit's uncontacted tie alone does not count; of several rings around
+       an HBT the one with the smallest hole is judged
+     - template; reach 10.00 um, ``tap_ring.search`` in
+       ``rules/decks.toml``
    * - RING.b
      - the band is at least the minimum width all round the hole, measured
        outward from the hole's edge
@@ -417,12 +520,22 @@ Deck (d), tap ring
        1.00 um apart along the ring
      - 0.50 um, ``tap_ring.max_contact_distance``
    * - RING.e
-     - the band's Metal1 is on the declared ground net
+     - the band's Metal1 is on the declared ground net, or in a block on the
+       net that an instance's declared ground joins
      - template
 
 A matched pair may share one ring. Its two HBTs then lie in the same hole,
 which may reach 1.50 um beyond either of them, so the two TRANS boxes may be
 at most 3.00 um apart. A third HBT in the same hole is measured on its own.
+
+The deck reads the layout only in a box around each HBT, the bounding box of
+its TRANS and of its declared partners' TRANS grown first by a quarter of the
+reach, then by half, then by the whole reach, until a ring closes whose hole,
+grown by 1.00 um, lies inside the box. Every check of the ring reads the band
+and its contacts no farther out than that, so the ring found in a smaller
+box is the one that the whole reach would find. A ring that reaches farther
+than 10.00 um is not seen, and the HBT fails RING.a; its hole then lies more
+than 1.50 um from TRANS, so it would fail RING.c all the same.
 
 Reading the report
 ------------------
@@ -436,25 +549,43 @@ Every run writes three files to the report folder and prints the summary.
    * - File
      - Contents
    * - ``CELL.txt``
-     - the summary: devices mapped, each deck's count and violations, and
-       the result; deck (b) adds its largest ratio of current to limit, where
-       it sits and at which point
+     - the summary: devices mapped, each deck's count and violations, the
+       notes, each reported SYM.e line and the result; deck (b) adds its
+       largest ratio of current to limit, where it sits and at which point
    * - ``CELL.json``
      - the same with the rule texts, every device's schematic name, layout
-       size and outline, each violation with its devices, and deck (b)'s
-       figures
+       size and outline, each violation with its devices, the reported
+       entries under ``reported``, and deck (b)'s figures
    * - ``CELL.lyrdb``
      - KLayout report database with one category per rule and one item per
-       violation, whose markers lie on the differing shapes, the uncovered
-       parts of a ring or the device outline
+       violation or reported entry, whose markers lie on the differing
+       shapes, the uncovered parts of a ring or the device outline
 
-The markers open in KLayout's marker browser over the layout::
+Devices of a block are named by their instance path, and every marker lies
+in the top cell's coordinates, so the marker browser shows them on the
+block::
 
    klayout build/gds/rift_cmlbuf.gds -m build/rift-check/rift_cmlbuf.lyrdb
+   klayout build/block/rift_tx.gds -m build/rift-check/rift_tx.lyrdb
 
 A SYM.c item marks each difference twice, at the first device and at its
 image under the symmetry, and its message lists the layers that differ and
 their total area.
+
+Locality and placed cells
+-------------------------
+
+Each deck reads only a device's own neighbourhood, so its time grows with the
+number of devices. Deck (a) reads each layer in the two windows of a pair,
+and deck (d) in the search box of an HBT, through the layout's spatial index.
+Where one placed cell alone holds such a window or box on the deck's layers,
+with no shape of the top cell or of another placed cell there, the layout
+there is the cell's own. The comparison or the ring is then judged once in
+that cell and carried to every such placement. A placement that is
+magnified, skewed or part of an array is judged on its own. On a row of 64
+rift_cmlbuf, decks (a) and (d) judge 576 pairs and 832 HBTs by reading each
+cell's interior once and the cells' edges in place (``make bench``, section
+Rows below).
 
 Cases and planted faults
 ------------------------
@@ -490,11 +621,91 @@ must make ``make check`` fail with its message.
        0.6 mA in the point where its switch conducts
      - CUR.m3
 
+Rows
+----
+
+A row is a layout whose top cell places library cells side by side as
+instances, with a schematic whose top subcircuit calls the cells'
+subcircuits. ``python -m layout.row`` lays one from the cells' GDS::
+
+   python -m layout.row row3 --gds build/gds/rift_cmlbuf.gds build/gds/rift_bias.gds \
+       --cells rift_cmlbuf:R0 rift_cmlbuf:MY rift_bias:R0 --output build/rows/row3
+
+The cells go from x = 0 in the order given, each abutted on its PR boundary
+(189/4). A boundary must be one rectangle of the cell height and a whole
+number of sites wide, and a cell without one is refused. MY mirrors a cell
+about its own vertical axis, so every cell stays on the 0.48 um site grid.
+The instances are named slot_0, slot_1 and so on from the left, and the
+cells are not flattened. Each cell's declaration, ``rules/cells/CELL.toml``
+unless ``--declaration CELL=FILE`` names another, must declare exactly the
+ports of its subcircuit, and it tells the signals from the rails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Port kind
+     - Net of the row
+     - Label in the top cell
+   * - ``inputs``, ``outputs``
+     - one per instance, named after the slot and the port (``SLOT_0_A``)
+     - at each label of the port in the cell, on the same text layer
+   * - ``power``, ``ground``, ``bias``, ``bias_outputs``
+     - one along the row, under the port's name
+     - once, at the first instance's label of the port on the lowest metal
+
+The builder writes three files into the output folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - File
+     - Contents
+   * - ``ROW.gds``
+     - the top cell with the instances and the labels above
+   * - ``ROW.spice``
+     - a title line, each cell's subcircuit copied from its schematic, and
+       ``.subckt ROW`` with a port for every labelled net and one call
+       ``Xslot_N`` per instance
+   * - ``ROW.toml``
+     - the row's declaration: its schematic, its ports by the kinds above,
+       where a bias rail that one of the cells drives is a bias output, and
+       a ``[cells]`` table with each cell's declaration. A declaration inside
+       the parent folder of the row is named relative to the row, any other
+       by its absolute path.
+
+A missing file, an unknown flip, a cell that no given GDS holds or that two
+hold, a declaration that differs from the subcircuit's ports and a port
+without a label stop the builder with exit code 2, and nothing is written.
+The row is then checked like a cell, with ``--cell ROW --declaration
+ROW.toml``.
+
+The case corpus lays rift_cmlbuf and rift_bias from their own generators in
+rows of two. Each cell stands beside itself and beside the other cell in
+both orders, in the flips (R0, R0), (R0, MY) and (MY, R0). These put a right
+side against a left side, a right side against a right side and a left side
+against a left side, so that every side of each cell meets every side of
+every cell. Each row is one case for deck (a) and one for deck (d), and every
+one of them must be clean. In the must-fail case
+``row_halo_pair_beside_bias``, the first cell is ``row_halo_pair``, a
+template cell drawn for the case whose mirrored HBT pair has halos that
+reach 0.50 um past both side edges, and rift_bias stands on its right. The
+resistor layers and the Metal3 along the left edge of rift_bias fall into
+the halo of XQB, so SYM.c must fail. Alone, ``row_halo_pair`` must pass
+deck (a), so the failure comes from the neighbour. The template's side
+margin keeps every halo inside its cell for this reason (Cell template,
+section Edges).
+
 Limitations
 -----------
 
 Only the npn13G2 with its 0.07 x 0.90 um emitter is recognised, and resistors
 must be straight. A bent or serpentine resistor stops the check. Deck (a)
 compares geometry only within the halo, so wiring that differs between the
-halves farther out is not seen. Deck (d) judges the ring by its Metal1 net
-and does not follow a tie through diffusion.
+halves farther out is not seen. On a block, the block's own wiring above
+Metal1 over one half of a pair is reported and not judged. Deck (d) judges
+the ring by its Metal1 net and does not follow a tie through diffusion. On a
+block, deck (b) runs only the block's input vectors: a block with storing
+cells is refused by the operating-point runner, because walking the states
+of every latch is out of reach, and each cell's own run covers its states.

@@ -1,15 +1,16 @@
 import argparse
+import importlib
 import sys
 import traceback
 from pathlib import Path
 
-from rift_check import current, declarations, extract, mapping, symmetry, tap_ring
+from rift_check import declarations, devices, extract, mapping, symmetry, tap_ring
 from rift_check.errors import CheckError
 from rift_check.layermap import LayerMap
 from rift_check.report import Report
 from rift_check.rules import Rules
 
-DECKS = {"a": symmetry, "b": current, "d": tap_ring}
+DECKS = {"a": "symmetry", "b": "current", "d": "tap_ring"}
 PLANNED = {"c": "bias isolation"}
 
 
@@ -22,7 +23,43 @@ def parse_decks(text):
             raise CheckError(f"deck {letter} ({PLANNED[letter]}) is not built yet")
         if letter not in DECKS:
             raise CheckError(f"unknown deck {letter!r}; the decks are {', '.join(sorted(DECKS))}")
-    return [DECKS[letter] for letter in sorted(set(letters))]
+    # deck (b) needs scipy and spicelib, which are imported only when it runs
+    return [importlib.import_module(f"rift_check.{DECKS[letter]}") for letter in sorted(set(letters))]
+
+
+def declaration_path(options):
+    """The declaration given, else the cell's or block's under the rules folder."""
+    if options.declaration:
+        return Path(options.declaration)
+    for folder in ("cells", "blocks"):
+        path = Path(options.rules) / folder / f"{options.cell}.toml"
+        if path.is_file():
+            return path
+    return Path(options.rules) / "cells" / f"{options.cell}.toml"
+
+
+def placement_finder(extraction, device_map, schematic_circuit):
+    """The layout transformation of a schematic instance, from the placed cell that holds its devices."""
+    placements = {}
+    for placement in extraction.placements():
+        placements.setdefault(placement.cell.upper(), []).append(placement)
+    members = {}
+    for device in schematic_circuit.each_device():
+        parts = device.name.upper().split(".")
+        for depth in range(1, len(parts)):
+            members.setdefault(".".join(parts[:depth]), []).append(device.name.upper())
+
+    def trans_of(instance):
+        names = members.get(instance.path.upper(), [])
+        if not names:
+            raise CheckError(f"instance {instance.path} of {instance.cell} holds no device")
+        outlines = [devices.outline(device_map.device(name)) for name in names]
+        for placement in placements.get(instance.cell.upper(), []):
+            if all(placement.box.contains(box.p1) and placement.box.contains(box.p2) for box in outlines):
+                return placement.trans
+        raise CheckError(f"instance {instance.path} takes the declaration of {instance.cell}, but no placed cell {instance.cell} of the layout holds its devices")
+
+    return trans_of
 
 
 def arguments(argv):
@@ -41,7 +78,7 @@ def arguments(argv):
 
 def run(options):
     decks = parse_decks(options.deck)
-    if options.op and current not in decks:
+    if options.op and "b" not in [deck.LETTER for deck in decks]:
         raise CheckError("--op is given, but only deck b reads operating points")
     rules = Rules(options.rules)
 
@@ -49,41 +86,48 @@ def run(options):
     descriptions = {}
     for deck in decks:
         descriptions.update(deck.describe_rules(rules))
-    declaration_path = Path(options.declaration) if options.declaration else Path(options.rules) / "cells" / f"{options.cell}.toml"
-    declaration = declarations.read(declaration_path)
+    declaration_file = declaration_path(options)
+    declaration = declarations.read(declaration_file)
     schematic_path = Path(options.schematic) if options.schematic else declaration.schematic
     if schematic_path is None:
-        raise CheckError(f"{declaration_path} names no schematic, and --schematic is not given")
+        raise CheckError(f"{declaration_file} names no schematic, and --schematic is not given")
     layer_map = LayerMap(options.layer_map)
 
-    extraction = extract.extract(options.gds, options.cell, layer_map, rules)
+    supplies = declaration.ports.get("power", ()) + declaration.ground
+    extraction = extract.extract(options.gds, options.cell, layer_map, rules, supplies)
     if extraction.errors:
         raise CheckError(f"device recognition in {options.cell} failed: " + "; ".join(extraction.errors))
-    schematic_netlist, schematic_circuit = mapping.read_schematic(schematic_path, options.cell)
+    schematic_netlist, schematic_circuit, instances = mapping.read_design(schematic_path, options.cell)
     device_map = mapping.DeviceMap(extraction, schematic_netlist, schematic_circuit)
+
+    # the block's own ports, then each instance of a declared cell with the
+    # cell's pairs, placed as the layout places it
+    pins = {pin.name().upper() for pin in schematic_circuit.each_pin()}
+    layout_nets = {net.name.upper() for net in extraction.circuit.each_net() if net.name}
+    for kind, names in declaration.ports.items():
+        for name in names:
+            if name not in pins:
+                raise CheckError(f"{declaration_file}: ports.{kind} names {name}, which is not a port of {schematic_path}")
+            if name not in layout_nets:
+                raise CheckError(f"{declaration_file}: ports.{kind} names {name}, which no label in {options.gds} names")
+    if declaration.cells and not declaration.block:
+        declaration = declarations.expand(declaration, instances, placement_finder(extraction, device_map, schematic_circuit))
 
     # every declared name must name something
     schematic_names = {device.name.upper() for device in schematic_circuit.each_device()}
     for pair in declaration.pairs:
         for name in pair.names:
             if name not in schematic_names:
-                raise CheckError(f"{declaration_path}: pair {pair} names {name}, which {schematic_path} does not hold")
+                raise CheckError(f"{declaration_file}: pair {pair} names {name}, which {schematic_path} does not hold")
     for name in declaration.unpaired:
         if name not in schematic_names:
-            raise CheckError(f"{declaration_path}: unpaired names {name}, which {schematic_path} does not hold")
-    pins = {pin.name().upper() for pin in schematic_circuit.each_pin()}
-    layout_nets = {net.name.upper() for net in extraction.circuit.each_net() if net.name}
-    for kind, names in declaration.ports.items():
-        for name in names:
-            if name not in pins:
-                raise CheckError(f"{declaration_path}: ports.{kind} names {name}, which is not a port of {schematic_path}")
-            if name not in layout_nets:
-                raise CheckError(f"{declaration_path}: ports.{kind} names {name}, which no label in {options.gds} names")
+            raise CheckError(f"{declaration_file}: unpaired names {name}, which {schematic_path} does not hold")
     if tap_ring in decks and not declaration.ground:
-        raise CheckError(f"{declaration_path}: deck d needs the ground net in ports.ground")
+        raise CheckError(f"{declaration_file}: deck d needs the ground net in ports.ground")
 
     report = Report(options.cell, str(options.gds), str(schematic_path), tuple(decks), extraction.layout.dbu)
     report.rules.update(descriptions)
+    report.reported_rules = tuple(rule for deck in decks for rule in getattr(deck, "REPORTED", ()))
     for device in extraction.circuit.each_device():
         name = device_map.name(device)
         box = symmetry.outline(device, rules)
@@ -102,8 +146,8 @@ def run(options):
         report.notes.append("the layout does not match its schematic everywhere; devices were named as far as the comparison went, and LVS belongs to signoff")
 
     for deck in decks:
-        if deck is current:
-            result = current.check(extraction, device_map, declaration, rules, schematic_circuit, options.op)
+        if deck.LETTER == "b":
+            result = deck.check(extraction, device_map, declaration, rules, schematic_circuit, options.op)
             violations = result.violations
             report.counts["b"] = result.summary
             report.figures["b"] = result.figures

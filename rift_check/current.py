@@ -29,8 +29,8 @@ SOURCE = "SG13G2 Process Specification"
 # models name the transistor inside npn13G2 Qnpn13G2 and the resistor
 # inside rppd and rsil NR1, whose contact branches carry the terminal current
 INSTANCE = "xdut"
-HBT_CURRENT = "i(@q.{instance}.{name}.qnpn13g2[i{terminal}])"
-RESISTOR_CURRENT = "v(n.{instance}.{name}.nr1#flow(b_re{end}))"
+HBT_CURRENT = "i(@q.{path}.qnpn13g2[i{terminal}])"
+RESISTOR_CURRENT = "v(n.{path}.nr1#flow(b_re{end}))"
 RESISTOR_ENDS = {"A": 1, "B": 2}
 
 # a current equal to its limit passes; the conversion from A to mA leaves
@@ -232,6 +232,17 @@ def read_point(path):
     return OperatingPoint(path.stem, path, values)
 
 
+def spice_path(name):
+    """The ngspice path of a schematic device inside XDUT.
+
+    The schematic reader names a device of a called subcircuit by the
+    instance names without their X (STAGE_0.XQ1A), and ngspice keeps the X
+    (xdut.xstage_0.xq1a).
+    """
+    *instances, device = name.lower().split(".")
+    return ".".join([INSTANCE] + [f"x{instance}" for instance in instances] + [device])
+
+
 def device_currents(point, schematic_circuit):
     """Current into each schematic device at each of its terminals, in mA."""
     result = {}
@@ -239,9 +250,9 @@ def device_currents(point, schematic_circuit):
         name = device.name.upper()
         kind = device.device_class().name
         if kind == devices.HBT:
-            keys = {terminal: HBT_CURRENT.format(instance=INSTANCE, name=name.lower(), terminal=terminal.lower()) for terminal in "CBE"}
+            keys = {terminal: HBT_CURRENT.format(path=spice_path(name), terminal=terminal.lower()) for terminal in "CBE"}
         else:
-            keys = {terminal: RESISTOR_CURRENT.format(instance=INSTANCE, name=name.lower(), end=end) for terminal, end in RESISTOR_ENDS.items()}
+            keys = {terminal: RESISTOR_CURRENT.format(path=spice_path(name), end=end) for terminal, end in RESISTOR_ENDS.items()}
         currents = {}
         for terminal, key in keys.items():
             if key not in point.values:
@@ -347,12 +358,16 @@ def device_ports(extraction, device_map, schematic_circuit, currents):
 
 
 def external_ports(extraction, net, geometry, declaration, device_map, strap_layer, pins):
-    """Pin shapes through which current enters a port net from outside, or [] for an internal net."""
+    """Pin shapes through which current enters a port net from outside, or [] for an internal net.
+
+    A cell's supplies enter only at its strap landings, and a block's at its
+    own pins, which are the ends of its straps.
+    """
     name = device_map.net_name(net)
     if name not in pins:
         return []
     supplies = set(declaration.ports.get("power", ())) | set(declaration.ground)
-    layers = (strap_layer,) if name in supplies else METALS
+    layers = (strap_layer,) if name in supplies and not declaration.block else METALS
     ports = []
     for layer in layers:
         shapes = extraction.pins.get(layer)
@@ -361,7 +376,8 @@ def external_ports(extraction, net, geometry, declaration, device_map, strap_lay
         for polygon in (shapes & geometry[layer]).merged().each():
             ports.append(Port(layer, [polygon], ("external",)))
     if name in supplies and not ports:
-        raise CheckError(f"supply net {name} has no strap landing on {strap_layer} for its current to enter")
+        where = "pin" if declaration.block else f"strap landing on {strap_layer}"
+        raise CheckError(f"supply net {name} has no {where} for its current to enter")
     return ports
 
 

@@ -1,7 +1,9 @@
 import math
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+
+import klayout.db as db
 
 from rift_check.errors import CheckError
 from rift_check.rules import GRID_NM, read_toml
@@ -47,6 +49,8 @@ class Declaration:
     unpaired: dict
     logic: bool = True
     pin_currents: tuple = ()
+    cells: dict = field(default_factory=dict)
+    block: bool = False
 
     @property
     def ground(self):
@@ -107,7 +111,7 @@ def read(path):
     """A cell's declaration: its schematic, port nets and matched pairs."""
     path = Path(path)
     data = read_toml(path, "declaration")
-    unknown = set(data) - {"schematic", "ports", "pair", "unpaired", "logic", "pin_current"}
+    unknown = set(data) - {"schematic", "ports", "pair", "unpaired", "logic", "pin_current", "cells"}
     if unknown:
         raise CheckError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
 
@@ -158,7 +162,83 @@ def read(path):
     pin_currents = _pin_currents(path, data.get("pin_current", []))
     if pin_currents and logic:
         raise CheckError(f"{path}: pin currents are declared only for a cell with no logic (logic = false)")
-    return Declaration(path, schematic, ports, pairs, unpaired, logic, pin_currents)
+    cells = _cells(path, data.get("cells", {}))
+    return Declaration(path, schematic, ports, pairs, unpaired, logic, pin_currents, cells)
+
+
+def _cells(path, table):
+    """The cell declaration that every instance of each subcircuit takes, by upper-case subcircuit name."""
+    if not isinstance(table, dict):
+        raise CheckError(f"{path}: cells must be a table of subcircuit names and declaration paths")
+    found = {}
+    for name, value in table.items():
+        if not isinstance(value, str) or not value:
+            raise CheckError(f"{path}: cells.{name} must be the path of a cell declaration, not {value!r}")
+        if name.upper() in found:
+            raise CheckError(f"{path}: cells names {name} twice")
+        found[name.upper()] = Path(os.path.normpath(path.parent / value))
+    return found
+
+
+def _prefixed(path, name):
+    return f"{path}.{name}"
+
+
+def instance_pair(pair, path, trans):
+    """A cell's pair as it lies in a block: names under the instance path, axis carried by the instance's transformation.
+
+    trans maps the cell's coordinates (nm) into the block's. A quarter turn
+    makes a vertical axis horizontal and the other way round.
+    """
+    first, second = _prefixed(path, pair.first), _prefixed(path, pair.second)
+    if pair.symmetry == "translation":
+        return Pair(first, second, pair.symmetry)
+    turned = round(trans.angle) % 180 == 90
+    axis = pair.axis
+    if turned:
+        axis = "horizontal" if axis == "vertical" else "vertical"
+    at = pair.at
+    if at is not None:
+        on_axis = db.DPoint(at, 0) if pair.axis == "vertical" else db.DPoint(0, at)
+        placed = db.DCplxTrans(1.0, trans.angle, trans.is_mirror(), trans.disp.x, trans.disp.y) * on_axis
+        at = round(2 * (placed.x if axis == "vertical" else placed.y)) / 2
+    return Pair(first, second, pair.symmetry, axis, at)
+
+
+def expand(block, instances, trans_of):
+    """A block's declaration with the pairs, unpaired devices and grounds of every instance of a declared cell.
+
+    instances are the schematic's subcircuit calls, and trans_of gives the
+    layout transformation of one of them.
+    """
+    pairs = list(block.pairs)
+    unpaired = dict(block.unpaired)
+    grounds = list(block.ground)
+    cells = {}
+    for instance in instances:
+        path = block.cells.get(instance.cell.upper())
+        if path is None:
+            continue
+        if path not in cells:
+            cell = read(path)
+            if cell.cells:
+                raise CheckError(f"{path}: a block's instance takes this declaration, which declares cells of its own")
+            cells[path] = cell
+        cell = cells[path]
+        trans = trans_of(instance)
+        pairs += [instance_pair(pair, instance.path, trans) for pair in cell.pairs]
+        for name, reason in cell.unpaired.items():
+            unpaired[_prefixed(instance.path, name)] = reason
+        for port in cell.ground:
+            net = instance.pins.get(port)
+            if net is None:
+                raise CheckError(f"{path}: ground {port} is no pin of the subcircuit {instance.cell}, called as {instance.path}")
+            if net.upper() not in grounds:
+                grounds.append(net.upper())
+    ports = dict(block.ports)
+    if grounds:
+        ports["ground"] = tuple(grounds)
+    return replace(block, ports=ports, pairs=tuple(pairs), unpaired=unpaired, block=True)
 
 
 def _pin_currents(path, entries):

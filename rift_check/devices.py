@@ -8,18 +8,10 @@ KINDS = (HBT,) + RESISTORS
 UP, LEFT, DOWN, RIGHT = range(4)
 DIRECTIONS = {UP: db.Vector(0, 1), LEFT: db.Vector(-1, 0), DOWN: db.Vector(0, -1), RIGHT: db.Vector(1, 0)}
 
-# device geometry travels with each device as parameters that the comparison ignores
+# device geometry travels with each device as parameters that the comparison
+# ignores; so do the sizes, which are secondary parameters, so that devices
+# pair on topology alone and the decks see every size difference themselves
 GEOMETRY = ("LEFT", "BOTTOM", "RIGHT", "TOP", "DIRECTION")
-
-
-class IgnoreParameters(db.GenericDeviceParameterCompare):
-    """Pairs devices on topology alone, so that the decks see every size difference themselves."""
-
-    def equal(self, device_a, device_b):
-        return True
-
-    def less(self, device_a, device_b):
-        return False
 
 
 def _geometry_parameters(device_class):
@@ -33,9 +25,8 @@ def hbt_class():
     device_class.description = "SiGe HBT, kit pre-defined layout"
     for name, description in (("C", "collector"), ("B", "base"), ("E", "emitter")):
         device_class.add_terminal(db.DeviceTerminalDefinition(name, description))
-    device_class.add_parameter(db.DeviceParameterDefinition("NX", "emitter count", 1.0, True))
+    device_class.add_parameter(db.DeviceParameterDefinition("NX", "emitter count", 1.0, False))
     _geometry_parameters(device_class)
-    device_class.equal_parameters = IgnoreParameters()
     return device_class
 
 
@@ -46,10 +37,9 @@ def resistor_class(name):
     device_class.add_terminal(db.DeviceTerminalDefinition("A", "first head"))
     device_class.add_terminal(db.DeviceTerminalDefinition("B", "second head"))
     device_class.equivalent_terminal_id(1, 0)
-    device_class.add_parameter(db.DeviceParameterDefinition("W", "body width (nm)", 0.0, True))
-    device_class.add_parameter(db.DeviceParameterDefinition("L", "body length (nm)", 0.0, True))
+    device_class.add_parameter(db.DeviceParameterDefinition("W", "body width (nm)", 0.0, False))
+    device_class.add_parameter(db.DeviceParameterDefinition("L", "body length (nm)", 0.0, False))
     _geometry_parameters(device_class)
-    device_class.equal_parameters = IgnoreParameters()
     return device_class
 
 
@@ -68,7 +58,10 @@ def outline(device, dbu=0.001):
 
 
 def direction(device):
-    return round(device.parameter("DIRECTION"))
+    """Direction of a device in the cell, from the one found in the device's own frame."""
+    own = DIRECTIONS[round(device.parameter("DIRECTION"))]
+    placed = device.trans * db.DVector(own.x, own.y)
+    return _facing(placed)
 
 
 def _set_geometry(device, box, facing):

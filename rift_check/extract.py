@@ -9,14 +9,27 @@ from rift_check.errors import CheckError
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
+# the wiring layers of a block above Metal1 and Via1, which its router and
+# straps use
+BLOCK_WIRING = METALS[1:] + CUTS[1:]
+
 # purposes that carry no mask shape; the symmetry deck leaves them out
 NON_MASK_PURPOSES = ("text", "label", "boundary", "pin")
 NON_MASK_LAYERS = ("TEXT",)
 
 
+@dataclass(frozen=True)
+class Placement:
+    """A placed instance of a cell: its cell's name, its transformation into the top cell and its box there."""
+
+    cell: str
+    trans: db.ICplxTrans
+    box: db.Box
+
+
 @dataclass
 class Extraction:
-    """A flattened cell with its recognised devices and nets."""
+    """A cell, kept hierarchical, with its recognised devices and nets flattened into its top circuit."""
 
     layout: db.Layout
     cell: db.Cell
@@ -28,6 +41,7 @@ class Extraction:
     errors: list = field(default_factory=list)
     warnings: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    top_shapes: dict = field(default=None, repr=False)
 
     def devices(self, kind=None):
         for device in self.circuit.each_device():
@@ -49,9 +63,69 @@ class Extraction:
             result.append((index, name))
         return result
 
+    def index(self, name):
+        """Layer index of a kit layer name, or None where the cell has no shape on it."""
+        for index, found in self.layer_names.items():
+            if found == name:
+                return index
+        return None
+
+    def local(self, layer, box, cell=None):
+        """Shapes of a layer (index or kit name) that overlap box, flat and unmerged, found through the spatial index of cell (default the top)."""
+        index = self.index(layer) if isinstance(layer, str) else layer
+        if index is None:
+            return db.Region()
+        return db.Region((cell or self.cell).begin_shapes_rec_overlapping(index, box))
+
+    def owner(self, box, layers=None):
+        """The cell placed in the top cell that alone holds every shape of layers (default all) that overlaps box, as (cell, transformation), or None.
+
+        Within such a box the layout is the placed cell's own, so a verdict
+        found there once holds for every placement that nothing else reaches
+        into. A shape of the top cell itself, a second placement with shapes
+        there, an array, or a magnified or skewed placement gives None.
+        """
+        indexes = list(self.layer_names) if layers is None else layers
+        if self.top_shapes is None:
+            self.top_shapes = {}
+            for index in self.layer_names:
+                found = db.Shapes()
+                for shape in self.cell.shapes(index).each():
+                    if not shape.is_text():
+                        found.insert(shape)
+                self.top_shapes[index] = found
+        for index in indexes:
+            if next(iter(self.top_shapes[index].each_overlapping(box)), None) is not None:
+                return None
+        found = None
+        for instance in self.cell.each_overlapping_inst(box):
+            child = self.layout.cell(instance.cell_index)
+            inside = box.transformed(instance.cplx_trans.inverted())
+            if all(child.begin_shapes_rec_overlapping(index, inside).at_end() for index in indexes):
+                continue
+            # a magnified or turned placement changes distances, so its verdicts are found anew
+            placement = instance.cplx_trans
+            if found is not None or instance.size() != 1 or placement.mag != 1 or not placement.is_ortho():
+                return None
+            found = instance
+        if found is None:
+            return None
+        return self.layout.cell(found.cell_index), found.cplx_trans
+
+    def placements(self):
+        """Every placed instance below the top cell, at any depth, with its full transformation."""
+        found = []
+        iterator = self.cell.begin_instances_rec()
+        while not iterator.at_end():
+            trans = iterator.trans() * iterator.inst_trans()
+            cell = iterator.inst_cell()
+            found.append(Placement(cell.name, trans, cell.bbox().transformed(trans)))
+            iterator.next()
+        return found
+
 
 def read_layout(path, cell_name, layer_map):
-    """The named cell of a GDS, flattened into a layout of its own, and the kit name of each layer."""
+    """The named cell of a GDS, kept hierarchical, the kit name of each layer and the pins drawn in the cell itself."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"layout {path} does not exist")
@@ -81,28 +155,48 @@ def read_layout(path, cell_name, layer_map):
         base, purpose = name.split(".", 1)
         if purpose == "pin" and base in METALS:
             pins[base] = db.Region(cell.shapes(index))
-
-    flat = db.Layout()
-    flat.dbu = layout.dbu
-    top = flat.create_cell(cell_name)
-    top.copy_tree(cell)
-    top.flatten(-1, True)
-    flat_names = {}
-    for index, name in names.items():
-        info = layout.get_info(index)
-        flat_names[flat.find_layer(info.layer, info.datatype)] = name
-    return flat, top, flat_names, pins
+    return layout, cell, names, pins
 
 
-def extract(path, cell_name, layer_map, rules):
+def _check_joined_labels(path, cell, layer_names, joined):
+    """Refuses a label of a joined supply that marks no pin, because only pins are joined outside the block."""
+    indexes = {name: index for index, name in layer_names.items()}
+    wanted = {name.upper() for name in joined}
+    for index, name in layer_names.items():
+        base, purpose = name.split(".", 1)
+        if base not in METALS or purpose not in ("text", "label"):
+            continue
+        pin = indexes.get(f"{base}.pin")
+        for shape in cell.shapes(index).each():
+            if not shape.is_text() or shape.text.string.upper() not in wanted:
+                continue
+            point = shape.text.trans.disp
+            where = db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
+            if pin is None or next(iter(cell.shapes(pin).each_touching(where)), None) is None:
+                raise CheckError(
+                    f"layout {path}: the label {shape.text.string} on {base} at ({point.x / 1000:g}, {point.y / 1000:g}) um "
+                    "marks no pin, and a supply is joined in pieces only through its pins"
+                )
+
+
+def extract(path, cell_name, layer_map, rules, joined=()):
     """Recognise npn13G2, rppd and rsil in a cell and build its nets from metal connectivity.
 
     Substrate ties (ptap) are recognised as a region and not as conductors,
-    so that a net reaches a ring only through its contacts and metal.
+    so that a net reaches a ring only through its contacts and metal. The
+    extraction follows the layout's hierarchy, so a row of equal cells costs
+    little more than one, and the netlist is then flattened into the top
+    circuit. Only labels of the top cell name its nets; a label inside a
+    placed cell names that cell's own net. Pieces of a top-level net named in
+    joined (the supplies of a block, whose rows meet only outside it) are
+    one net.
     """
     layout, cell, layer_names, pins = read_layout(path, cell_name, layer_map)
+    _check_joined_labels(path, cell, layer_names, joined)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     l2n.threads = 1
+    # a placed cell that touches nothing of its parent is kept, so that its devices are not lost
+    l2n.include_floating_subcircuits = True
 
     def index(name):
         info = layer_map.info(name)
@@ -162,10 +256,13 @@ def extract(path, cell_name, layer_map, rules):
         l2n.connect(metals[name], text(f"{name}.text"))
         l2n.connect(metals[name], text(f"{name}.label"))
 
+    for name in joined:
+        l2n.join_net_names(name)
     l2n.extract_netlist()
+    netlist = l2n.netlist()
+    netlist.flatten()
     errors = [str(entry) for entry in l2n.each_log_entry() if entry.severity == db.LogEntryData.Error]
     warnings = [str(entry) for entry in l2n.each_log_entry() if entry.severity == db.LogEntryData.Warning]
-    netlist = l2n.netlist()
     circuit = netlist.circuit_by_name(cell_name)
     if circuit is None:
         raise CheckError(f"extraction of {cell_name} gave no circuit")

@@ -1,3 +1,4 @@
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -55,8 +56,28 @@ class SchematicReader(db.NetlistSpiceReaderDelegate):
         return True
 
 
+@dataclass(frozen=True)
+class Instance:
+    """A subcircuit call of a hierarchical schematic: its path, its subcircuit and the flat net on each of its pins."""
+
+    path: str
+    cell: str
+    pins: dict
+
+
 def read_schematic(path, cell_name, reader=None, what="schematic"):
-    """A netlist of the kit's devices and its subcircuit cell_name; what names the netlist in messages."""
+    """A netlist of the kit's devices and its subcircuit cell_name, flattened; what names the netlist in messages."""
+    netlist, circuit, _instances = read_design(path, cell_name, reader, what)
+    return netlist, circuit
+
+
+def read_design(path, cell_name, reader=None, what="schematic"):
+    """The flattened netlist and top circuit of a schematic, and every subcircuit call below the top.
+
+    A device of a called subcircuit is named by its instance path, each
+    instance's name without its X and a dot before the next (STAGE_0.XQ1A),
+    and so is a net inside it (STAGE_0.T).
+    """
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{what} {path} does not exist")
@@ -65,15 +86,48 @@ def read_schematic(path, cell_name, reader=None, what="schematic"):
     try:
         netlist.read(str(path), db.NetlistSpiceReader(reader))
     except RuntimeError as error:
-        raise CheckError(f"cannot read {what} {path}: {error}") from None
+        message = str(error).split(" in Netlist.read")[0]
+        if "called recursively" in message:
+            raise CheckError(f"{what} {path}: a loop of subcircuit calls ({message})") from None
+        raise CheckError(f"cannot read {what} {path}: {message}") from None
     if reader.problems:
         raise CheckError(f"{what} {path}: " + "; ".join(reader.problems))
     circuit = netlist.circuit_by_name(cell_name)
     if circuit is None:
         raise CheckError(f"{what} {path} has no subcircuit {cell_name}")
+
+    instances = []
+    _called(circuit, "", {net.name: net.name for net in circuit.each_net()}, instances, path, what)
+    netlist.flatten()
+    circuit = netlist.circuit_by_name(cell_name)
     if not any(True for _ in circuit.each_device()):
-        raise CheckError(f"{what} {path}: subcircuit {cell_name} holds no npn13G2, rppd or rsil")
-    return netlist, circuit
+        raise CheckError(f"{what} {path}: subcircuit {cell_name} holds no npn13G2, rppd or rsil, nor calls one")
+    return netlist, circuit, instances
+
+
+def _called(circuit, prefix, flat_names, instances, path, what):
+    """Records every subcircuit call below circuit, depth first, with its pins' flat nets."""
+    for call in circuit.each_subcircuit():
+        child = call.circuit_ref()
+        # the reader makes a circuit with numbered pins for a call it finds no definition for
+        if not any(True for _ in child.each_device()) and not any(True for _ in child.each_subcircuit()):
+            if all(pin.name().isdigit() for pin in child.each_pin()):
+                raise CheckError(f"{what} {path}: subcircuit {child.name}, called as {prefix}{call.name} in {circuit.name}, is not given")
+            raise CheckError(f"{what} {path}: subcircuit {child.name}, called as {prefix}{call.name} in {circuit.name}, holds no npn13G2, rppd or rsil and calls nothing")
+        instance_path = f"{prefix}{call.name}"
+        names = {}
+        pins = {}
+        for pin in child.each_pin():
+            outer = call.net_for_pin(pin.id())
+            inner = child.net_for_pin(pin.id())
+            if outer is None or inner is None:
+                continue
+            pins[pin.name().upper()] = flat_names[outer.name]
+            names[inner.name] = flat_names[outer.name]
+        for net in child.each_net():
+            names.setdefault(net.name, f"{instance_path}.{net.name}")
+        instances.append(Instance(instance_path, child.name, pins))
+        _called(child, f"{instance_path}.", names, instances, path, what)
 
 
 def compare(netlist, circuit, schematic_netlist, schematic_circuit):

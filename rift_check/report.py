@@ -29,6 +29,8 @@ class Report:
     figures: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
     violations: list = field(default_factory=list)
+    reported: list = field(default_factory=list)
+    reported_rules: tuple = ()
 
     @property
     def clean(self):
@@ -37,7 +39,10 @@ class Report:
     def add(self, violation):
         if violation.rule not in self.rules:
             raise KeyError(f"violation of unknown rule {violation.rule}")
-        self.violations.append(violation)
+        if violation.rule in self.reported_rules:
+            self.reported.append(violation)
+        else:
+            self.violations.append(violation)
 
     def summary(self):
         lines = [f"rift-check {self.cell}: {self.layout} against {self.schematic}"]
@@ -51,6 +56,8 @@ class Report:
             lines.append(f"deck {deck.LETTER} ({deck.TITLE}): {self.counts.get(deck.LETTER, '')}, {found} violations")
         for note in self.notes:
             lines.append(f"note: {note}")
+        for violation in self.reported:
+            lines.append(f"reported: {violation.rule} {violation.message}")
         for violation in self.violations:
             lines.append(f"{violation.rule} {violation.message}")
         lines.append("result: clean" if self.clean else f"result: {len(self.violations)} violations")
@@ -71,6 +78,10 @@ class Report:
                 {"rule": violation.rule, "devices": list(violation.devices), "message": violation.message}
                 for violation in self.violations
             ],
+            "reported": [
+                {"rule": violation.rule, "devices": list(violation.devices), "message": violation.message}
+                for violation in self.reported
+            ],
             "result": "clean" if self.clean else "violations",
         }
 
@@ -87,7 +98,7 @@ class Report:
             category.description = description
             categories[rule] = category
         scale = db.CplxTrans(self.dbu)
-        for violation in self.violations:
+        for violation in self.violations + self.reported:
             item = database.create_item(cell.rdb_id(), categories[violation.rule].rdb_id())
             item.add_value(violation.message)
             for marker in violation.markers:

@@ -1,6 +1,9 @@
+from dataclasses import dataclass, field
+
 import klayout.db as db
 
 from rift_check import devices
+from rift_check.extract import BLOCK_WIRING
 from rift_check.report import Violation
 
 LETTER = "a"
@@ -8,9 +11,13 @@ TITLE = "symmetry"
 RULES = {
     "SYM.a": "a matched pair has the same device kind and the same Nx, or w and l (declared pairs of rules/cells/CELL.toml)",
     "SYM.b": "a matched pair has the same orientation, and a mirror is allowed only about an axis of the device's own symmetry",
-    "SYM.c": "merged shapes on every mask layer within the halo of a paired device are equal under the declared symmetry, exact on the 5 nm grid",
-    "SYM.d": "devices of the same kind and size that share an emitter net (HBT) or a terminal net (resistor) are declared as a pair or as unpaired with a reason",
+    "SYM.c": "merged shapes on every mask layer within the halo of a paired device are equal under the declared symmetry, exact on the 5 nm grid; on a block, the block's own wiring above Metal1 is left to SYM.e",
+    "SYM.d": "devices of the same kind and size in one instance that share an emitter net (HBT) or a terminal net (resistor) are declared as a pair or as unpaired with a reason",
+    "SYM.e": "on a block, the block's own wiring above Metal1 within the halo of a paired device, where it is uneven under the pair's symmetry; reported, it does not fail the run",
 }
+
+# rules that are reported and never make a violation
+REPORTED = ("SYM.e",)
 
 
 def describe_rules(rules):
@@ -81,7 +88,14 @@ def _orientation(pair, first, second):
 def check(extraction, device_map, declaration, rules):
     violations = []
     halo = rules.nm("symmetry.halo")
-    layers = [(index, name, _merged(extraction, index)) for index, name in extraction.mask_layers()]
+    layers = extraction.mask_layers()
+    cache = {}
+
+    # on a block, the cells of its declaration make the placed layout, and
+    # every other shape (the top cell's and the router's vias) is its wiring
+    library = None
+    if declaration.block:
+        library = [cell.cell_index() for cell in extraction.layout.each_cell() if cell.name.upper() in declaration.cells]
 
     for pair in declaration.pairs:
         first, second = device_map.device(pair.first), device_map.device(pair.second)
@@ -125,28 +139,99 @@ def check(extraction, device_map, declaration, rules):
             # the partner, and the place whose image is the first device, have no counterpart in a stacked pair
             first_window -= db.Region(second_outline) + db.Region(first_outline).transformed(symmetry.inverted())
         second_window = first_window.transformed(symmetry)
-        differing, markers, area = [], [], 0
-        for index, name, shapes in layers:
-            mapped = (shapes & first_window).transformed(symmetry)
-            difference = mapped ^ (shapes & second_window)
-            if difference.is_empty():
-                continue
-            differing.append(name)
-            markers += list(difference.each())
-            markers += list(difference.transformed(symmetry.inverted()).each())
-            area += difference.area()
-        if differing:
-            area_um2 = area * extraction.layout.dbu ** 2
+        placed, wiring = _compared(extraction, layers, first_window, second_window, symmetry, library, cache)
+        dbu2 = extraction.layout.dbu ** 2
+        if placed.layers:
             violations.append(
                 Violation(
                     "SYM.c",
-                    f"{pair}: {', '.join(differing)} differ within {halo / 1000:g} um under the {_symmetry_text(pair)} ({area_um2:.4f} um2)",
+                    f"{pair}: {', '.join(placed.layers)} differ within {halo / 1000:g} um under the {_symmetry_text(pair)} ({placed.area * dbu2:.4f} um2)",
                     names,
-                    markers,
+                    placed.markers,
+                )
+            )
+        if wiring.layers:
+            violations.append(
+                Violation(
+                    "SYM.e",
+                    f"{pair}: the block's own {', '.join(wiring.layers)} lie unevenly within {halo / 1000:g} um under the {_symmetry_text(pair)} ({wiring.area * dbu2:.4f} um2)",
+                    names,
+                    wiring.markers,
                 )
             )
     violations += _undeclared(extraction, device_map, declaration, rules)
     return violations
+
+
+@dataclass
+class Difference:
+    """Where a pair's windows differ: the layers, the marker polygons and the area in square database units."""
+
+    layers: list = field(default_factory=list)
+    markers: list = field(default_factory=list)
+    area: int = 0
+
+    def add(self, name, difference, symmetry):
+        self.layers.append(name)
+        self.markers += list(difference.each())
+        self.markers += list(difference.transformed(symmetry.inverted()).each())
+        self.area += difference.area()
+
+    def carried(self, trans):
+        return Difference(list(self.layers), [marker.transformed(trans) for marker in self.markers], self.area)
+
+
+def _compared(extraction, layers, first_window, second_window, symmetry, library, cache):
+    """The differences of the placed layout (SYM.c) and of the block's own wiring (SYM.e) between a pair's two windows.
+
+    Only shapes near the pair are read, so the deck's time grows with the
+    number of pairs alone. Where one placed cell alone holds both windows,
+    the comparison is made once in that cell and its result carried to
+    every such placement.
+    """
+    indexes = [index for index, _name in layers]
+    owner = extraction.owner(first_window.bbox(), indexes)
+    if owner is None or extraction.owner(second_window.bbox(), indexes) != owner:
+        return _difference(extraction, None, layers, first_window, second_window, symmetry, library)
+    cell, trans = owner
+    inverse = trans.inverted()
+    local_first = first_window.transformed(inverse)
+    local_symmetry = inverse * db.ICplxTrans(symmetry) * trans
+    key = (cell.cell_index(), str(local_symmetry), str(local_first))
+    if key not in cache:
+        cache[key] = _difference(extraction, cell, layers, local_first, second_window.transformed(inverse), local_symmetry, None)
+    placed, wiring = cache[key]
+    return placed.carried(trans), wiring.carried(trans)
+
+
+def _shapes(extraction, cell, index, box, library):
+    """Shapes near box, only those of the library's placed cells where library is given."""
+    if library is None:
+        return extraction.local(index, box, cell)
+    iterator = (cell or extraction.cell).begin_shapes_rec_overlapping(index, box)
+    iterator.unselect_all_cells()
+    iterator.select_cells(library)
+    return db.Region(iterator)
+
+
+def _difference(extraction, cell, layers, first_window, second_window, symmetry, library):
+    """On a block, the block's own shapes on the wiring layers above Metal1 are left out of the placed layout and judged apart."""
+    first_box, second_box = first_window.bbox(), second_window.bbox()
+    placed, wiring = Difference(), Difference()
+    for index, name in layers:
+        split = library is not None and name.split(".")[0] in BLOCK_WIRING
+        first_shapes = _shapes(extraction, cell, index, first_box, library if split else None)
+        second_shapes = _shapes(extraction, cell, index, second_box, library if split else None)
+        difference = (first_shapes & first_window).transformed(symmetry) ^ (second_shapes & second_window)
+        if not difference.is_empty():
+            placed.add(name, difference, symmetry)
+        elif split:
+            first_shapes = extraction.local(index, first_box, cell)
+            second_shapes = extraction.local(index, second_box, cell)
+            difference = (first_shapes & first_window).transformed(symmetry) ^ (second_shapes & second_window)
+            if not difference.is_empty():
+                wiring.add(name, difference, symmetry)
+    return placed, wiring
 
 
 def _undeclared(extraction, device_map, declaration, rules):
@@ -162,10 +247,12 @@ def _undeclared(extraction, device_map, declaration, rules):
         size = tuple(sorted(_size(device).items()))
         for terminal in terminals:
             net = device.net_for_terminal(device.device_class().terminal_id(terminal))
+            # devices of different instances are not matched to each other, however alike
             if net is not None:
-                groups.setdefault((kind, size, net.expanded_name()), []).append((name, device))
+                instance = name.rpartition(".")[0]
+                groups.setdefault((kind, size, net.expanded_name(), instance), []).append((name, device))
     violations = []
-    for (kind, size, net), members in sorted(groups.items()):
+    for (kind, size, net, _instance), members in sorted(groups.items()):
         if len(members) < 2:
             continue
         names = tuple(sorted(name for name, _ in members))
@@ -186,9 +273,3 @@ def _symmetry_text(pair):
         return "translation"
     where = f" at {pair.at / 1000:g} um" if pair.at is not None else ""
     return f"mirror about a {pair.axis} axis{where}"
-
-
-def _merged(extraction, index):
-    region = db.Region(extraction.cell.begin_shapes_rec(index))
-    region.merge()
-    return region

@@ -1,13 +1,17 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 from spicelib import RawRead
 
 from char import operating
-from char.characterise import CharacterisationError, Cell, Corner, find_models
+from char.characterise import CharacterisationError, Cell, Corner, find_models, read_settings
 from char.operating import OperatingError, Point
 from rift_check.declarations import PinCurrent
 from rift_check.errors import CheckError
 
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "operating"
 EM = Corner("em", "ff", "bcs", "bcs", "bcs", 105.0, 3.78)
 MODEL_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib", "cornerDIO.lib")
 
@@ -36,6 +40,18 @@ pairs = [["Q", "QN"]]
 states = [{ Q = 1 }, { Q = 0 }]
 """
 
+BLOCK_ENTRY = """
+[[block]]
+name = "duo"
+inputs = ["CK", "CKN", "D", "DN"]
+outputs = ["TX", "TXN"]
+pairs = [["CK", "CKN"], ["D", "DN"], ["TX", "TXN"]]
+levels = { CK = "pair.A", CKN = "pair.AN", D = "pair.A", DN = "pair.AN" }
+"""
+
+# the cells' own tests run with a block in the settings as well
+SETTINGS += BLOCK_ENTRY
+
 SIGNOFF = """
 kind = "cells"
 kit = "ihp-sg13g2"
@@ -53,6 +69,11 @@ vdd = 3.6
 name = "latch"
 ports = "Q QN VCC VEE"
 levels = { Q = ["vdd - 0.2", "vdd"], QN = ["vdd - 0.2", "vdd"] }
+
+[[cell]]
+name = "pair"
+ports = "A AN Y YN VCC VEE"
+levels = { A = ["vdd - 0.2", "vdd"], AN = ["vdd - 0.2", "vdd"] }
 """
 
 CURRENT_RULES = """
@@ -116,6 +137,53 @@ def project(root, settings=SETTINGS, signoff=SIGNOFF, declaration=DECLARATION, e
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
     return root
+
+
+BLOCK_DECLARATION = """
+schematic = "../../blocks/duo.spice"
+
+[ports]
+inputs = ["CK", "CKN", "D", "DN"]
+outputs = ["TX", "TXN"]
+power = ["VCC"]
+ground = ["VEE"]
+"""
+
+DUO = (CASES / "duo.spice").read_text()
+PAIR = (CASES / "pair.spice").read_text()
+PAIR_RENAMED = (CASES / "pair_renamed.spice").read_text()
+
+
+def block_project(root, settings=SETTINGS, declaration=BLOCK_DECLARATION, block=DUO, renamed=PAIR_RENAMED):
+    project(root, settings=settings)
+    files = {"rules/blocks/duo.toml": declaration, "blocks/duo.spice": block, "blocks/pair.spice": PAIR}
+    if renamed is not None:
+        files["build/operating/pair/pair.spice"] = renamed
+    for name, text in files.items():
+        path = root / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return root
+
+
+def operate_block(root, workers=2):
+    output = root / "build" / "operating" / "duo"
+    return operating.operate_block("duo", "char/library.toml", "rules", output, output / "runs", workers, root)
+
+
+def captured_runs(root, monkeypatch):
+    """The decks and vectors of a block's points, taken where ngspice would start."""
+    captured = {}
+
+    def capture(jobs, models, required, workers):
+        captured.update(jobs=jobs, required=required)
+        raise OperatingError("captured before ngspice")
+
+    monkeypatch.setattr(operating, "find_models", lambda: fake_models(root))
+    monkeypatch.setattr(operating, "run_points", capture)
+    with pytest.raises(OperatingError, match="captured before ngspice"):
+        operate_block(root)
+    return captured
 
 
 def operate(root, workers=2):
@@ -384,3 +452,173 @@ def test_non_converging_deck_is_refused(tmp_path):
     with pytest.raises(OperatingError, match="operating point dc did not converge"):
         operating.simulate("dc", text, tmp_path / "runs" / "dc", models, operating.required_vectors(kinds))
     assert not (tmp_path / "runs" / "dc" / "dc.raw").exists()
+
+
+# blocks
+
+
+def test_block_points_and_deck(tmp_path, monkeypatch):
+    block_project(tmp_path)
+    captured = captured_runs(tmp_path, monkeypatch)
+    jobs = captured["jobs"]
+    assert [point.name for point, _text, _folder in jobs] == ["CK0_D0", "CK0_D1", "CK1_D0", "CK1_D1"]
+    point, text, folder = jobs[2]
+    assert point.inputs == {"CK": 1, "CKN": 0, "D": 0, "DN": 1} and point.state == {}
+    assert folder == tmp_path / "build/operating/duo/runs/CK1_D0"
+
+    lines = text.splitlines()
+    netlist = tmp_path / "build/operating/duo/duo.spice"
+    assert lines[0] == "* duo operating point CK1_D0 at em"
+    assert f".include {tmp_path / 'build/operating/pair/pair.spice'}" in lines
+    assert f".include {netlist}" in lines
+    assert "XDUT CK CKN D DN TX TXN VCC VEE duo" in lines
+    assert {"VVCC VCC 0 3.78", "VVEE VEE 0 0", "VCK CK 0 3.78", "VCKN CKN 0 3.58", "VD D 0 3.58", "VDN DN 0 3.78"} <= set(lines)
+    assert not any(line.startswith(("VTX", "ITX", ".nodeset")) for line in lines)
+    assert ".options savecurrents" in lines
+
+    # the schematic's nets, in the port order of the cell's renamed netlist
+    assert netlist.read_text().splitlines()[1:] == [
+        ".subckt duo CK CKN D DN TX TXN VCC VEE",
+        "Xclock VCC VEE CK CKN clock clock_n pair",
+        "Xdata VCC VEE D DN TX TXN pair",
+        ".ends duo",
+    ]
+    required = captured["required"]
+    assert "i(@q.xdut.xclock.xqa.qnpn13g2[ic])" in required
+    assert "v(n.xdut.xdata.xrt.nr1#flow(b_re2))" in required
+    assert len(required) == 2 * (2 * 3 + 3 * 2)
+
+
+def test_block_points_run_on_kit_devices(tmp_path):
+    block_project(tmp_path)
+    written = operate_block(tmp_path)
+    assert [path.name for path in written] == ["CK0_D0.raw", "CK0_D1.raw", "CK1_D0.raw", "CK1_D1.raw"]
+    values = read_values(written[2])
+    # CK high steers the clock pair's tail into XQA, DN high the data pair's into XQB
+    assert values["i(@q.xdut.xclock.xqa.qnpn13g2[ic])"] > 0.5e-3 > values["i(@q.xdut.xclock.xqb.qnpn13g2[ic])"]
+    assert values["i(@q.xdut.xdata.xqb.qnpn13g2[ic])"] > 0.5e-3 > values["i(@q.xdut.xdata.xqa.qnpn13g2[ic])"]
+    assert values["v(txn)"] - values["v(tx)"] > 0.1
+    assert values["v(n.xdut.xdata.xrt.nr1#flow(b_re1))"] > 0.5e-3
+
+
+def test_missing_cell_netlist_fails(tmp_path):
+    block_project(tmp_path, renamed=None)
+    output = tmp_path / "build" / "operating" / "duo"
+    output.mkdir(parents=True)
+    (output / "CK0_D0.raw").write_text("stale")
+    with pytest.raises(OperatingError, match="pair.spice does not exist; make build/operating/pair/done writes it"):
+        operate_block(tmp_path)
+    assert not (output / "CK0_D0.raw").exists()
+
+
+def test_missing_block_schematic_fails(tmp_path):
+    block_project(tmp_path)
+    (tmp_path / "blocks" / "duo.spice").unlink()
+    with pytest.raises(OperatingError, match="duo.spice does not exist; make blocks/duo.spice writes it"):
+        operate_block(tmp_path)
+
+
+def test_block_without_an_entry_fails(tmp_path):
+    block_project(tmp_path, settings=SETTINGS.replace(BLOCK_ENTRY, ""))
+    with pytest.raises(OperatingError, match="library.toml has no \\[\\[block\\]\\] duo"):
+        operate_block(tmp_path)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        (', DN = "pair.AN"', "", "states no levels for DN"),
+        ('CK = "pair.A"', 'CK = "pair.AN"', "CK takes the levels of pair.AN, but drives no pin AN of a pair"),
+        ('CK = "pair.A"', 'CK = "pairA"', "must name a cell pin as CELL.PIN, not 'pairA'"),
+        ('CK = "pair.A"', "CK = 1", "must name a cell pin as CELL.PIN, not 1"),
+        ('CK = "pair.A"', 'CK = "nokit.A"', "name nokit, for which .* has no \\[\\[cell\\]\\]"),
+        ('CK = "pair.A"', 'CK = "latch.Q"', "CK takes the levels of latch.Q, but drives no pin Q of a latch"),
+        ('CK = "pair.A"', 'CK = "pair.Y"', "states no low and high level for Y of pair"),
+        ('DN = "pair.AN"', 'DN = "pair.AN", TX = "pair.A"', "states levels for TX, which is no input"),
+        ('outputs = ["TX", "TXN"]', 'outputs = ["TX"]', "the outputs TX of .* differ from TX, TXN of"),
+        ('inputs = ["CK", "CKN", "D", "DN"]', 'inputs = ["CK", "CKN", "D", "DN", "VCC"]', "the inputs .* differ"),
+        ('name = "duo"', 'name = "duo"\nstates = [{ TX = 1 }]', "gives states, which a block cannot take yet"),
+        ('name = "duo"', 'name = "duo"\nbias = { VB = "open" }', "unknown keys bias"),
+        ('pairs = [["CK", "CKN"], ["D", "DN"], ["TX", "TXN"]]', 'pairs = [["CK", "CKN", "D"]]', "pairs must hold two pins each"),
+        ('["TX", "TXN"]]', '["TX", "VCC"]]', "the pairs of .* name VCC, which is no input or output"),
+    ],
+)
+def test_unusable_block_entries_fail(tmp_path, old, new, message):
+    assert old in BLOCK_ENTRY
+    block_project(tmp_path, settings=SETTINGS.replace(BLOCK_ENTRY, BLOCK_ENTRY.replace(old, new)))
+    with pytest.raises(OperatingError, match=message):
+        operate_block(tmp_path)
+
+
+def test_block_entry_given_twice_fails(tmp_path):
+    block_project(tmp_path, settings=SETTINGS + BLOCK_ENTRY)
+    with pytest.raises(CharacterisationError, match="\\[\\[block\\]\\] duo is given twice"):
+        operate_block(tmp_path)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("Xdata", "XQX TX TXN VEE VEE npn13G2\nXdata", "XQX calls npn13G2, which is no cell of the block"),
+        ("Xdata", "RX TX TXN 1k\nXdata", "duo holds RX, which is no cell instance"),
+        ("Xdata D DN TX TXN VCC VEE pair", "Xdata D DN TX TXN VCC VEE pair m=2", "Xdata of duo has parameters"),
+        (".subckt duo", ".subckt trio", "has no subcircuit duo"),
+    ],
+)
+def test_unusable_block_schematics_fail(tmp_path, old, new, message):
+    assert old in DUO
+    block_project(tmp_path, block=DUO.replace(old, new))
+    with pytest.raises(OperatingError, match=message):
+        operate_block(tmp_path)
+
+
+@pytest.mark.parametrize(
+    "renamed, message",
+    [
+        (PAIR_RENAMED.replace(".subckt pair VCC VEE A AN Y YN", ".subckt pair VCC VEE A AN Y"), "has the ports VCC VEE A AN Y, and its schematic A AN Y YN VCC VEE"),
+        (PAIR_RENAMED.replace(".subckt pair", ".subckt other").replace(".ends pair", ".ends other"), "pair.spice has no subcircuit pair"),
+        ("\x89PNG\x00\xff", "not a text file"),
+    ],
+)
+def test_unusable_cell_netlists_fail(tmp_path, renamed, message):
+    block_project(tmp_path, renamed=None)
+    path = tmp_path / "build/operating/pair/pair.spice"
+    path.parent.mkdir(parents=True)
+    path.write_bytes(renamed.encode("latin-1"))
+    with pytest.raises(OperatingError, match=message):
+        operate_block(tmp_path)
+
+
+def test_block_command_line(tmp_path, monkeypatch, capsys):
+    block_project(tmp_path, settings=SETTINGS.replace(BLOCK_ENTRY, ""))
+    monkeypatch.chdir(tmp_path)
+    assert operating.main(["--block", "duo", "--workers", "1"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("char.operating: error: ") and "has no [[block]] duo" in error
+    for argv in (["--cell", "latch", "--block", "duo"], ["--cell", "latch", "--operating", "build/operating"], []):
+        with pytest.raises(SystemExit):
+            operating.arguments(argv)
+    assert operating.arguments(["--block", "duo"]).output == Path("build/operating/duo")
+
+
+# library settings
+
+
+def test_library_settings_hold_rift_tx():
+    library = read_settings("char/library.toml", ROOT)
+    assert [entry["name"] for entry in library.blocks] == ["rift_tx"]
+    assert "rift_cmlbuf" in [entry["name"] for entry in library.cells]
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (SETTINGS + "[[block]\n", "library.toml: "),
+        (SETTINGS.replace('netlists = "extracted/{cell}.spice"\n', ""), "missing keys \\['netlists'\\]"),
+        ('block = "duo"\n' + SETTINGS.replace(BLOCK_ENTRY, ""), "block must be an array of tables"),
+    ],
+)
+def test_unusable_library_settings_fail(tmp_path, text, message):
+    (tmp_path / "library.toml").write_text(text)
+    with pytest.raises(CharacterisationError, match=message):
+        read_settings("library.toml", tmp_path)

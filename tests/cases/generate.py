@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import math
 import struct
 import sys
@@ -8,8 +9,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout import devices, kit, layers, shapes
+from cells.rift_bias import layout as rift_bias_layout
+from cells.rift_cmlbuf import layout as rift_cmlbuf_layout
+from layout import devices, frame, kit, layers, shapes
 from layout import template as template_module
+from layout.row import Row
 
 # the kit tie's pSD ends this far outside TRANS and makes the HBT outline
 HBT_OUTLINE = 900
@@ -201,6 +205,7 @@ class Sheet:
         self.rings = []
         self.points = {}
         self.internal = []
+        self.ports = {}
 
     def insert(self, info, shape):
         self.cell.shapes(self.layout.layer(info)).insert(shape)
@@ -340,7 +345,12 @@ class Sheet:
 
     def declaration(self):
         lines = [f'schematic = "{self.name}.spice"']
-        if "VEE" in self.nets:
+        if self.ports:
+            lines += ["", "[ports]"]
+            for kind, names in self.ports.items():
+                quoted = ", ".join(f'"{name}"' for name in names)
+                lines.append(f"{kind} = [{quoted}]")
+        elif "VEE" in self.nets:
             lines += ["", "[ports]", 'ground = ["VEE"]']
         for pair in self.pairs:
             lines += ["", "[[pair]]", f'devices = ["{pair.first}", "{pair.second}"]', f'symmetry = "{pair.symmetry}"']
@@ -940,6 +950,78 @@ def latch(sheet, width, partner=1200, current=1.0):
         sheet.resistor_current(point, "XRB", collector["XQB"] + collector["XQA"] / BETA)
 
 
+# rows
+
+LIBRARY = {"rift_cmlbuf": rift_cmlbuf_layout, "rift_bias": rift_bias_layout}
+SHORT = {"rift_cmlbuf": "cmlbuf", "rift_bias": "bias"}
+
+# Each ordered pair of library cells, a cell beside itself included, is laid
+# in three flip combinations. (R0, R0) puts the first cell's right side
+# against the second's left side, (R0, MY) right against right and (MY, R0)
+# left against left. For two different cells the other order adds the
+# second's right side against the first's left, so that every side of each
+# cell meets every side of every cell.
+ROW_FLIPS = (("R0", "R0"), ("R0", "MY"), ("MY", "R0"))
+FACING_RIGHT = {"R0": "right", "MY": "left"}
+FACING_LEFT = {"R0": "left", "MY": "right"}
+ROW_DECKS = {"a": "SYM.a to SYM.d", "d": "RING.a to RING.e"}
+
+# the case cell carries no supply current, so the frame's smallest landing count will do
+HALO_CELL_SUPPLY = 0.1
+# past the side edges of row_halo_pair, beyond the 0.21 um from its left edge
+# where the resistor layers of rift_bias begin
+HALO_REACH = 500
+
+
+def halo_pair(sheet, reach=HALO_REACH):
+    """A template cell with a mirrored npn13G2 pair whose halos reach reach nm past both side edges.
+
+    The pair sits at half height, mirrored about the cell's centre line, and
+    every terminal of both HBTs is a port.
+    """
+    template = sheet.template
+    outline = outline_at_origin(devices.npn13G2(sheet.layout, 1))
+    inset = HALO - reach
+    pitch = template.nm("cell.width_pitch")
+    width = pitch * math.ceil((2 * inset + 2 * outline.width() + PAIR_GAP) / pitch)
+    frame.frame(sheet.cell, width, HALO_CELL_SUPPLY, template)
+    y = kit.snap_down(template.nm("cell.height") // 2 - outline.center().y)
+    sheet.hbt("XQA", ("CA", "BA", "EA"), inset - outline.left, y)
+    sheet.hbt("XQB", ("CB", "BB", "EB"), width - inset + outline.left, y, rotation=2, mirror=True)
+    sheet.add_nets(["VCC", "VEE", "VB"])
+    sheet.pairs.append(Pair("XQA", "XQB", "mirror", "vertical"))
+    sheet.ports = {"inputs": ["BA", "BB"], "outputs": ["CA", "EA", "CB", "EB"], "power": ["VCC"], "ground": ["VEE"], "bias": ["VB"]}
+
+
+def row_catalogue():
+    """Every row case with its cells from the left, each as (cell, flip)."""
+    entries = []
+    for first, second in itertools.product(LIBRARY, repeat=2):
+        for flips in ROW_FLIPS:
+            slots = ((first, flips[0]), (second, flips[1]))
+            stem = "row_" + "_".join(f"{SHORT[cell]}_{flip.lower()}" for cell, flip in slots)
+            meeting = (f"{first} {flips[0]} beside {second} {flips[1]}, the {FACING_RIGHT[flips[0]]} side of {first} "
+                       f"against the {FACING_LEFT[flips[1]]} side of {second}")
+            for deck, rules in ROW_DECKS.items():
+                entries.append((Case(f"{stem}_{deck}", deck, "pass", f"{rules} met: {meeting}"), slots))
+    entries.append((
+        Case("row_halo_pair_beside_bias", "a", "SYM.c",
+             "SYM.c: row_halo_pair R0 with rift_bias R0 on its right, whose resistor layers and Metal3 along its "
+             "left edge fall into the halo of XQB"),
+        (("row_halo_pair", "R0"), ("rift_bias", "R0")),
+    ))
+    return entries
+
+
+def draw_library(folder, template):
+    """The library cells from their own generators, written to folder; returns the GDS paths."""
+    paths = []
+    for module in LIBRARY.values():
+        layout, cell, _ = module.build(template)
+        paths.append(shapes.write_gds(layout, Path(folder) / f"{cell.name}.gds", cell))
+    return paths
+
+
 def catalogue():
     """Every case with the function that draws it on a Sheet."""
     entries = []
@@ -1117,6 +1199,17 @@ def catalogue():
         add(f"ring_distance_1505_{side}", "d", "RING.c",
             f"RING.c: hole 1.505 um outside TRANS on the {side}, 1.500 um elsewhere",
             own_ring, distance=1500, far=(side, 1505))
+
+    # deck (d): the search reach of rules/decks.toml, 10 um from TRANS to the
+    # ring's hole grown by the template's ring width and contact distance
+    # (1.0 um); a ring farther out is not seen
+    for side in ("left", "right"):
+        add(f"ring_reach_10000_{side}", "d", "RING.c",
+            f"search reach at the limit: own ring whose hole, grown by 1.0 um, reaches 10.000 um from TRANS on the {side}, seen and too far",
+            own_ring, distance=1500, far=(side, 9000))
+        add(f"ring_reach_10005_{side}", "d", "RING.a",
+            f"search reach one step past: the same ring reaching 10.005 um from TRANS on the {side}, not seen",
+            own_ring, distance=1500, far=(side, 9005))
 
     # deck (d): own ring, width
     narrow = dict.fromkeys(SIDES, 500)
@@ -1361,17 +1454,35 @@ def catalogue():
     add("npn_overload", "b", "CUR.npn",
         "CUR.npn: npn13G2 Nx=1 at 3.6 mA, rated 3.5 mA; the kit's emitter finger and its eight Via1 are over their ratings too",
         hbt_case, nx=1, collector=3.6)
+
+    # rows: the cell that row_halo_pair_beside_bias puts beside rift_bias, alone
+    add("row_halo_pair", "a", "pass",
+        f"SYM.a to SYM.d met: a template cell whose mirrored HBT pair has halos {microns(HALO_REACH)} um past both side edges, alone",
+        halo_pair)
     return entries
 
 
 def generate(folder):
-    """Draw every case into folder/NAME/ as NAME.gds, NAME.spice and NAME.toml; returns the cases."""
+    """Draw every case into folder/NAME/ as NAME.gds, NAME.spice and NAME.toml; returns the cases.
+
+    The rows take the library cells from folder/library/ and the cells drawn
+    for the cases from their own case folders.
+    """
+    folder = Path(folder)
     template = template_module.load()
     cases = []
     for case, draw in catalogue():
         sheet = Sheet(case.name, template)
         draw(sheet)
         sheet.write(folder, case.description)
+        cases.append(case)
+
+    library = draw_library(folder / "library", template)
+    for case, slots in row_catalogue():
+        own = [cell for cell in dict.fromkeys(cell for cell, _ in slots) if cell not in LIBRARY]
+        gds = library + [folder / cell / f"{cell}.gds" for cell in own]
+        declarations = {cell: folder / cell / f"{cell}.toml" for cell in own}
+        Row(case.name, slots, gds, declarations, template).write(folder / case.name)
         cases.append(case)
     return cases
 
