@@ -55,6 +55,17 @@ BLOCK_CHECK := build/rift-check/rift_tx.json
 WORKERS ?=
 WORKERS_OPTION := $(if $(WORKERS),--workers $(WORKERS))
 
+# the kit and the flow's platform are found through the environment, and
+# every step but the environment itself needs them
+ifeq ($(filter env clean $(VENV)/done,$(MAKECMDGOALS)),)
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/.),)
+$(error PDK_ROOT does not hold ihp-sg13g2; set it to the folder that holds the kit)
+endif
+ifeq ($(wildcard $(FLOW_HOME)/platforms/ihp-sg13g2/.),)
+$(error FLOW_HOME does not hold the ihp-sg13g2 platform; set it to the flow folder of OpenROAD-flow-scripts)
+endif
+endif
+
 .DEFAULT_GOAL := all
 .SECONDEXPANSION:
 .PHONY: all gds lef extract operating lib verilog check block supply drop picture views test signoff bench clean

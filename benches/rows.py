@@ -11,6 +11,10 @@ COUNTS = (1, 4, 16, 64)
 GROWTH_LIMIT = 2.0
 SHARE_LIMIT = 0.1
 
+# each command runs this many times and its shortest time counts, which
+# leaves out what other work on the machine added to a run
+REPEATS = 3
+
 
 @dataclass(frozen=True)
 class Result:
@@ -57,18 +61,24 @@ def check_command(name, paths, folder):
     ]
 
 
-def measure(counts, gds, folder, cell=CELL):
+def shortest(command, folder, repeats):
+    return min(timed(command, folder) for _ in range(repeats))
+
+
+def measure(counts, gds, folder, cell=CELL, repeats=REPEATS):
     results = []
     for count in counts:
         row, paths = lay(cell, count, gds, folder)
         run_folder = paths["gds"].parent
         report = run_folder / f"{row.name}.lyrdb"
-        report.unlink(missing_ok=True)
-        drc = timed(kit_drc(row.name, paths["gds"], run_folder), run_folder)
-        if not report.is_file():
-            raise SpeedError(f"the kit's DRC of {row.name} wrote no report")
-        check = timed(check_command(row.name, paths, run_folder), Path.cwd())
-        results.append(Result(count, hbt_count(row), check, drc))
+        drc = []
+        for _ in range(repeats):
+            report.unlink(missing_ok=True)
+            drc.append(timed(kit_drc(row.name, paths["gds"], run_folder), run_folder))
+            if not report.is_file():
+                raise SpeedError(f"the kit's DRC of {row.name} wrote no report")
+        check = shortest(check_command(row.name, paths, run_folder), Path.cwd(), repeats)
+        results.append(Result(count, hbt_count(row), check, min(drc)))
     return results
 
 
@@ -101,12 +111,15 @@ def main(argv=None):
     parser.add_argument("--gds", type=Path, help="GDS of the cell (default build/gds/CELL.gds)")
     parser.add_argument("--counts", type=int, nargs="+", default=list(COUNTS), help="cells in each row")
     parser.add_argument("--run-folder", type=Path, default=Path("build", "rows"))
+    parser.add_argument("--repeats", type=int, default=REPEATS, help=f"runs of each command, of which the shortest counts (default {REPEATS})")
     options = parser.parse_args(argv)
     if any(count < 1 for count in options.counts):
         parser.error("every row needs at least one cell")
+    if options.repeats < 1:
+        parser.error("--repeats must be at least 1")
     gds = options.gds or Path("build", "gds", f"{options.cell}.gds")
     try:
-        results = measure(options.counts, gds, options.run_folder, options.cell)
+        results = measure(options.counts, gds, options.run_folder, options.cell, options.repeats)
     except SpeedError as error:
         print(f"rows: error: {error}", file=sys.stderr)
         return 2

@@ -234,6 +234,41 @@ failed it, on the 1.90 um TopMetal2 pads of the TopVia2 cuts left without a
 strap (TM2.a), but a strap left out together with its cuts would give the
 DRC nothing to find.
 
+rift-check
+~~~~~~~~~~
+
+``make check`` runs decks (a), (b) and (d) on the routed block with its
+declaration ``rules/blocks/rift_tx.toml``, whose ``[cells]`` table gives every
+instance its cell's declaration (doc/decks.rst, Declarations). The
+operating points of deck (b) are the block's own at the em corner, one for
+each combination of CK and D, each cell taken from its own renamed extracted
+netlist, and the supply current enters at the block's pins. The two VEE rails
+meet only at the block's pins, so they are joined there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Judged
+     - Result
+   * - (a)
+     - 54 pairs of the six rift_cmlbuf
+     - no violation; 20 pairs carry block wiring unevenly in their halo
+       (SYM.e, reported)
+   * - (b)
+     - 9649 strips, 13351 cuts and 135 devices at 4 points
+     - largest 0.86 of its limit, CUR.rppd of BIAS.XRFEED at CK1_D0, as in
+       rift_bias alone
+   * - (d)
+     - 83 HBTs
+     - no violation
+
+The figures come from ``make`` in the CI run of 5253901
+(``build/rift-check/rift_tx.txt``). Eighteen of the SYM.e pairs are the
+router's pin access and its Metal3 runs over half a cell. The other two are
+the TopMetal1 VB strap, which runs over the pull-down pair XR1A and XR1B of
+clock_input and output_buffer in the first column.
+
 VEE drop
 ~~~~~~~~
 

@@ -279,7 +279,10 @@ does not fail the block. The cells are packed so that the halos of their
 pairs cover the cell from y = 1.3 um to 40.2 um nearly everywhere, and the
 pins A, AN, Y and YN sit at the centre line inside the halos of the collector
 diode pairs, so every crossing that the template allows passes through a
-halo and a router reaches each pin from one side. In rift_tx 20 pairs carry
+halo and a router reaches each pin from one side. Clear of all halos a row
+keeps only a band of 2.16 um on Metal2 and Metal3 below the VCC rail and
+6.46 um on Metal4 and Metal5 over the rails, and no vertical crossing of a
+row avoids them. In rift_tx 20 pairs carry
 such wiring (``make``, ``build/rift-check/rift_tx.txt``). Wiring above Metal1
 couples capacitively to one half of a pair, a dynamic effect that no deck
 judges. Its limit, the difference in extracted capacitance between the two
@@ -653,6 +656,10 @@ ports of its subcircuit, and it tells the signals from the rails.
    * - ``power``, ``ground``, ``bias``, ``bias_outputs``
      - one along the row, under the port's name
      - once, at the first instance's label of the port on the lowest metal
+
+Under every label it places the builder copies the cell's pin shapes that
+the label marks, so each port of the row is a pin, and a cell label that
+marks no pin stops the builder.
 
 The builder writes three files into the output folder.
 

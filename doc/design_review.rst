@@ -465,3 +465,140 @@ resistances numerically, and found the faults below.
        current, ``tests/test_conformance.py`` tests the count on both sides
        of each limit, and deck (b) judges every TopVia1 at the em corner
        (``make check``)
+
+Decks on rows and blocks
+------------------------
+
+Running the decks on rift_tx changed the plan's section on the decks. A row
+or block is read with its hierarchy and its schematic flattened, each
+instance takes its cell's declaration with the pair's axis carried by the
+placement, the pieces of a declared supply are joined through their pins,
+SYM.c on a block leaves the block's own wiring above Metal1 and Via1 to a
+reported SYM.e, SYM.d groups devices only within one instance, deck (d)
+seeks its ring within a reach of 10 um, and a verdict found once in a placed
+cell is carried to every placement that nothing else reaches into. The
+amendment was reviewed once from the requirements and the amended plan
+alone. The review read the kit's Layout Rules, ran three small klayout.db
+experiments (a SPICE netlist, a DEF import and a transformation) and found
+the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Joining the pieces of VEE by name makes the joint outside the block
+       ideal, so a bias domain whose tails sit on both rows' VEE rails
+       would pass the 2 mV drop rule however poor that joint is, and a
+       piece cut off inside the block that still carries a VEE label would
+       be joined as if it were a pin.
+     - medium
+     - Pieces are joined only where every label of the name marks a pin.
+       A bias domain over more than one VEE piece is a matter of the drop
+       measurement, which must take it as an error unless the block joins
+       the rails inside.
+     - ``tests/test_hierarchy.py`` (a label without a pin stops the check);
+       the drop stays pending in row ``plan:block:vee_drop_path``
+   * - H2
+     - SYM.e sends block wiring over a pair to benches that do not exist,
+       so the 20 pairs reported on rift_tx are judged nowhere.
+     - medium
+     - SYM.e stays a report, and its limit (the difference in extracted
+       capacitance between the two halves of each reported pair) is
+       pending.
+     - row ``plan:block:wiring_coupling`` of ``signoff/pending``
+   * - H3
+     - The kit gives npn13G2, rppd and rsil as subcircuits, so a literal
+       reading of the missing-subcircuit rule fails every device, and
+       klayout.db accepts a call to an undefined subcircuit silently.
+     - medium
+     - The kit's devices are read as leaf devices that keep their
+       parameters, and the project's reader refuses a call that no file
+       gives, an empty subcircuit and a loop itself.
+     - ``tests/test_hierarchy.py``, cases of a missing, an empty and a
+       looping subcircuit, in a schematic and in a block
+   * - H4
+     - Deck (b) walks every stored state, which for the 17 latches of the
+       full rift_tx is 2^17 operating points of the whole block.
+     - medium
+     - On a block deck (b) runs the block's input vectors only, and the
+       runner refuses states for a block; each cell's own run covers its
+       states, and a CML cell's supply current does not depend on them.
+     - ``tests/test_operating.py`` (states refused for a block); deck (b)
+       on rift_tx in ``make`` at four points
+   * - H5
+     - The router's vias come into the GDS as small cells, which would
+       count as placed cells and fail SYM.c.
+     - low
+     - The placed layout is the cells that the block's declaration names,
+       with their subcells; every other shape is the block's own.
+     - ``tests/test_hierarchy.py``, a via cell in a halo is reported as
+       SYM.e
+   * - H6
+     - A stacked pair's translation points the other way under MX or
+       R180, and a magnified placement would take a verdict found at
+       scale 1.
+     - low
+     - The symmetry of a translation is taken from the mapped devices'
+       outlines, and verdicts are carried only to unmagnified orthogonal
+       placements.
+     - ``tests/test_hierarchy.py``, a stacked pair placed in R0, MX, R180
+       and R90
+   * - H7
+     - The amendment leaves deck (c) on a block open.
+     - low
+     - Deck (c) is not built; its issue states the block's rules.
+     - row ``plan:deck:isolation``
+   * - H8
+     - The plan compares every drawn layer, and Via1 fell between the
+       layers judged and the layers reported.
+     - low
+     - Every layer but text, pin and boundary purposes is compared, which
+       includes nSD.block and the nofill layers, and Via1 is judged with
+       Metal1.
+     - ``tests/test_hierarchy.py``, block Metal1 and Via1 in a halo fail
+       SYM.c and Metal3 is reported
+   * - H9
+     - A union of two search boxes around partners far apart would never
+       hold a legal shared ring.
+     - low
+     - The search box is the bounding box of the HBT's and its partners'
+       TRANS, grown.
+     - deck (d) cases ``ring_shared*`` of the corpus
+   * - H10
+     - A row without pins gives deck (b) nowhere to feed the supply.
+     - low
+     - Deck (b) runs on cells and blocks, whose operating points exist;
+       the row builder puts a pin under every label it places.
+     - ``tests/test_row.py``
+   * - H11
+     - SYM.d is not defined in the plan's table.
+     - low
+     - The deck manual defines it, limited to one instance.
+     - ``doc/decks.rst``, deck (a)
+   * - H12
+     - The new rules had no cases.
+     - low
+     - Cases of the search reach just inside and past, a missing and a
+       looping subcircuit, an instance without its placed cell, a via cell
+       and block Metal1 in a halo, a neighbour in a halo of one placement
+       in both orders, a joined label without a pin.
+     - corpus cases ``ring_reach_*`` and ``row_*``; ``tests/test_hierarchy.py``
+   * - H13
+     - The band left free of halos was given as 2 um per row, where it is
+       2.16 um on Metal2 and Metal3 and 6.46 um on Metal4 and Metal5 over
+       the rails, and no vertical crossing of any row avoids the halos.
+     - low
+     - Stated so in the deck manual.
+     - ``doc/decks.rst``, deck (a)
+
+Checked by the review and not shown to fail: a pair with Nx off by one and a
+ring gap inside a block, rings beyond the reach (which fail RING.c as well),
+mirror pairs under R0, MX, MY and R180, a neighbour's shape in a halo, block
+Metal1 over one device, the narrowed tail strip in a block, consistency with
+the template's crossing rule, and SYM.d within one instance.

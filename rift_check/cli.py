@@ -1,5 +1,6 @@
 import argparse
 import importlib
+import re
 import sys
 import traceback
 from pathlib import Path
@@ -11,6 +12,9 @@ from rift_check.report import Report
 from rift_check.rules import Rules
 
 DECKS = {"a": "symmetry", "b": "current", "d": "tap_ring"}
+
+# klayout.db's note on a net joined by name whose pieces meet only above the top cell
+JOINED_PIECES = re.compile(r"Must-connect subnets of (\S+) must be connected further up")
 PLANNED = {"c": "bias isolation"}
 
 
@@ -53,7 +57,7 @@ def placement_finder(extraction, device_map, schematic_circuit):
         names = members.get(instance.path.upper(), [])
         if not names:
             raise CheckError(f"instance {instance.path} of {instance.cell} holds no device")
-        outlines = [devices.outline(device_map.device(name)) for name in names]
+        outlines = [extraction.outline(device_map.device(name)) for name in names]
         for placement in placements.get(instance.cell.upper(), []):
             if all(placement.box.contains(box.p1) and placement.box.contains(box.p2) for box in outlines):
                 return placement.trans
@@ -130,13 +134,19 @@ def run(options):
     report.reported_rules = tuple(rule for deck in decks for rule in getattr(deck, "REPORTED", ()))
     for device in extraction.circuit.each_device():
         name = device_map.name(device)
-        box = symmetry.outline(device, rules)
+        own = extraction.outline(device)
+        box = symmetry.outline(device, rules, own)
         report.devices[name] = {
             "kind": device.device_class().name,
-            "layout": mapping.describe(device),
+            "layout": mapping.describe(device, own),
             "outline_um": [round(value * extraction.layout.dbu, 3) for value in (box.left, box.bottom, box.right, box.top)],
         }
-    report.notes += [f"extraction: {warning}" for warning in extraction.warnings]
+    for warning in extraction.warnings:
+        joined = JOINED_PIECES.search(warning)
+        if joined and joined.group(1).upper() in supplies:
+            report.notes.append(f"{joined.group(1)} lies in pieces that meet only outside {options.cell}, and they are joined through their pins")
+        else:
+            report.notes.append(f"extraction: {warning}")
     if device_map.ambiguous:
         report.notes.append(
             "the comparison chose between equivalent nets at " + ", ".join(sorted(device_map.ambiguous))

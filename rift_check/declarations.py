@@ -1,6 +1,7 @@
 import math
 import os
 from dataclasses import dataclass, field, replace
+from functools import cached_property
 from pathlib import Path
 
 import klayout.db as db
@@ -60,12 +61,16 @@ class Declaration:
     def bias(self):
         return self.ports.get("bias", ())
 
-    def partners(self, name):
+    @cached_property
+    def _partners(self):
+        found = {}
         for pair in self.pairs:
-            if name == pair.first:
-                yield pair.second
-            elif name == pair.second:
-                yield pair.first
+            found.setdefault(pair.first, []).append(pair.second)
+            found.setdefault(pair.second, []).append(pair.first)
+        return found
+
+    def partners(self, name):
+        return iter(self._partners.get(name, ()))
 
 
 def _names(path, key, value):

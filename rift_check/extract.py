@@ -42,11 +42,19 @@ class Extraction:
     warnings: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
     top_shapes: dict = field(default=None, repr=False)
+    outlines: dict = field(default_factory=dict, repr=False)
 
     def devices(self, kind=None):
         for device in self.circuit.each_device():
             if kind is None or device.device_class().name == kind:
                 yield device
+
+    def outline(self, device):
+        """A device's outline in the cell (devices.outline), found once per device."""
+        box = self.outlines.get(device.id())
+        if box is None:
+            box = self.outlines[device.id()] = devices.outline(device)
+        return box
 
     def net_at(self, name, point):
         """Name of the net of layer name under point, or None where it carries no net."""
@@ -85,18 +93,20 @@ class Extraction:
         into. A shape of the top cell itself, a second placement with shapes
         there, an array, or a magnified or skewed placement gives None.
         """
-        indexes = list(self.layer_names) if layers is None else layers
+        indexes = tuple(self.layer_names if layers is None else layers)
+
+        # the top cell's own shapes on these layers, gathered once into one index
         if self.top_shapes is None:
             self.top_shapes = {}
-            for index in self.layer_names:
-                found = db.Shapes()
+        if indexes not in self.top_shapes:
+            found = db.Shapes()
+            for index in indexes:
                 for shape in self.cell.shapes(index).each():
                     if not shape.is_text():
                         found.insert(shape)
-                self.top_shapes[index] = found
-        for index in indexes:
-            if next(iter(self.top_shapes[index].each_overlapping(box)), None) is not None:
-                return None
+            self.top_shapes[indexes] = found
+        if next(iter(self.top_shapes[indexes].each_overlapping(box)), None) is not None:
+            return None
         found = None
         for instance in self.cell.each_overlapping_inst(box):
             child = self.layout.cell(instance.cell_index)

@@ -206,9 +206,9 @@ class DeviceMap:
         return self.net_names.get(net.cluster_id)
 
 
-def describe(device):
-    """A layout device as kind, size and location in um, for messages."""
-    box = devices.outline(device)
+def describe(device, box=None):
+    """A layout device as kind, size and location in um, for messages; box is its outline where already known."""
+    box = box or devices.outline(device)
     kind = device.device_class().name
     if kind == devices.HBT:
         size = f"Nx={round(device.parameter('NX'))}"

@@ -33,9 +33,12 @@ def _size(device):
     return {"w": device.parameter("W") / 1000, "l": device.parameter("L") / 1000}
 
 
-def outline(device, rules):
-    """Outline of a device for the halo: TRANS with the kit's own tie for an HBT, EXTBlock for a resistor."""
-    box = devices.outline(device)
+def outline(device, rules, box=None):
+    """Outline of a device for the halo: TRANS with the kit's own tie for an HBT, EXTBlock for a resistor.
+
+    box is the device's own outline where already known.
+    """
+    box = box or devices.outline(device)
     if device.device_class().name == devices.HBT:
         box = box.enlarged(rules.nm("devices.npn13G2.outline"))
     return box
@@ -100,7 +103,8 @@ def check(extraction, device_map, declaration, rules):
     for pair in declaration.pairs:
         first, second = device_map.device(pair.first), device_map.device(pair.second)
         names = pair.names
-        first_outline, second_outline = outline(first, rules), outline(second, rules)
+        first_outline = outline(first, rules, extraction.outline(first))
+        second_outline = outline(second, rules, extraction.outline(second))
 
         # kind and size
         first_kind, second_kind = first.device_class().name, second.device_class().name
@@ -154,7 +158,7 @@ def check(extraction, device_map, declaration, rules):
             violations.append(
                 Violation(
                     "SYM.e",
-                    f"{pair}: the block's own {', '.join(wiring.layers)} lie unevenly within {halo / 1000:g} um under the {_symmetry_text(pair)} ({wiring.area * dbu2:.4f} um2)",
+                    f"{pair}: block wiring on {', '.join(wiring.layers)} lies unevenly within {halo / 1000:g} um under the {_symmetry_text(pair)} ({wiring.area * dbu2:.4f} um2)",
                     names,
                     wiring.markers,
                 )
@@ -185,13 +189,13 @@ def _compared(extraction, layers, first_window, second_window, symmetry, library
     """The differences of the placed layout (SYM.c) and of the block's own wiring (SYM.e) between a pair's two windows.
 
     Only shapes near the pair are read, so the deck's time grows with the
-    number of pairs alone. Where one placed cell alone holds both windows,
-    the comparison is made once in that cell and its result carried to
-    every such placement.
+    number of pairs alone. Where one placed cell alone holds the box of both
+    windows, the comparison is made once in that cell and its result
+    carried to every such placement.
     """
     indexes = [index for index, _name in layers]
-    owner = extraction.owner(first_window.bbox(), indexes)
-    if owner is None or extraction.owner(second_window.bbox(), indexes) != owner:
+    owner = extraction.owner(first_window.bbox() + second_window.bbox(), indexes)
+    if owner is None:
         return _difference(extraction, None, layers, first_window, second_window, symmetry, library)
     cell, trans = owner
     inverse = trans.inverted()
@@ -262,7 +266,7 @@ def _undeclared(extraction, device_map, declaration, rules):
                 "SYM.d",
                 f"{', '.join(names)}: {kind} {sizes} on the shared net {net}, neither declared as a pair nor as unpaired",
                 names,
-                [outline(device, rules) for _, device in members],
+                [outline(device, rules, extraction.outline(device)) for _, device in members],
             )
         )
     return violations

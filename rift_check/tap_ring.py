@@ -98,6 +98,7 @@ def _ring_geometry(extraction, cell, box, trans, partners, min_width, max_distan
     contacts = extraction.local("Cont.drawing", box, cell) & band
     return {
         "ring": ring,
+        "inside": _inside_point(ring),
         "hole": hole,
         "thin": needed - band,
         "excess": excess,
@@ -110,7 +111,11 @@ def _carried(geometry, trans):
     """A ring geometry carried from a placed cell's frame into the top cell's."""
     carried = {}
     for key, value in geometry.items():
-        carried[key] = value.transformed(trans) if isinstance(value, (db.Polygon, db.Region)) else value
+        if isinstance(value, db.Polygon) or (isinstance(value, db.Region) and not value.is_empty()):
+            value = value.transformed(trans)
+        elif isinstance(value, db.Point):
+            value = trans * value
+        carried[key] = value
     return carried
 
 
@@ -123,7 +128,7 @@ def check(extraction, device_map, declaration, rules):
     limits = (min_width, max_distance, contact_reach)
     ground = declaration.ground
     hbts = {device_map.name(device): device for device in extraction.devices(devices.HBT)}
-    trans_of = {name: devices.outline(device) for name, device in hbts.items()}
+    trans_of = {name: extraction.outline(device) for name, device in hbts.items()}
     cache = {}
     ring_layers = [index for index in map(extraction.index, RING_LAYERS) if index is not None]
 
@@ -192,7 +197,7 @@ def check(extraction, device_map, declaration, rules):
             )
 
         # tied to ground by metal
-        point = _inside_point(ring)
+        point = geometry["inside"]
         net = extraction.l2n.probe_net(extraction.regions["Metal1"], point) if point is not None else None
         net_name = (device_map.net_name(net) or net.expanded_name()) if net is not None else None
         if net_name is None or net_name.upper() not in ground:

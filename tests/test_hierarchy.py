@@ -1,13 +1,12 @@
-import json
-
 import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 
 from layout import devices, layers, shapes
 from rift_check import declarations, mapping
 from rift_check.declarations import Pair
 from rift_check.errors import CheckError
-from test_rift_check import RULES, SCHEMATIC, draw_pair, main
+from test_rift_check import DECLARATION, SCHEMATIC, draw_pair, result, run
 
 PITCH = 30000
 NWELL = db.LayerInfo(31, 0, "NWell.drawing")
@@ -62,12 +61,11 @@ def draw_block(folder, placements, extra=None, declaration=BLOCK_DECLARATION, ce
 
 
 def run_block(folder, *extra):
-    argv = [str(folder / "block.gds"), "--cell", "block", "--rules", str(RULES), "--declaration", str(folder / "block.toml"), "--report", str(folder / "report"), *extra]
-    return main(argv)
+    return run(folder, *extra, cell="block")
 
 
 def block_report(folder):
-    return json.loads((folder / "report" / "block.json").read_text())
+    return result(folder, cell="block")
 
 
 def rules_of(report):
@@ -158,6 +156,16 @@ def test_block_wiring_above_metal1_is_reported_and_below_fails(tmp_path):
     assert [(entry["rule"], entry["devices"]) for entry in report["reported"]] == [("SYM.e", ["U0.XQA", "U0.XQB"])]
     assert "Metal3.drawing" in report["reported"][0]["message"]
 
+    # the marker browser shows the reported entry on the block, in block coordinates
+    database = rdb.ReportDatabase("")
+    database.load(str(folder / "report" / "block.lyrdb"))
+    assert database.top_cell_name == "block"
+    items = list(database.each_item())
+    assert [database.category_by_id(item.category_id()).name() for item in items] == ["SYM.e"]
+    boxes = [value.box() for value in items[0].each_value() if value.is_box()]
+    polygons = [value.polygon() for value in items[0].each_value() if value.is_polygon()]
+    assert any(shape.bbox().contains(db.DPoint(-3.75, 0)) for shape in boxes + polygons)
+
     for info in (layers.METAL1, layers.VIA1):
         folder = draw_block(tmp_path / info.name, (R0, MY), extra=over(info))
         assert run_block(folder, "--deck", "a") == 1
@@ -180,15 +188,7 @@ def test_a_router_via_cell_in_a_halo_is_block_wiring(tmp_path):
     assert all(name in reported[0]["message"] for name in ("Metal2.drawing", "Via2.drawing", "Metal3.drawing"))
 
 
-STACK_DECLARATION = """schematic = "pair.spice"
-
-[ports]
-ground = ["VEE"]
-
-[[pair]]
-devices = ["XQA", "XQB"]
-symmetry = "translation"
-"""
+STACK_DECLARATION = DECLARATION.split("[[pair]]")[0] + '[[pair]]\ndevices = ["XQA", "XQB"]\nsymmetry = "translation"\n'
 
 
 def draw_stack(folder):
@@ -256,7 +256,7 @@ def test_supply_in_pieces_is_one_net(tmp_path):
     folder = draw_block(tmp_path, (R0, db.Trans(db.Vector(PITCH, 0))))
     assert run_block(folder, "--deck", "d") == 0
     notes = block_report(folder)["notes"]
-    assert any("Must-connect" in note and "VEE" in note for note in notes)
+    assert "VEE lies in pieces that meet only outside block, and they are joined through their pins" in notes
 
 
 @pytest.mark.parametrize(

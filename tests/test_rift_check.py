@@ -64,13 +64,13 @@ def draw_pair(folder, nx=(1, 1), extra=None, schematic=None, declaration=DECLARA
     return folder
 
 
-def run(folder, *extra):
-    argv = [str(folder / "pair.gds"), "--cell", "pair", "--rules", str(RULES), "--declaration", str(folder / "pair.toml"), "--report", str(folder / "report"), *extra]
+def run(folder, *extra, cell="pair"):
+    argv = [str(folder / f"{cell}.gds"), "--cell", cell, "--rules", str(RULES), "--declaration", str(folder / f"{cell}.toml"), "--report", str(folder / "report"), *extra]
     return main(argv)
 
 
-def result(folder):
-    return json.loads((folder / "report" / "pair.json").read_text())
+def result(folder, cell="pair"):
+    return json.loads((folder / "report" / f"{cell}.json").read_text())
 
 
 def test_clean_pair(tmp_path, capsys):

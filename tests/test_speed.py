@@ -109,3 +109,17 @@ def test_share_target_inside_and_past(drc, met):
     results = [rows.Result(1, 10, 1.0, 100.0), rows.Result(64, 640, 128.0, drc)]
     assert verdicts(results)[1] is met
     assert verdicts(results[::-1])[1] is met
+
+
+@pytest.mark.parametrize("times", [[3.0, 1.0, 2.0], [1.0, 3.0, 2.0], [2.0, 3.0, 1.0]])
+def test_rows_take_the_shortest_of_the_repeats(monkeypatch, times):
+    left = list(times)
+    monkeypatch.setattr(rows, "timed", lambda command, folder: left.pop(0))
+    assert rows.shortest(["command"], Path("."), 3) == 1.0
+    assert not left
+
+
+def test_rows_need_one_repeat_at_least(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        rows.main(["--gds", str(tmp_path / "cell.gds"), "--repeats", "0"])
+    assert "--repeats must be at least 1" in capsys.readouterr().err

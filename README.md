@@ -22,7 +22,8 @@ once characterised, Liberty.
 | rift_bias (schematic, layout, LEF), a row cell | built |
 | Routed block rift_tx with rift_cmlbuf and rift_bias, its supply check and VEE drop | built; the cells still to come are pending |
 | rift_latch and the release 2 cells | not built |
-| `rift-check` command, deck (a) symmetry, deck (b) current and deck (d) tap ring | built |
+| `rift-check` command, deck (a) symmetry, deck (b) current and deck (d) tap ring, on cells, rows and the routed block | built |
+| Block wiring over one half of a pair (SYM.e) | reported, its limit not built |
 | Deck (c) bias isolation | not built |
 | Benches for bias, swing, slice, V_CE, current density and headroom | built |
 | Sizing study (j_CK) | built |
@@ -39,29 +40,35 @@ Python environment.
 
 | Command | Does |
 |---|---|
-| `make` | builds every cell's GDS and LEF, extracts its netlist with `signoff extract`, runs its operating points for deck (b), characterises the logic cells into Liberty and Verilog, runs rift-check on every cell, and places, routes and checks the block rift_tx |
+| `make` | builds every cell's GDS and LEF, extracts its netlist with `signoff extract`, runs its operating points for deck (b), characterises the logic cells into Liberty and Verilog, runs rift-check on every cell, places, routes and checks the block rift_tx, and runs rift-check on it |
 | `make block` | places and routes rift_tx with OpenROAD and writes its GDS (doc/block.rst) |
 | `make supply`, `make drop` | the block's metal-only supply check and its VEE drop at the em corner |
 | `make picture` | renders doc/images/rift_tx.png from the block's GDS |
 | `make test` | runs the unit tests and the deck cases |
 | `make signoff` | builds, then runs `signoff run signoff/rift.toml` |
-| `make bench` | times deck (b) against the kit's DRC on every cell, both in the same run |
+| `make bench` | times deck (b) against the kit's DRC on every cell, then decks (a) and (d) against it on rows of 1, 4, 16 and 64 rift_cmlbuf, each pair in the same run |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed files in lef/, lib/ and verilog/ after a deliberate change |
 
 The build writes only under build/, which is never committed.
 
 `bin/rift-check GDS --cell CELL --op RAW ...` checks one cell from the
 command line, where the raw files are the cell's operating points that
-`make operating` writes to build/operating/CELL/. It exits with 0 on a clean
-cell, 1 on a violation and 2 when it cannot run, and its manual is rift-check
-decks in doc/.
+`make operating` writes to build/operating/CELL/. A row or block is checked
+the same way with its declaration, which names the declaration that every
+instance of each cell takes (rules/blocks/rift_tx.toml). It exits with 0 on
+a clean layout, 1 on a violation and 2 when it cannot run, and its manual is
+rift-check decks in doc/.
 
 ## Tools
 
 The project needs these tools on the machine: KLayout, ngspice, Magic, Netgen,
 OpenROAD with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME`,
-Python 3.12 (found through pyenv or as `python3.12`), uv (installed with pip
-when missing) and `signoff`. The kit is IHP SG13G2 under `$PDK_ROOT`.
+Python 3.12, uv (installed with pip when missing) and `signoff`. The kit is
+IHP SG13G2 under `$PDK_ROOT`, and `make` stops with one line when either
+variable does not point at the kit or the platform. `bin/python312` finds
+Python 3.12 as `python3.12` on PATH or as any 3.12 under pyenv, also with
+PYENV_ROOT unset, and accepts an interpreter only when it reports 3.12
+itself; without one, `make` stops with one line before it builds anything.
 
 `signoff` is the project's sign-off. `signoff run signoff/rift.toml` judges the
 built cells against the kit's DRC and LVS, the extracted netlists, the LEF,
@@ -98,13 +105,13 @@ kit's own KLayout PCell at Nx = 1 to 4.
 |---|---|
 | rift_check/ | the rift-check command: device recognition, schematic mapping, decks and report |
 | bin/ | `rift-check`, which runs the command in the project's environment |
-| rules/ | template numbers, deck limits and per-cell declarations |
-| layout/ | device generators, template frame, the template check and the LEF writer |
+| rules/ | template numbers, deck limits, per-cell declarations (rules/cells/) and block declarations (rules/blocks/) |
+| layout/ | device generators, template frame, the template check, the LEF writer and the row builder |
 | cells/CELL/ | layout generator, schematic and functional Verilog of each cell |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, compared with the rebuilt ones by `signoff` |
-| benches/ | ngspice testbenches and the stress bench, run by `signoff` at every corner |
+| benches/ | ngspice testbenches and the stress bench, run by `signoff` at every corner, and the speed benchmarks of `make bench` |
 | char/ | the characteriser, the Liberty and Verilog writers (doc/characterisation.rst), the operating points of deck (b) (`python -m char.operating`) and the sizing study (`python -m char.jck`) |
-| block/ | the block rift_tx: its Verilog netlist, placement and OpenROAD flow, the GDS writer, the supply check and the VEE drop |
+| block/ | the block rift_tx: its Verilog netlist and the SPICE schematic written from it, placement and OpenROAD flow, the GDS writer, the supply check and the VEE drop |
 | signoff/ | sign-off configuration and the pending list |
 | doc/ | design manual, cell pages and datasheets, bench, deck and characterisation manuals, sizing study and the design review table |
 | tests/ | unit tests; own cases in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
