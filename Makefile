@@ -16,13 +16,19 @@ REQUIREMENTS := "gdsfactory~=9.51.0" "gplugins[sax]~=2.1.0" pdk-schema scikit-rf
 # uv reads the system's certificate store only when asked to
 export UV_SYSTEM_CERTS := 1
 
+# uv from PATH, or else installed into the Python 3.12 found and run from it,
+# because the system's own Python may refuse installs; the environment is
+# named to uv by its interpreter, since uv run from a Python would otherwise
+# install into that Python
+UV = $(or $(shell command -v uv 2>/dev/null),"$(PYTHON_BASE)" -m uv)
+
 # the bytecode is compiled at install, because with PYTHONDONTWRITEBYTECODE set
 # every process would compile gdsfactory and its dependencies again on import
 $(VENV)/done:
-	command -v uv >/dev/null || python3 -m pip install -q uv
-	uv venv -q --allow-existing -p "$(PYTHON_BASE)" $(VENV)
-	VIRTUAL_ENV=$(VENV) uv pip install -q --compile-bytecode $(REQUIREMENTS)
-	VIRTUAL_ENV=$(VENV) uv pip install -q --compile-bytecode --no-deps ihp-gdsfactory==2.0.1
+	command -v uv >/dev/null || "$(PYTHON_BASE)" -m pip install -q uv
+	$(UV) venv -q --allow-existing -p "$(PYTHON_BASE)" $(VENV)
+	$(UV) pip install -q --python $(PY) --compile-bytecode $(REQUIREMENTS)
+	$(UV) pip install -q --python $(PY) --compile-bytecode --no-deps ihp-gdsfactory==2.0.1
 	$(PY) -c "import gdsfactory, ihp, klayout.db, numpy, scipy, spicelib, pytest"
 	touch $@
 

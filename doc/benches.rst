@@ -576,6 +576,56 @@ prints a table of the cells, the HBTs, both times, their ratio and
 rift-check's time per HBT, and under it two targets and whether each is met.
 rift-check's time per HBT on the 64-cell row should be at most twice that on
 one cell, and rift-check should take at most a tenth of the kit's DRC time on
-the 64-cell row. The benchmark gates nothing. It exits with 0 when every run
-finished, which means rift-check exited with 0 or 1 and the DRC wrote its
-report, and with 2 when a row cannot be laid or a command fails.
+the 64-cell row. Each command runs three times and its shortest time
+counts, which leaves out most of what other work on the machine adds to a
+run. The benchmark gates nothing. It exits with 0 when every run finished,
+which means rift-check exited with 0 or 1 and the DRC wrote its report, and
+with 2 when a row cannot be laid or a command fails.
+
+``make bench`` at fe39726 on this 8-core machine, otherwise idle, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - HBTs
+     - rift-check (s)
+     - kit DRC (s)
+     - Ratio
+     - Per HBT (ms)
+   * - 1
+     - 13
+     - 0.5
+     - 8.4
+     - 0.054
+     - 35.0
+   * - 4
+     - 52
+     - 0.6
+     - 8.9
+     - 0.067
+     - 11.6
+   * - 16
+     - 208
+     - 0.8
+     - 12.0
+     - 0.066
+     - 3.8
+   * - 64
+     - 832
+     - 1.1
+     - 12.2
+     - 0.089
+     - 1.3
+
+Both targets are met: the time per HBT on 64 cells is 0.04 times that on
+one, and rift-check takes 0.089 of the kit's DRC time on 64 cells. The
+share is close to its limit because both times are mostly fixed. The kit's
+DRC in deep mode takes 8 to 12 s on every row, since it checks the repeated
+cell once, and rift-check spends about 0.3 s importing klayout.db and its own
+modules and about 0.15 s judging the 13 HBTs and 9 pairs of rift_cmlbuf once
+before it carries those verdicts to every placement. Another run of the
+rows of 1 and 64 cells on the same code gave 0.063 at 64 cells (0.9 s against
+14.2 s), so the share moves by about 0.03 from run to run. Runs of the code
+before its last speed changes, which judged each pair's two windows apart
+and found each device's outline anew, gave 0.079 to 0.101.

@@ -12,10 +12,10 @@ from rift_check.report import Report
 from rift_check.rules import Rules
 
 DECKS = {"a": "symmetry", "b": "current", "d": "tap_ring"}
+PLANNED = {"c": "bias isolation"}
 
 # klayout.db's note on a net joined by name whose pieces meet only above the top cell
 JOINED_PIECES = re.compile(r"Must-connect subnets of (\S+) must be connected further up")
-PLANNED = {"c": "bias isolation"}
 
 
 def parse_decks(text):

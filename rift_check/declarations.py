@@ -113,7 +113,7 @@ def _pair(path, index, entry):
 
 
 def read(path):
-    """A cell's declaration: its schematic, port nets and matched pairs."""
+    """A cell's or block's declaration: its schematic, port nets, matched pairs and, for a block, the declarations of its cells."""
     path = Path(path)
     data = read_toml(path, "declaration")
     unknown = set(data) - {"schematic", "ports", "pair", "unpaired", "logic", "pin_current", "cells"}

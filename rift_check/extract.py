@@ -99,12 +99,12 @@ class Extraction:
         if self.top_shapes is None:
             self.top_shapes = {}
         if indexes not in self.top_shapes:
-            found = db.Shapes()
+            gathered = db.Shapes()
             for index in indexes:
                 for shape in self.cell.shapes(index).each():
                     if not shape.is_text():
-                        found.insert(shape)
-            self.top_shapes[indexes] = found
+                        gathered.insert(shape)
+            self.top_shapes[indexes] = gathered
         if next(iter(self.top_shapes[indexes].each_overlapping(box)), None) is not None:
             return None
         found = None
@@ -113,7 +113,7 @@ class Extraction:
             inside = box.transformed(instance.cplx_trans.inverted())
             if all(child.begin_shapes_rec_overlapping(index, inside).at_end() for index in indexes):
                 continue
-            # a magnified or turned placement changes distances, so its verdicts are found anew
+            # a magnified or skewed placement changes distances, so its verdicts are found anew
             placement = instance.cplx_trans
             if found is not None or instance.size() != 1 or placement.mag != 1 or not placement.is_ortho():
                 return None

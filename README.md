@@ -22,7 +22,7 @@ once characterised, Liberty.
 | rift_bias (schematic, layout, LEF), a row cell | built |
 | Routed block rift_tx with rift_cmlbuf and rift_bias, its supply check and VEE drop | built; the cells still to come are pending |
 | rift_latch and the release 2 cells | not built |
-| `rift-check` command, deck (a) symmetry, deck (b) current and deck (d) tap ring, on cells, rows and the routed block | built |
+| `rift-check` command, deck (a) symmetry, deck (b) current and deck (d) tap ring, on cells and the routed block, decks (a) and (d) also on rows | built |
 | Block wiring over one half of a pair (SYM.e) | reported, its limit not built |
 | Deck (c) bias isolation | not built |
 | Benches for bias, swing, slice, V_CE, current density and headroom | built |
@@ -63,7 +63,7 @@ rift-check decks in doc/.
 
 The project needs these tools on the machine: KLayout, ngspice, Magic, Netgen,
 OpenROAD with the ihp-sg13g2 platform of OpenROAD-flow-scripts under `$FLOW_HOME`,
-Python 3.12, uv (installed with pip when missing) and `signoff`. The kit is
+Python 3.12, uv (installed with pip into that Python when missing) and `signoff`. The kit is
 IHP SG13G2 under `$PDK_ROOT`, and `make` stops with one line when either
 variable does not point at the kit or the platform. `bin/python312` finds
 Python 3.12 as `python3.12` on PATH or as any 3.12 under pyenv, also with
