@@ -538,7 +538,10 @@ grown by 1.00 um, lies inside the box. Every check of the ring reads the band
 and its contacts no farther out than that, so the ring found in a smaller
 box is the one that the whole reach would find. A ring that reaches farther
 than 10.00 um is not seen, and the HBT fails RING.a; its hole then lies more
-than 1.50 um from TRANS, so it would fail RING.c all the same.
+than 1.50 um from TRANS, so it would fail RING.c all the same. The corpus
+cases ``ring_reach_10000_left`` and ``_right`` put the grown hole at the
+reach (RING.c) and ``ring_reach_10005_left`` and ``_right`` 5 nm past it
+(RING.a).
 
 Reading the report
 ------------------
