@@ -3,7 +3,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from layout.row import Row, RowError, spice_lines
+from layout.row import Row, RowError
+from rift_check.mapping import spice_statements
 from speed import SpeedError, kit_drc, timed
 
 CELL = "rift_cmlbuf"
@@ -49,7 +50,7 @@ def hbt_count(row):
     """HBTs of the row, counted in the subcircuit of each placed cell."""
     per_cell = {}
     for name, cell in row.cells.items():
-        words = [line.split() for line in spice_lines(cell.subcircuit)]
+        words = [line.split() for line in spice_statements(cell.subcircuit)]
         per_cell[name] = sum(1 for line in words if line and line[0][0] in "Xx" and "npn13g2" in (word.lower() for word in line[1:]))
     return sum(per_cell[slot.cell] for slot in row.slots)
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rift_check.mapping import SchematicReader
+from rift_check.mapping import SchematicReader, spice_statements, subcircuit_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -304,23 +304,13 @@ def cell_schematic(cells, cell, instance, module):
     except UnicodeDecodeError:
         raise SchematicError(f"{path}: not a text file, so not a schematic") from None
 
-    # a line starting with + continues the one before
-    statements = []
-    for line in text.splitlines():
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
-    for statement in statements:
+    for statement in spice_statements(text):
         words = statement.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word.lower() == "params:":
-                    break
-                if word in ports:
-                    raise SchematicError(f"{path}: port {word} of {cell} is named twice on its .subckt line")
-                ports.append(word)
+            ports = subcircuit_ports(words)
+            twice = sorted({port for port in ports if ports.count(port) > 1})
+            if twice:
+                raise SchematicError(f"{path}: port {twice[0]} of {cell} is named twice on its .subckt line")
             return path, ports
     raise SchematicError(f"{path}: no .subckt {cell} line")
 

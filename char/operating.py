@@ -37,7 +37,7 @@ from char.ngspice import STEPPING_DONE, NgspiceError, check_messages
 from rift_check import declarations, devices
 from rift_check.current import HBT_CURRENT, INSTANCE, RESISTOR_CURRENT, RESISTOR_ENDS, spice_path
 from rift_check.errors import CheckError
-from rift_check.mapping import SchematicReader, compare, read_design, read_schematic
+from rift_check.mapping import SchematicReader, compare, read_design, read_schematic, spice_statements, subcircuit_ports
 from rift_check.rules import read_toml
 
 CORNER_KEYS = ("name", "process", "hbt", "res", "cap", "temp", "vdd")
@@ -341,26 +341,6 @@ def renamed_netlist(text, cell_name, names, source):
     return "\n".join(lines) + "\n"
 
 
-def statements(text):
-    """The lines of a SPICE text with each + continuation joined to the line before, comments left out."""
-    found = []
-    for line in text.splitlines():
-        if line.startswith("+") and found:
-            found[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            found.append(line)
-    return found
-
-
-def subcircuit_ports(words):
-    ports = []
-    for word in words[2:]:
-        if "=" in word or word.lower() == "params:":
-            break
-        ports.append(word)
-    return ports
-
-
 def read_calls(path, block_name):
     """The ports of a block's subcircuit and its cell instances, from the block schematic."""
     try:
@@ -368,7 +348,7 @@ def read_calls(path, block_name):
     except UnicodeDecodeError:
         raise OperatingError(f"{path}: not a text file, so not a block schematic") from None
     ports, calls, inside = None, [], False
-    for statement in statements(text):
+    for statement in spice_statements(text):
         words = statement.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == block_name.lower():
@@ -394,7 +374,7 @@ def read_cell_ports(path, cell_name):
         text = path.read_text()
     except UnicodeDecodeError:
         raise OperatingError(f"{path}: not a text file, so not a netlist") from None
-    for statement in statements(text):
+    for statement in spice_statements(text):
         words = statement.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell_name.lower():
             return subcircuit_ports(words)

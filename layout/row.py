@@ -12,6 +12,7 @@ import klayout.db as db
 
 from layout import kit, layers, shapes
 from layout import template as template_module
+from rift_check.mapping import spice_statements, subcircuit_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 DECLARATIONS = ROOT / "rules" / "cells"
@@ -85,29 +86,18 @@ def read_declaration(path):
     return path.parent / schematic, kinds
 
 
-def spice_lines(text):
-    """Logical SPICE lines, each with its continuation lines joined on."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def read_subcircuit(path, name):
     """The port names and the text, from .subckt to .ends, of a subcircuit in a schematic."""
     path = Path(path)
     if not path.is_file():
         raise RowError(f"schematic {path} does not exist")
     taken, ports = [], None
-    for line in spice_lines(path.read_text()):
+    for line in spice_statements(path.read_text()):
         words = line.split()
-        keyword = words[0].lower() if words else ""
+        keyword = words[0].lower()
         if ports is None:
             if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-                ports = tuple(word.upper() for word in words[2:] if "=" not in word)
+                ports = tuple(word.upper() for word in subcircuit_ports(words))
                 taken.append(line)
             continue
         taken.append(line)

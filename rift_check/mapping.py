@@ -56,6 +56,27 @@ class SchematicReader(db.NetlistSpiceReaderDelegate):
         return True
 
 
+def spice_statements(text):
+    """The statements of a SPICE text, each continuation line joined to the statement before it, comments and blank lines left out."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            found.append(line)
+    return found
+
+
+def subcircuit_ports(words):
+    """The port names of a .subckt statement, split into words, up to its parameters."""
+    ports = []
+    for word in words[2:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word)
+    return ports
+
+
 @dataclass(frozen=True)
 class Instance:
     """A subcircuit call of a hierarchical schematic: its path, its subcircuit and the flat net on each of its pins."""
