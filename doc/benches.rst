@@ -554,14 +554,16 @@ VEE drop bench
 --------------
 
 ``benches/vee_drop.py`` measures the VEE drop of the routed block rift_tx
-from its rift_bias to every tail source, for the spec row
-``block_vee_drop`` (at most 2 mV). At each corner it runs one ngspice
-operating point of the extracted cells with the drive file
-``benches/drive/vee_drop.sp``, in which each cell draws from a VCC source
-named after it, and reads each cell's supply current. It then solves the
-block's straps, TopVia2 and landings with ``block/drop.py`` at the corner's
-temperature and prints the largest drop as ``largest``. doc/block.rst
-describes the network, the figures and a hand check of the solver.
+between the landings of its rift_bias and those of every tail source, for
+the spec row ``block_vee_drop`` (at most 2 mV). The row asks for more than
+the bench measures, and rift_tx as built misses it (doc/block.rst, What the
+figure leaves out). At each corner it runs one ngspice operating point of
+the extracted cells with the drive file ``benches/drive/vee_drop.sp``, in
+which each cell draws from a VCC source named after it, and reads each
+cell's supply current. It then solves the block's straps, TopVia2 and
+landings with ``block/drop.py`` at the corner's temperature and prints the
+largest drop as ``largest``. doc/block.rst describes the network, the
+figures and a hand check of the solver.
 
 Row benchmark
 -------------

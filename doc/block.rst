@@ -8,6 +8,11 @@ bias cell for all six tail sources. The cells that it still lacks
 (rift_term50, rift_div2, the PRBS7 source, rift_latch and rift_mux2) and its
 start-up bench are the pending row ``plan:block:rift_tx``.
 
+rift_tx is built for the routed sign-off and has no rated data rate. Driven
+on D and DN by one rift_cmlbuf and on CK and CKN by another, TX makes bit
+errors with PRBS7 at 50 Gb/s at slow and at cold_low. Driven from ideal
+sources at the same rate, it makes none at typ, slow or cold_low.
+
 The block is placed by the project, strapped and routed with OpenROAD, and
 written to GDS with KLayout. ``signoff run`` judges it by the kit's DRC and
 LVS (the routed check), and the project adds a metal-only supply check and a
@@ -36,7 +41,10 @@ buffer's outputs have no load until rift_div2 exists.
      - clock pair, to ``clock_input``
    * - D, DN
      - input
-     - data pair, to ``stage_0``
+     - data pair, to ``stage_0``. Their routes and the inputs of
+       ``stage_0`` load a driver beyond the max_capacitance that the
+       Liberty of rift_cmlbuf gives for Y and YN, so one rift_cmlbuf
+       cannot drive them.
    * - TX, TXN
      - output
      - transmitted pair, from ``output_buffer``
@@ -329,11 +337,12 @@ supply currents, and the drop is solved at the corner's temperature.
      - 1.451
 
 The em row comes from ``make drop`` and the others from ``signoff run
-signoff/rift.toml``, both on the commit that added the block. At every point
-the largest drop is that of ``output_buffer``. Its landing at
-(8.20, 88.81) um lies next to a VEE pin, where the strap is nearest the
-pins' potential, while the bias cell's landing lies 47 um from the nearest
-pin of the bottom strap.
+signoff/rift.toml``, both on the commit that added the block. These drops
+stop at the landings and are not the figure of the locked row, which rift_tx
+misses (below). At every point the largest drop is that of
+``output_buffer``. Its landing at (8.20, 88.81) um lies next to a VEE pin,
+where the strap is nearest the pins' potential, while the bias cell's
+landing lies 47 um from the nearest pin of the bottom strap.
 
 Most of the drop is the TopVia2 under each landing. A rift_cmlbuf landing
 carries a third of 4.996 mA and the rift_bias landing 2.068 mA, so at
@@ -351,11 +360,19 @@ solved.
 What the figure leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The network stops at the landings. Each cell's own path from its landing
-down to its tail source (TopVia1, the lower vias and the rail) is not in the
-figure, and it differs between rift_bias and rift_cmlbuf. Deck (b) judges
-the current in that path, but no run yet gives its drop against the 2 mV
-rule. The bias cell's current is its whole supply current, which
-overstates its VEE current by the base current that its VB output feeds
-into the tails, which rules/cells/rift_bias.toml declares as at most 60 uA
-for sixteen tails.
+rift_tx as built misses the locked row ``block_vee_drop``, which reads the
+drop from the VEE terminal of each rift_bias reference to that of every tail
+source it feeds. Its rift_bias in row 0 feeds the tails of ``stage_2``,
+``stage_3`` and ``output_buffer`` in row 1, whose VEE joins row 0's only
+through the block's VEE pins, outside the block. The measurement must refuse
+such a bias domain, and the pending row ``plan:block:vee_drop_path`` stays
+open until it does.
+
+The network also stops at the landings. Each cell's own path from its
+landing down to its tail source (TopVia1, the lower vias and the rail) is
+not measured, and it differs between rift_bias and rift_cmlbuf. Deck (b)
+judges the current in that path but not its drop. The tabulated figures are
+therefore no reading of the 2 mV rule. The bias cell's current is its whole
+supply current, which overstates its VEE current by the base current that
+its VB output feeds into the tails, which rules/cells/rift_bias.toml
+declares as at most 60 uA for sixteen tails.

@@ -46,7 +46,8 @@ Performance
      - 12.27 and 7.06 ps
      - 14.83 and 8.81 ps
      - lib/
-   * - maximum toggle rate, one fan-out, 10 ps input edges
+   * - maximum toggle rate, one fan-out without routing, ideal input
+       ramps of 10 ps from 20 to 80 %
      - 34.00 GHz
      - 25.61 GHz
      - ``toggle_rate_typ`` and ``toggle_rate`` rows
@@ -68,8 +69,8 @@ Performance
      - lef/rift_cmlbuf.lef
 
 The rows come from a run of ``signoff run signoff/rift.toml`` on this layout
-that ended SIGNOFF OPEN, with the routed check open until the block rift_tx
-exists, read from its spec/values.csv. The toggle rate without wiring and its
+that ended SIGNOFF OPEN, with the routed check open because the block rift_tx
+did not exist yet, read from its spec/values.csv. The toggle rate without wiring and its
 share come from the same run's toggle bench log at typ. The figures
 marked lib/ are read from lib/rift_typ.lib and lib/rift_slow.lib, which
 ``make lib`` writes and ``signoff`` simulates again. Delays and transitions
@@ -133,14 +134,21 @@ draws its 4 mA whether or not it switches.
 Limits
 ------
 
-The toggle rate meets the binding 25 GHz at slow, the square wave of the
-reference paper's 50 Gb/s, by 2.4 %, and misses the stretch row's 40 GHz at
-typ. Y sets the rate at typ, with YN at 91.1 % of its swing at the same
-frequency. The wiring keeps 52 % of the rate that the devices alone reach at
-typ. Most of the rest is spent on the output node and on the nodes of the
-collector diodes, which charge through diodes that the switch has turned off
-(doc/rift_cmlbuf.rst, Pin pairs). A and AN have equal routes and equal input
-capacitance.
+The toggle rate meets the binding 25 GHz at slow by 2.4 % and misses the
+stretch row's 40 GHz at typ. Y sets the rate at typ, with YN at 91.1 % of its
+swing at the same frequency. The cell's own wiring keeps 52 % of the rate
+that the devices alone reach at typ. Most of the rest is spent on the output
+node and on the nodes of the collector diodes, which charge through diodes
+that the switch has turned off (doc/rift_cmlbuf.rst, Pin pairs). A and AN
+have equal routes and equal input capacitance.
+
+Both rates hold for one cell with one fan-out and no routing. 25 GHz is the
+square wave of the reference paper's 50 Gb/s, but the rate does not carry
+over to routed cells. In the routed rift_tx at slow, with D, DN, CK and CKN
+driven from ideal sources with 10 ps edges and one rift_cmlbuf on TX and TXN,
+no output of the data path from ``stage_0`` to ``output_buffer`` keeps 90 %
+of its swing at 25 GHz. The routes cost more than the 2.4 % margin, and no
+bench of the project loads a cell with routes.
 
 The Liberty tables assume that Y and YN carry equal loads, and the energy of
 the pair stands once, on Y (doc/characterisation.rst).

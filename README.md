@@ -20,7 +20,8 @@ once characterised, Liberty.
 | Device generators (layout/) | built |
 | rift_cmlbuf (schematic, layout, LEF, Verilog, Liberty at typ and slow, datasheet), a row cell | built |
 | rift_bias (schematic, layout, LEF), a row cell | built |
-| Routed block rift_tx with rift_cmlbuf and rift_bias, its supply check and VEE drop | built; the cells still to come are pending |
+| Routed block rift_tx with rift_cmlbuf and rift_bias, and its supply check | built; the cells still to come are pending |
+| VEE drop of rift_tx from each bias reference to its tails | measured between landings only, and rift_tx as built misses the locked row |
 | rift_latch and the release 2 cells | not built |
 | `rift-check` command, deck (a) symmetry, deck (b) current and deck (d) tap ring, on cells and the routed block, decks (a) and (d) also on rows | built |
 | Block wiring over one half of a pair (SYM.e) | reported, its limit not built |
