@@ -69,16 +69,17 @@ Performance
      - lef/rift_cmlbuf.lef
 
 The rows come from a run of ``signoff run signoff/rift.toml`` on this layout
-that ended SIGNOFF OPEN, with the routed check open because the block rift_tx
-did not exist yet, read from its spec/values.csv. The toggle rate without wiring and its
-share come from the same run's toggle bench log at typ. The figures
-marked lib/ are read from lib/rift_typ.lib and lib/rift_slow.lib, which
-``make lib`` writes and ``signoff`` simulates again. Delays and transitions
-are those of the tables at an input transition of 15 ps and a load of 10 fF
-on each output, and the supply current is the cell's leakage power over VCC.
-The delay is the same for Y and YN, because it runs between the crossings of
-the pairs. The rising output is slower than the falling one, because it is
-pulled up by its 200 ohm load while the switch pulls the other side down.
+that ended SIGNOFF OPEN, with the routed check open because the block
+rift_tx did not exist yet, read from its spec/values.csv. The toggle rate
+without wiring and its share come from the same run's toggle bench log at
+typ. The figures marked lib/ are read from lib/rift_typ.lib and
+lib/rift_slow.lib, which ``make lib`` writes and ``signoff`` simulates
+again. Delays and transitions are those of the tables at an input transition
+of 15 ps and a load of 10 fF on each output, and the supply current is the
+cell's leakage power over VCC. The delay is the same for Y and YN, because
+it runs between the crossings of the pairs. The rising output is slower than
+the falling one, because it is pulled up by its 200 ohm load while the
+switch pulls the other side down.
 
 The swing was checked against the tail current times the load. The
 ``bias_tail`` row gives 1.031 mA at typ and an operating point of one load
