@@ -74,9 +74,9 @@ endif
 
 .DEFAULT_GOAL := all
 .SECONDEXPANSION:
-.PHONY: all gds lef extract operating lib verilog check block supply drop picture views test signoff bench clean
+.PHONY: all gds lef extract operating lib verilog check block supply drop spacing picture views test signoff bench clean
 
-all: gds lef extract operating lib verilog check block supply drop
+all: gds lef extract operating lib verilog check block supply drop spacing
 
 gds: $(GDS)
 lef: $(LEF)
@@ -88,6 +88,7 @@ verilog: $(MODELS)
 block: $(BLOCK_GDS)
 supply: build/block/supply.json
 drop: build/block/drop.txt
+spacing: build/spacing/cells.txt build/spacing/rift_tx.txt
 
 build/gds/%.gds: cells/%/layout.py $(LAYOUT_SOURCES) | $(VENV)/done
 	@mkdir -p $(@D)
@@ -158,6 +159,19 @@ build/block/drop.txt: $(BLOCK_GDS) $(OPERATING) $(BLOCK_VIEWS) block/drop.py rul
 	$(RUN) -m block.drop --def $(BLOCK_DEF) --gds $(BLOCK_GDS) --lef $(CELL_LEF) --operating build/operating > $@.part
 	mv $@.part $@
 	cat $@
+
+# the kit's KLayout deck does not report the wide-line spacing rules between
+# two lines that are both wide, so the project's own check judges the row
+# cells, every junction of two of them and the block
+build/spacing/cells.txt: $(GDS) layout/wide_space.py layout/row.py rules/template.toml | $(VENV)/done
+	@mkdir -p $(@D)
+	$(RUN) -m layout.wide_space --row $(GDS) | tee $@.part
+	mv $@.part $@
+
+build/spacing/rift_tx.txt: $(BLOCK_GDS) layout/wide_space.py | $(VENV)/done
+	@mkdir -p $(@D)
+	$(RUN) -m layout.wide_space --block $(BLOCK_GDS) | tee $@.part
+	mv $@.part $@
 
 # the picture of doc/block.rst, committed with this rule as its generator
 picture: $(BLOCK_GDS) | $(VENV)/done

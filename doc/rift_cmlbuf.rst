@@ -152,7 +152,7 @@ rail and reached from it by via stacks at both ends.
      - x = 19.92 and 20.88 um, y = 28.83 to 30.03 um
    * - YN, Y
      - Metal2
-     - x = 19.92 and 20.88 um, y = 35.87 to 37.07 um
+     - x = 19.92 and 20.88 um, y = 35.91 to 37.11 um
    * - VCC, VEE
      - Metal2, TopMetal1
      - rails over the full width, three strap landings each

@@ -183,7 +183,68 @@ template stops with a list of the shapes at fault.
 just inside and one just past every limit above, and expects a finding only
 for the second. The kit's own DRC deck then judges every pair of cells side
 by side in every flip and in rows that share a rail, in the abutment check of
-``signoff run signoff/rift.toml``.
+``signoff run signoff/rift.toml``. Its wide-line spacing rules miss one case,
+which the next section covers.
+
+Wide-line spacing check
+-----------------------
+
+The SG13G2 Layout Rules ask for more space beside a wide line than between
+narrow ones (sections 5.16 and 5.17). The kit's KLayout deck reports these
+rules where one of the two lines is narrow, but not where both lines are
+wider than the rule's width, and ``signoff`` runs that deck. So
+``layout/wide_space.py`` judges the rules below on every layout that the
+project draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 20 22 20
+
+   * - Rule
+     - Layers
+     - Line wider than
+     - Parallel run longer than
+     - Least space
+   * - M1.e
+     - Metal1
+     - 0.3 um
+     - 1.0 um
+     - 0.22 um
+   * - M2.e to M5.e
+     - Metal2 to Metal5
+     - 0.39 um
+     - 1.0 um
+     - 0.24 um
+   * - M1.f to M5.f
+     - Metal1 to Metal5
+     - 10.0 um
+     - 10.0 um
+     - 0.60 um
+
+The wide part of a layer is what remains after the merged layer is shrunk
+by half the rule's width and grown back. Each edge of the wide part that is
+also an edge of the layer is measured against every edge of the layer, and
+the run is the projection of one edge on the other. A narrow neighbour, a
+wide neighbour and a notch in one shape count alike.
+
+``make spacing``, a part of ``make``, runs the check on each row cell alone,
+on every pair of row cells side by side in the flips that a row allows (R0
+and MY in an upright row, MX and R180 in a flipped one), on every pair that
+shares a rail with their left edges aligned, and on the routed block
+rift_tx. Pairs across a rail at other offsets are not run, and the top and
+bottom keep-out above holds them apart. The check prints one line for each
+pair of facing edges, and a junction that holds a cell with a finding
+repeats it. It exits with 1 on a finding and with 2 when a layout cannot be
+read, holds more than one top cell, or is a row cell without a PR boundary.
+
+``tests/test_wide_space.py`` draws, for each rule, two lines just past the
+limits of width, run and space, and then moves each of the three to its
+limit, where the finding must go. It also checks two wide lines, a notch,
+the reported run with the shorter line on either side, the flips of the
+junctions, both generators with their junctions, and a missing, garbled or
+ambiguous layout. The planted fault ``tests/faults/load_foot_space.patch``
+narrows one gap in rift_cmlbuf to 0.18 um, and ``signoff`` expects the check
+to report M1.e there.
 
 Substrate taps
 --------------

@@ -9,6 +9,7 @@ GRID = 5
 ACTIV_SPACE = 210  # Act.b
 PSD_ACTIV_ENCLOSURE = 30  # pSD.c1
 METAL1_SPACE = 180  # M1.b
+METAL1_WIDE_SPACE = 220  # M1.e, beside a line wider than 0.3 um over a run of more than 1.0 um
 TOPMETAL1_WIDTH = 1640  # TM1.a
 TOPMETAL1_SPACE = 1640  # TM1.b
 

@@ -71,7 +71,7 @@ MACRO rift_bias
       RECT 8.305 1.93 10.265 2.79 ;
       RECT 12.56 1.93 13.36 4.93 ;
       RECT 0.43 3.21 1.39 4.23 ;
-      RECT 8.305 3.94 10.265 4.745 ;
+      RECT 8.305 3.94 10.265 4.71 ;
       RECT 5.21 4.93 13.36 5.43 ;
       RECT 5.21 5.43 5.71 11.14 ;
       RECT 12.86 5.43 13.36 19.85 ;

@@ -30,7 +30,7 @@ MACRO rift_cmlbuf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 20.73 35.87 21.03 37.07 ;
+        RECT 20.73 35.91 21.03 37.11 ;
     END
   END Y
   PIN YN
@@ -38,7 +38,7 @@ MACRO rift_cmlbuf
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 19.77 35.87 20.07 37.07 ;
+        RECT 19.77 35.91 20.07 37.11 ;
     END
   END YN
   PIN VCC
@@ -167,7 +167,7 @@ MACRO rift_cmlbuf
       RECT 34.05 1.93 34.85 14.87 ;
       RECT 35.58 1.93 37.54 4.58 ;
       RECT 38.4 1.93 39.36 4.58 ;
-      RECT 19.42 3.94 21.38 4.745 ;
+      RECT 19.42 3.94 21.38 4.71 ;
       RECT 16.325 4.93 23.675 5.43 ;
       RECT 16.325 5.43 16.825 11.14 ;
       RECT 23.975 5.43 24.475 11.14 ;
@@ -272,8 +272,8 @@ MACRO rift_cmlbuf
       RECT 26.2 34.5 26.7 35.64 ;
       RECT 26.7 34.5 33 35 ;
       RECT 14.1 35.64 26.7 36.14 ;
-      RECT 16.27 36.32 18.23 37.13 ;
-      RECT 22.57 36.32 24.53 37.13 ;
+      RECT 16.27 36.36 18.23 37.13 ;
+      RECT 22.57 36.36 24.53 37.13 ;
       RECT 16.27 38.67 18.23 39.69 ;
       RECT 22.57 38.67 24.53 39.69 ;
     LAYER Metal2 ;
@@ -324,12 +324,12 @@ MACRO rift_cmlbuf
       RECT 22.625 31.775 24.475 33.33 ;
       RECT 10.025 32.43 11.875 42.36 ;
       RECT 28.925 32.43 30.775 42.36 ;
-      RECT 16.85 33.57 17.65 36.32 ;
-      RECT 23.15 33.57 23.95 36.32 ;
-      RECT 16.27 36.32 18.23 36.83 ;
-      RECT 18.23 36.32 19.77 36.62 ;
-      RECT 21.03 36.32 22.57 36.62 ;
-      RECT 22.57 36.32 24.53 36.83 ;
+      RECT 16.85 33.57 17.65 36.36 ;
+      RECT 23.15 33.57 23.95 36.36 ;
+      RECT 16.27 36.36 18.23 36.83 ;
+      RECT 18.23 36.36 19.77 36.66 ;
+      RECT 21.03 36.36 22.57 36.66 ;
+      RECT 22.57 36.36 24.53 36.83 ;
       RECT 16.27 38.97 18.23 42.36 ;
       RECT 22.57 38.97 24.53 42.36 ;
     LAYER Metal3 ;

@@ -59,12 +59,12 @@ library (rift_slow) {
     pin (A) {
       direction : input;
       complementary_pin : "AN";
-      capacitance : 0.00403066;
+      capacitance : 0.00403063;
     }
     /* AN is driven from 3.22 V to 3.42 V. */
     pin (AN) {
       direction : input;
-      capacitance : 0.00403066;
+      capacitance : 0.00403063;
     }
     /* Y reads 0 up to 3.24 V and 1 from 3.4 V. */
     pin (Y) {
@@ -76,14 +76,14 @@ library (rift_slow) {
         rise_power (energy_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("-0.023329, -0.116904, -0.350837", \
+          values ("-0.0233289, -0.116904, -0.350837", \
           "-0.0235293, -0.117102, -0.351033", \
           "-0.023605, -0.117177, -0.351107");
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("-0.0233309, -0.116906, -0.350839", \
+          values ("-0.0233308, -0.116906, -0.350839", \
           "-0.0235312, -0.117104, -0.351035", \
           "-0.0236069, -0.117179, -0.351109");
         }
@@ -95,30 +95,30 @@ library (rift_slow) {
         cell_rise (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00815447, 0.00933221, 0.0120815", \
-          "0.00895245, 0.0102892, 0.0132657", \
-          "0.00931394, 0.0109661, 0.0148229");
+          values ("0.00813763, 0.00931722, 0.0120665", \
+          "0.00893354, 0.0102718, 0.0132504", \
+          "0.00929121, 0.0109441, 0.0148031");
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00814344, 0.00970703, 0.0147137", \
-          "0.0139887, 0.014832, 0.0182544", \
-          "0.0285321, 0.0291259, 0.0313416");
+          values ("0.00812627, 0.00968386, 0.0146839", \
+          "0.0139792, 0.0148183, 0.0182322", \
+          "0.0285256, 0.0291164, 0.0313276");
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00815422, 0.00933206, 0.0120814", \
-          "0.00895201, 0.0102889, 0.0132655", \
-          "0.00931365, 0.0109659, 0.0148227");
+          values ("0.00813738, 0.00931707, 0.0120664", \
+          "0.0089331, 0.0102715, 0.0132503", \
+          "0.00929092, 0.0109438, 0.0148029");
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00471776, 0.00598842, 0.0117917", \
-          "0.00796868, 0.0088132, 0.0123271", \
-          "0.0221918, 0.0228016, 0.0250095");
+          values ("0.00470671, 0.00596691, 0.0117564", \
+          "0.00795855, 0.00880001, 0.0123006", \
+          "0.0221851, 0.0227917, 0.0249961");
         }
       }
     }
@@ -134,30 +134,30 @@ library (rift_slow) {
         cell_rise (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00815422, 0.00933206, 0.0120814", \
-          "0.00895201, 0.0102889, 0.0132655", \
-          "0.00931365, 0.0109659, 0.0148227");
+          values ("0.00813738, 0.00931707, 0.0120664", \
+          "0.0089331, 0.0102715, 0.0132503", \
+          "0.00929092, 0.0109438, 0.0148029");
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00814591, 0.00971033, 0.0147179", \
-          "0.0139901, 0.014834, 0.0182575", \
-          "0.028533, 0.0291272, 0.0313435");
+          values ("0.00812872, 0.00968715, 0.0146881", \
+          "0.0139806, 0.0148203, 0.0182353", \
+          "0.0285265, 0.0291177, 0.0313296");
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00815447, 0.00933221, 0.0120815", \
-          "0.00895245, 0.0102892, 0.0132657", \
-          "0.00931394, 0.0109661, 0.0148229");
+          values ("0.00813763, 0.00931722, 0.0120665", \
+          "0.00893354, 0.0102718, 0.0132504", \
+          "0.00929121, 0.0109441, 0.0148031");
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00471939, 0.00599156, 0.0117967", \
-          "0.0079701, 0.00881506, 0.0123308", \
-          "0.0221927, 0.022803, 0.0250114");
+          values ("0.00470834, 0.00597004, 0.0117614", \
+          "0.00795997, 0.00880186, 0.0123043", \
+          "0.022186, 0.022793, 0.024998");
         }
       }
     }

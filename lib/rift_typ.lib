@@ -59,12 +59,12 @@ library (rift_typ) {
     pin (A) {
       direction : input;
       complementary_pin : "AN";
-      capacitance : 0.00373151;
+      capacitance : 0.00373148;
     }
     /* AN is driven from 3.4 V to 3.6 V. */
     pin (AN) {
       direction : input;
-      capacitance : 0.00373151;
+      capacitance : 0.00373148;
     }
     /* Y reads 0 up to 3.42 V and 1 from 3.58 V. */
     pin (Y) {
@@ -76,14 +76,14 @@ library (rift_typ) {
         rise_power (energy_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("-0.0260691, -0.129756, -0.388963", \
+          values ("-0.026069, -0.129756, -0.388963", \
           "-0.0261983, -0.129879, -0.389082", \
           "-0.0262443, -0.129925, -0.389127");
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("-0.0260712, -0.129758, -0.388965", \
+          values ("-0.0260711, -0.129758, -0.388965", \
           "-0.0262004, -0.129881, -0.389084", \
           "-0.0262463, -0.129927, -0.389129");
         }
@@ -95,30 +95,30 @@ library (rift_typ) {
         cell_rise (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00613273, 0.00708986, 0.00943725", \
-          "0.00694545, 0.00812823, 0.0107903", \
-          "0.00727913, 0.00881733, 0.0123459");
+          values ("0.00611911, 0.00707753, 0.00942328", \
+          "0.00692865, 0.00811291, 0.0107764", \
+          "0.00725789, 0.00879695, 0.0123279");
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00664236, 0.0080847, 0.0127561", \
-          "0.0113755, 0.0122676, 0.0156059", \
-          "0.0226632, 0.0233011, 0.0256794");
+          values ("0.00662614, 0.00806209, 0.0127289", \
+          "0.0113659, 0.0122539, 0.0155853", \
+          "0.0226563, 0.0232911, 0.0256644");
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00613251, 0.00708972, 0.00943712", \
-          "0.00694501, 0.00812793, 0.0107901", \
-          "0.00727886, 0.00881706, 0.0123457");
+          values ("0.0061189, 0.00707738, 0.00942315", \
+          "0.00692822, 0.00811261, 0.0107762", \
+          "0.00725762, 0.00879669, 0.0123277");
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00314929, 0.00436746, 0.0103796", \
-          "0.00610142, 0.00706195, 0.0103168", \
-          "0.0177803, 0.0184389, 0.0207453");
+          values ("0.00313778, 0.00434155, 0.010348", \
+          "0.00608951, 0.00704855, 0.0102923", \
+          "0.0177727, 0.0184288, 0.0207315");
         }
       }
     }
@@ -134,30 +134,30 @@ library (rift_typ) {
         cell_rise (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00613251, 0.00708972, 0.00943712", \
-          "0.00694501, 0.00812793, 0.0107901", \
-          "0.00727886, 0.00881706, 0.0123457");
+          values ("0.0061189, 0.00707738, 0.00942315", \
+          "0.00692822, 0.00811261, 0.0107762", \
+          "0.00725762, 0.00879669, 0.0123277");
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00664466, 0.00808787, 0.0127599", \
-          "0.011377, 0.0122696, 0.0156088", \
-          "0.0226641, 0.0233025, 0.0256815");
+          values ("0.00662843, 0.00806526, 0.0127327", \
+          "0.0113674, 0.0122559, 0.0155882", \
+          "0.0226571, 0.0232924, 0.0256665");
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00613273, 0.00708986, 0.00943725", \
-          "0.00694545, 0.00812823, 0.0107903", \
-          "0.00727913, 0.00881733, 0.0123459");
+          values ("0.00611911, 0.00707753, 0.00942328", \
+          "0.00692865, 0.00811291, 0.0107764", \
+          "0.00725789, 0.00879695, 0.0123279");
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.015, 0.04");
           index_2 ("0.002, 0.01, 0.03");
-          values ("0.00315098, 0.00437125, 0.010384", \
-          "0.00610311, 0.00706385, 0.0103203", \
-          "0.0177813, 0.0184403, 0.0207472");
+          values ("0.00313947, 0.00434533, 0.0103524", \
+          "0.00609119, 0.00705044, 0.0102957", \
+          "0.0177737, 0.0184301, 0.0207334");
         }
       }
     }

@@ -255,7 +255,7 @@ def draw_half(half, plan, centre, template, tie_bottom):
     high = load.above()
     half.cuts("Via1", high)
     half.rectangle(layers.METAL2, box(high.left, high.bottom, high.right, vcc_bottom))
-    low = load.below(d31.activ.top + kit.METAL1_SPACE)
+    low = load.below(d31.activ.top + kit.METAL1_WIDE_SPACE)
     half.cuts("Via1", low)
     half.rectangle(layers.METAL2, box(d31.x - CHAIN // 2, d31.collector.bottom, d31.x + CHAIN // 2, low.top))
 
@@ -360,7 +360,7 @@ def draw_tail_source(cell, centre, template, tie_bottom, diode=False):
         single.stack(box(left, bottom, left + BIAS_LANDING, bar.top), "Metal1", "Metal5")
 
     # emitter to the degeneration resistor, between the VB stacks
-    head = degeneration.above(tail.activ.bottom - kit.METAL1_SPACE - kit.GRID)
+    head = degeneration.above(tail.activ.bottom - kit.METAL1_WIDE_SPACE)
     left = bar.left + BIAS_LANDING + kit.CUTS["Via2"].space
     right = bar.right - BIAS_LANDING - kit.CUTS["Via2"].space
     single.cuts("Via1", box(left, head.bottom, right, head.top))

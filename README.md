@@ -17,6 +17,7 @@ once characterised, Liberty.
 | Part | State |
 |---|---|
 | Row template (rules/template.toml, site rift_cml in lef/rift_site.lef, template check) | built |
+| Wide-line spacing check of the kit's M1.e, M1.f, Mn.e and Mn.f on cells, junctions and rift_tx | built |
 | Device generators (layout/) | built |
 | rift_cmlbuf (schematic, layout, LEF, Verilog, Liberty at typ and slow, datasheet), a row cell | built |
 | rift_bias (schematic, layout, LEF), a row cell | built |
@@ -41,9 +42,10 @@ Python environment.
 
 | Command | Does |
 |---|---|
-| `make` | builds every cell's GDS and LEF, extracts its netlist with `signoff extract`, runs its operating points for deck (b), characterises the logic cells into Liberty and Verilog, runs rift-check on every cell, places, routes and checks the block rift_tx, and runs rift-check on it |
+| `make` | builds every cell's GDS and LEF, extracts its netlist with `signoff extract`, runs its operating points for deck (b), characterises the logic cells into Liberty and Verilog, runs rift-check on every cell, places, routes and checks the block rift_tx, runs rift-check on it, and runs the wide-line spacing check |
 | `make block` | places and routes rift_tx with OpenROAD and writes its GDS (doc/block.rst) |
 | `make supply`, `make drop` | the block's metal-only supply check and its VEE drop at the em corner |
+| `make spacing` | the wide-line spacing check on each row cell, every junction of two row cells and rift_tx (doc/template.rst) |
 | `make picture` | renders doc/images/rift_tx.png from the block's GDS |
 | `make test` | runs the unit tests and the deck cases |
 | `make signoff` | builds, then runs `signoff run signoff/rift.toml` |
@@ -88,6 +90,14 @@ would also pull in gdsfactoryplus, and the packages that its import needs
 Every package named by the plan is served by the registry, and none is
 replaced.
 
+## Known issues
+
+The kit's KLayout DRC deck, which `signoff` runs, does not report the
+wide-line spacing rules M1.e, M1.f, Mn.e and Mn.f between two lines that
+are both wider than the rule's width. A `SIGNOFF PASS` therefore does not
+cover that case. The project's own check stands in for it, and `make` fails
+when it finds one (doc/template.rst, Wide-line spacing check).
+
 ## Devices
 
 | Device | Source | Reason |
@@ -107,7 +117,7 @@ kit's own KLayout PCell at Nx = 1 to 4.
 | rift_check/ | the rift-check command: device recognition, schematic mapping, decks and report |
 | bin/ | `rift-check`, which runs the command in the project's environment |
 | rules/ | template numbers, deck limits, per-cell declarations (rules/cells/) and block declarations (rules/blocks/) |
-| layout/ | device generators, template frame, the template check, the LEF writer and the row builder |
+| layout/ | device generators, template frame, the template check, the wide-line spacing check, the LEF writer and the row builder |
 | cells/CELL/ | layout generator, schematic and functional Verilog of each cell |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, compared with the rebuilt ones by `signoff` |
 | benches/ | ngspice testbenches and the stress bench, run by `signoff` at every corner, and the speed benchmarks of `make bench` |
