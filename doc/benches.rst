@@ -163,7 +163,7 @@ Figures
 
 Each figure is printed once per HBT, or once per tail source, after a line
 that names the device and the time of the worst sample, for example
-``XDUT.XQ3B: largest V_CE 1.2967 V at 10.009 ns``.
+``XDUT.XQ3B: largest V_CE 1.2980 V at 10.009 ns``.
 
 .. list-table::
    :header-rows: 1
@@ -281,11 +281,11 @@ signoff/rift.toml``, with VB from rift_bias.
    * - V_CE of XQ3B in the bench's operating point
      - 1.24880 V
    * - ``vce`` printed for XDUT.XQ3B, at 10.009 ns
-     - 1.2968 V
+     - 1.2980 V
 
 The off side's diodes carry only the switch's 0.47 uA, so each drops 0.748 V
 rather than the 0.937 V of the conducting side. The hand value agrees with
-the operating point to 0.01 mV. The printed figure is 48 mV higher. It is
+the operating point to 0.01 mV. The printed figure is 49 mV higher. It is
 taken at the edge at 10 ns, where the tail node dips by about 50 mV while the
 two switch bases cross and the collector of XQ3B has not yet fallen. A
 missing collector diode would raise V_CE by about 0.75 V, to about 2.0 V,
@@ -446,40 +446,40 @@ low-frequency swings and the verdict.
      - ``swing_low`` YN
      - Y and YN at the rate
    * - typ
-     - 34.00 GHz
+     - 34.31 GHz
      - 0.20472 V
      - 0.20471 V
      - 90.0 and 91.1 %
    * - slow
-     - 25.61 GHz
+     - 25.73 GHz
      - 0.19763 V
      - 0.19761 V
-     - 90.1 and 90.7 %
+     - 90.0 and 90.6 %
    * - cold_low
-     - 34.46 GHz
+     - 34.77 GHz
      - 0.19690 V
      - 0.19689 V
-     - 90.1 and 91.3 %
+     - 90.1 and 91.2 %
    * - cold_high
-     - 50.06 GHz
+     - 50.74 GHz
      - 0.20473 V
      - 0.20473 V
-     - 90.1 and 91.6 %
+     - 90.1 and 91.5 %
    * - hot_high
-     - 29.84 GHz
+     - 29.98 GHz
      - 0.21216 V
      - 0.21215 V
-     - 90.2 and 90.9 %
+     - 90.1 and 90.8 %
 
 The typ and slow values come from the toggle bench of a full
 ``signoff run signoff/rift.toml`` on the extracted netlists of the current
 layout, and the other corners from
 ``signoff sim signoff/rift.toml toggle --corner NAME`` on the same netlists.
-Y sets the rate at every corner, with YN 0.6 to 1.5 points higher at the
+Y sets the rate at every corner, with YN 0.6 to 1.4 points higher at the
 same frequency. Slow meets the 25 GHz of the binding ``toggle_rate`` row,
 and typ misses the 40 GHz of the stretch row ``toggle_rate_typ``, which is
 printed and gates nothing. At typ the run without wiring capacitance reaches
-65.27 GHz, so the wiring keeps 0.521 of the rate.
+65.27 GHz, so the wiring keeps 0.526 of the rate.
 
 Errors
 ~~~~~~
@@ -531,9 +531,9 @@ its transient at 0.5 GHz.
    * - Quantity
      - Value
    * - rise and fall of Y at 0.5 GHz, 20 to 80 %
-     - 9.29 and 4.52 ps
+     - 9.28 and 4.52 ps
    * - mean transition
-     - 6.91 ps
+     - 6.90 ps
    * - tau, the mean transition over ln 4
      - 4.98 ps
    * - T = 4 tau atanh(0.9)
@@ -541,14 +541,13 @@ its transient at 0.5 GHz.
    * - hand estimate, 1 / T
      - 34.1 GHz
    * - ``rate`` printed by the bench
-     - 34.00 GHz
+     - 34.31 GHz
 
-The hand estimate lies 0.3 % above the bench. The rise of Y takes twice as
+The hand estimate lies 0.6 % below the bench. The rise of Y takes twice as
 long as its fall, and a single pole is a poor model of such an output.
-Taking tau from the rise alone, 6.70 ps, gives 25.3 GHz, so the two
-single-pole estimates bracket the bench's rate. ``tests/test_toggle.py``
-checks the bench's swing measurement on a synthetic single-pole output
-against tanh(T / (4 tau)).
+Taking tau from the rise alone, 6.69 ps, gives 25.4 GHz.
+``tests/test_toggle.py`` checks the bench's swing measurement on a synthetic
+single-pole output against tanh(T / (4 tau)).
 
 VEE drop bench
 --------------

@@ -190,9 +190,10 @@ load current at the em corner, where the emitter metal of the kit's device is
 that the current spreads before it enters the bar's narrow metal, while Via1
 and Metal2 keep the strip's width. With Metal2 over the whole bar as well,
 the toggle bench gave 25.27 GHz at slow and 32.80 GHz at typ, against
-25.61 GHz and 34.00 GHz with the narrow landing
-(``signoff sim signoff/rift.toml toggle`` on both layouts). The toggle bench at slow, run on the extracted netlist of this
-layout with 1.85 um chain strips (24.4 GHz), gave 11 % more rate with every
+25.61 GHz and 34.00 GHz with the narrow landing (``signoff sim
+signoff/rift.toml toggle`` on both layouts at commit c0215ac). The toggle
+bench at slow, run on the extracted netlist of this layout with 1.85 um
+chain strips (24.4 GHz), gave 11 % more rate with every
 wiring capacitor of the switch collectors removed, 10 % more for the nodes
 between the diodes and 13 % more for A, AN, Y and YN, while removing those of
 the follower nodes or the tail changed it by 1 % or less.

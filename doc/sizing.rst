@@ -269,118 +269,118 @@ stress bench's log of each corner.
    * - rift_bias
      - XQREF
      - 2
-     - 1.183
+     - 1.188
      - hot_high
-     - 0.755
-     - 0.344
+     - 0.756
+     - 0.345
      - 1
    * - rift_cmlbuf
      - XD2A
      - 1
-     - 1.550
+     - 1.594
      - hot_high
-     - 0.813
-     - 0.848
+     - 0.815
+     - 0.870
      - 1
    * - rift_cmlbuf
      - XD2B
      - 1
-     - 1.552
+     - 1.594
      - hot_high
-     - 0.813
-     - 0.849
+     - 0.815
+     - 0.870
      - 1
    * - rift_cmlbuf
      - XD3A1
      - 1
-     - 1.175
+     - 1.215
      - hot_high
-     - 0.793
-     - 0.654
+     - 0.800
+     - 0.671
      - 1
    * - rift_cmlbuf
      - XD3A2
      - 1
-     - 1.175
+     - 1.218
      - hot_high
-     - 0.793
-     - 0.654
+     - 0.801
+     - 0.672
      - 1
    * - rift_cmlbuf
      - XD3B1
      - 1
-     - 1.181
+     - 1.217
      - hot_high
-     - 0.796
-     - 0.655
+     - 0.798
+     - 0.674
      - 1
    * - rift_cmlbuf
      - XD3B2
      - 1
-     - 1.184
+     - 1.222
      - hot_high
-     - 0.796
-     - 0.657
+     - 0.798
+     - 0.676
      - 1
    * - rift_cmlbuf
      - XQ1A
      - 1
-     - 0.705
+     - 0.758
      - hot_high
-     - 0.765
-     - 0.405
+     - 0.834
+     - 0.408
      - 1
    * - rift_cmlbuf
      - XQ1B
      - 1
-     - 0.704
+     - 0.758
      - hot_high
-     - 0.765
-     - 0.404
+     - 0.834
+     - 0.408
      - 1
    * - rift_cmlbuf
      - XQ2A
      - 2
-     - 1.479
+     - 1.637
      - hot_high
-     - 0.721
-     - 0.455
+     - 0.762
+     - 0.472
      - 1
    * - rift_cmlbuf
      - XQ2B
      - 2
-     - 1.484
+     - 1.643
      - hot_high
-     - 0.720
-     - 0.457
+     - 0.764
+     - 0.472
      - 1
    * - rift_cmlbuf
      - XQ3A
      - 1
-     - 1.183
+     - 1.253
      - hot_high
-     - 0.508
-     - 0.785
+     - 0.518
+     - 0.821
      - 1
    * - rift_cmlbuf
      - XQ3B
      - 1
-     - 1.255
+     - 1.253
      - hot_high
-     - 0.564
-     - 0.788
+     - 0.518
+     - 0.821
      - 1
    * - rift_cmlbuf
      - XQT
      - 2
-     - 0.912
+     - 0.914
      - cold_low
-     - 0.457
-     - 0.332
+     - 0.468
+     - 0.325
      - 1
 
 The collector diodes XD2A and XD2B of the second followers come closest to
-the limit, at 0.85 of their j_CK current at hot_high, because they carry the
-second follower's full current at Nx = 1. The switches follow at 0.79, at a
-V_CE of only 0.51 V, where j_CK is about 17 % below its value at 0.8 V. The upper
-switches stay at Nx_min, as the reference paper recommends.
+the limit, at 0.87 of their j_CK current at hot_high, because they carry the
+second follower's full current at Nx = 1. The switches follow at 0.82, at a
+V_CE of only 0.52 V, where j_CK is about 16 % below its value at 0.8 V. The
+upper switches stay at Nx_min, as the reference paper recommends.

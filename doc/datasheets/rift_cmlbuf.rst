@@ -39,24 +39,24 @@ Performance
      - 3.60 mA
      - leakage in lib/
    * - delay A to Y, rise and fall
-     - 8.13 and 8.13 ps
-     - 10.29 and 10.29 ps
+     - 8.11 and 8.11 ps
+     - 10.27 and 10.27 ps
      - lib/
    * - output transition, rise and fall
-     - 12.27 and 7.06 ps
-     - 14.83 and 8.81 ps
+     - 12.25 and 7.05 ps
+     - 14.82 and 8.80 ps
      - lib/
    * - maximum toggle rate, one fan-out without routing, ideal input
        ramps of 10 ps from 20 to 80 %
-     - 34.00 GHz
-     - 25.61 GHz
+     - 34.31 GHz
+     - 25.73 GHz
      - ``toggle_rate_typ`` and ``toggle_rate`` rows
    * - maximum toggle rate without wiring capacitance
      - 65.27 GHz
      -
      - ``rate_unwired`` of the toggle bench
    * - share of that rate that the wiring keeps
-     - 0.521
+     - 0.526
      -
      - ``rate_kept`` of the toggle bench
    * - input capacitance, A and AN
@@ -69,8 +69,7 @@ Performance
      - lef/rift_cmlbuf.lef
 
 The rows come from a run of ``signoff run signoff/rift.toml`` on this layout
-that ended SIGNOFF OPEN, with the routed check open because the block
-rift_tx did not exist yet, read from its spec/values.csv. The toggle rate
+that ended SIGNOFF PASS, read from its spec/values.csv. The toggle rate
 without wiring and its share come from the same run's toggle bench log at
 typ. The figures marked lib/ are read from lib/rift_typ.lib and
 lib/rift_slow.lib, which ``make lib`` writes and ``signoff`` simulates
@@ -89,8 +88,8 @@ against the design currents of doc/rift_cmlbuf.rst, 0.5 mA in each first
 follower, 1.0 mA in each second follower and 1.0 mA in the tail, 4.0 mA in
 all, which lies 1.7 % under the characterised 4.07 mA at typ. The toggle rate
 was checked against a single-pole estimate from the measured output
-transitions in doc/benches.rst, which gives 25.3 to 34.1 GHz at typ against
-the bench's 34.00 GHz.
+transitions in doc/benches.rst, which gives 25.4 to 34.1 GHz at typ against
+the bench's 34.31 GHz.
 
 rift_bias adds 1.66 mA at typ for up to sixteen cells, which the supply
 current above leaves out.
@@ -119,14 +118,14 @@ libraries sg13g2_stdcell_typ_1p20V_25C and sg13g2_stdcell_slow_1p08V_125C.
      - 1850.69 um2
      - 7.26 um2
    * - delay, rise
-     - 8.23 ps
+     - 8.21 ps
      - 76.06 ps
-     - 10.39 ps
+     - 10.37 ps
      - 115.52 ps
    * - delay, fall
-     - 8.23 ps
+     - 8.21 ps
      - 74.87 ps
-     - 10.39 ps
+     - 10.37 ps
      - 114.39 ps
 
 rift_cmlbuf is nine to eleven times faster at 255 times the area, and it
@@ -135,9 +134,9 @@ draws its 4 mA whether or not it switches.
 Limits
 ------
 
-The toggle rate meets the binding 25 GHz at slow by 2.4 % and misses the
+The toggle rate meets the binding 25 GHz at slow by 2.9 % and misses the
 stretch row's 40 GHz at typ. Y sets the rate at typ, with YN at 91.1 % of its
-swing at the same frequency. The cell's own wiring keeps 52 % of the rate
+swing at the same frequency. The cell's own wiring keeps 53 % of the rate
 that the devices alone reach at typ. Most of the rest is spent on the output
 node and on the nodes of the collector diodes, which charge through diodes
 that the switch has turned off (doc/rift_cmlbuf.rst, Pin pairs). A and AN
@@ -148,7 +147,7 @@ square wave of the reference paper's 50 Gb/s, but the rate does not carry
 over to routed cells. In the routed rift_tx at slow, with D, DN, CK and CKN
 driven from ideal sources with 10 ps edges and one rift_cmlbuf on TX and TXN,
 no output of the data path from ``stage_0`` to ``output_buffer`` keeps 90 %
-of its swing at 25 GHz. The routes cost more than the 2.4 % margin, and no
+of its swing at 25 GHz. The routes cost more than the 2.9 % margin, and no
 bench of the project loads a cell with routes.
 
 The Liberty tables assume that Y and YN carry equal loads, and the energy of
