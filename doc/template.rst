@@ -243,8 +243,8 @@ limit, where the finding must go. It also checks two wide lines, a notch,
 the reported run with the shorter line on either side, the flips of the
 junctions, both generators with their junctions, and a missing, garbled or
 ambiguous layout. The planted fault ``tests/faults/load_foot_space.patch``
-narrows one gap in rift_cmlbuf to 0.18 um, and ``signoff`` expects the check
-to report M1.e there.
+narrows the gap between each load foot of rift_cmlbuf and the diode ring
+below it to 0.18 um, and ``signoff`` expects the check to report M1.e there.
 
 Substrate taps
 --------------
