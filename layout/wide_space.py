@@ -36,7 +36,7 @@ RULES = (
 
 # a row stands upright or flipped about the x axis, and all its cells stand
 # the same way
-FLIPS = {"R0": db.Trans.R0, "MY": db.Trans.M90, "MX": db.Trans.M0, "R180": db.Trans.R180}
+FLIPS = row.FLIPS | {"MX": db.Trans.M0, "R180": db.Trans.R180}
 UPRIGHT = ("R0", "MY")
 FLIPPED = ("MX", "R180")
 
@@ -86,8 +86,7 @@ def findings(cell, name=None, rules=RULES):
         # two wide lines give each pair twice, once from either side
         seen = set()
         for pair in pairs.each():
-            key = tuple(sorted(((pair.first.p1.x, pair.first.p1.y, pair.first.p2.x, pair.first.p2.y),
-                                (pair.second.p1.x, pair.second.p1.y, pair.second.p2.x, pair.second.p2.y))))
+            key = frozenset((pair.first, pair.second))
             if key in seen:
                 continue
             seen.add(key)
